@@ -1,0 +1,34 @@
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
+KITS := sg13g2
+CELLS := sqr
+
+LAYOUTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/$(cell).gds))
+
+.PHONY: all layouts test guard-ring clean
+
+all: layouts
+
+$(VENV)/ready: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e '.[test]' --config-settings editable_mode=compat
+	touch $@
+
+layouts: $(LAYOUTS)
+
+build/%.gds: $(VENV)/ready $(wildcard holquad/*.py holquad/*/*.py) descriptions/*.toml sizes/*.toml
+	$(RUN) -m holquad build descriptions/$(notdir $*).toml --kit $(patsubst %/,%,$(dir $*)) \
+	    --sizes sizes/$(patsubst %/,%,$(dir $*)).toml --out $@
+
+guard-ring: layouts
+	$(foreach kit,$(KITS),$(foreach cell,$(CELLS),$(RUN) rules/guard_ring.py --kit $(kit) \
+	    --gds build/$(kit)/$(cell).gds --schematic schematics/$(kit)/$(cell).spice \
+	    --cell $(cell) --config rules/guard_ring.toml &&)) true
+
+test: all
+	$(RUN) -m pytest -q
+
+clean:
+	rm -rf build

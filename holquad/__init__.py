@@ -1,0 +1,3 @@
+from holquad.build import build
+
+__all__ = ["build"]

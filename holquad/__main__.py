@@ -1,0 +1,5 @@
+import sys
+
+from holquad.build import main
+
+sys.exit(main())

@@ -1,0 +1,82 @@
+name = "sg13g2"
+pdk = "ihp-sg13g2"
+dbu_um = 0.001
+supply_v = 1.2
+
+# gds layer and datatype, from the kit's layer map
+layers = {
+    "active": (1, 0),
+    "poly": (5, 0),
+    "contact": (6, 0),
+    "metal1": (8, 0),
+    "metal1.pin": (8, 2),
+    "metal1.text": (8, 25),
+    "via1": (19, 0),
+    "metal2": (10, 0),
+    "metal2.pin": (10, 2),
+    "metal2.text": (10, 25),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "metal3.pin": (30, 2),
+    "metal3.text": (30, 25),
+    "pplus": (14, 0),
+    "nplus": (7, 0),
+    "nwell": (31, 0),
+    "boundary": (189, 0),
+}
+
+# drawing values in um, each beside the kit's rule
+rules = {
+    "active.width": (0.15, "Act.a"),
+    "active.space": (0.21, "Act.b"),
+    "poly.width": (0.13, "Gat.a"),
+    "poly.space": (0.18, "Gat.b"),
+    "poly.endcap": (0.18, "Gat.c"),
+    "poly.active_space": (0.07, "Gat.d"),
+    "contact.size": (0.16, "Cnt.a"),
+    "contact.space": (0.18, "Cnt.b"),
+    "contact.active_enclosure": (0.07, "Cnt.c"),
+    "contact.poly_enclosure": (0.07, "Cnt.d"),
+    "contact.poly_active_space": (0.14, "Cnt.e"),
+    "contact.gate_space": (0.11, "Cnt.f"),
+    "metal1.width": (0.16, "M1.a"),
+    "metal1.space": (0.18, "M1.b"),
+    "metal1.wide_space": (0.22, "M1.e"),
+    "metal1.contact_enclosure": (0.0, "M1.c"),
+    "metal1.contact_endcap": (0.05, "M1.c1"),
+    "via1.size": (0.19, "V1.a"),
+    "via1.space": (0.22, "V1.b"),
+    "metal1.via1_enclosure": (0.01, "V1.c"),
+    "metal1.via1_endcap": (0.05, "V1.c1"),
+    "metal2.width": (0.20, "M2.a"),
+    "metal2.space": (0.21, "M2.b"),
+    "metal2.wide_space": (0.24, "M2.e"),
+    "metal2.via1_enclosure": (0.005, "M2.c"),
+    "metal2.via1_endcap": (0.05, "M2.c1"),
+    "tap.implant_enclosure": (0.03, "pSD.c1"),
+    "tap.implant_active_space": (0.18, "pSD.d"),
+    "tap.implant_gate_space": (0.30, "pSD.j"),
+    "tap.implant_width": (0.31, "pSD.a"),
+    "latchup.tap_distance": (20.0, "LU.b"),
+    "nmos.min_length": (0.13, "Gat.a1"),
+    "nmos.min_width": (0.15, "Act.a"),
+}
+
+# the substrate tap is active under the p implant, n-channel active carries no implant layer
+tap_implant = "pplus"
+nmos_implant = None
+
+models = {
+    "nmos": "sg13_lv_nmos",
+    "pmos": "sg13_lv_pmos",
+    "poly_resistor": "rppd",
+    "mim_capacitor": "cap_cmim",
+}
+
+# width parameter of the nmos model is the total width, ng counts the fingers
+nmos_line = "{name} {drain} {gate} {source} {body} sg13_lv_nmos w={width:.4g}u l={length:.4g}u ng={fingers}"
+
+# laygo2 grids, in database units
+placement_pitch = 10
+track_width = 260
+track_pitch = 560
