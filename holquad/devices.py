@@ -127,7 +127,7 @@ def draw_mos(canvas, name, width, length, fingers, strap_width):
     return cell, geometry
 
 
-def draw_via1(canvas, name, along_x):
+def draw_via1(canvas, name):
     """Via1 with its metal1 and metal2 landings; the endcap lies along the wire."""
     kit = canvas.kit
     cell = canvas.cell(name)
@@ -144,7 +144,7 @@ def draw_via1(canvas, name, along_x):
     return cell
 
 
-def draw_tap_ring(canvas, cell, outer, side_width, net):
+def draw_tap_ring(canvas, cell, outer, side_width):
     """Closed substrate-tap ring: diffusion under the tap implant, contacts and metal1.
     outer is (x1, y1, x2, y2) of the diffusion; side_width is the diffusion width."""
     kit = canvas.kit

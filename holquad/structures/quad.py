@@ -52,7 +52,7 @@ def draw(description, kit, sizes):
     if description.dummies:
         masters[DUMMY_UNIT] = draw_mos(canvas, f"{description.name}_nmos_dummy",
                                        width, length, description.dummies, strap)
-    via = draw_via1(canvas, f"{description.name}_via1", along_x=False)
+    via = draw_via1(canvas, f"{description.name}_via1")
     geometry = next(iter(masters.values()))[1]
     pitch = geometry["pitch"]
 
@@ -140,7 +140,7 @@ def draw(description, kit, sizes):
     if description.ring is not None:
         draw_tap_ring(canvas, top, (left - ring_width, ring_inside_bottom - ring_width,
                                     right + ring_width, ring_inside_top + ring_width),
-                      ring_width, description.ring["net"])
+                      ring_width)
         canvas.label(top, "metal1", description.ring["net"], left - ring_width // 2,
                      ring_bottom_y)
     else:

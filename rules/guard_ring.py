@@ -1,0 +1,387 @@
+import argparse
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from holquad import kits
+
+RULE = "guard_ring"
+GDS_MAGIC = b"\x00\x06\x00\x02"
+OASIS_MAGIC = b"%SEMI-OASIS\r\n"
+
+
+class RuleError(Exception):
+    def __init__(self, message):
+        if "guard ring" not in message:
+            message = f"guard ring: {message}"
+        super().__init__(message)
+
+
+
+def load_kit(name):
+    try:
+        return kits.load(name)
+    except kits.UnknownKitError as error:
+        raise RuleError(f"guard ring: {error}") from None
+
+
+@dataclass
+class Group:
+    name: str
+    devices: list
+    gates: int = 0
+
+
+def load_config(path, cell):
+    """The groups that must have a ring in `cell`, from the rule's own configuration."""
+    path = Path(path)
+    where = f"guard ring configuration {path}"
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise RuleError(f"{where}: {error.strerror or error}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise RuleError(f"{where}: garbled: {error}") from None
+    if cell not in data:
+        known = ", ".join(sorted(data)) or "none"
+        raise RuleError(f"{where}: no entry for cell '{cell}' (cells configured: {known}); "
+                        f"add [{cell}] with its groups")
+    table = data[cell]
+    groups = table.get("groups") if isinstance(table, dict) else None
+    if not isinstance(groups, list) or not groups:
+        raise RuleError(f"{where}: [{cell}] needs a non-empty list 'groups'")
+    result = []
+    owner = {}
+    for k, entry in enumerate(groups):
+        if not isinstance(entry, dict):
+            raise RuleError(f"{where}: [{cell}] group {k + 1} is not a table")
+        name, devices = entry.get("name"), entry.get("devices")
+        if not isinstance(name, str) or not name:
+            raise RuleError(f"{where}: [{cell}] group {k + 1} needs a 'name'")
+        if (not isinstance(devices, list) or not devices
+                or not all(isinstance(d, str) and d for d in devices)):
+            raise RuleError(f"{where}: [{cell}] group '{name}' needs a non-empty list "
+                            f"of instance names 'devices'")
+        if any(g.name == name for g in result):
+            raise RuleError(f"{where}: [{cell}] group '{name}' is named twice")
+        for device in devices:
+            key = device.upper()
+            if key in owner:
+                raise RuleError(f"{where}: [{cell}] device {device} is in groups "
+                                f"'{owner[key]}' and '{name}'; one guard ring each")
+            owner[key] = name
+        result.append(Group(name, list(devices)))
+    return result
+
+
+
+@dataclass
+class Instance:
+    name: str
+    model: str
+    gates: int
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        for mark in (" $", ";"):
+            if mark in line:
+                line = line.split(mark, 1)[0].rstrip()
+        if line.startswith("+"):
+            if lines:
+                lines[-1] += " " + line[1:].strip()
+            continue
+        lines.append(line)
+    return lines
+
+
+def _count(value, key, instance, where):
+    try:
+        number = float(value)
+    except ValueError:
+        raise RuleError(f"guard ring: schematic {where}: instance {instance} has "
+                        f"{key}={value}, not a number (garbled or unresolved parameter)") from None
+    if number != int(number) or number < 1:
+        raise RuleError(f"guard ring: schematic {where}: instance {instance} has "
+                        f"{key}={value}, not a positive whole count")
+    return int(number)
+
+
+def parse_schematic(text, cell, where="schematic"):
+    """Instances (name -> Instance) of subcircuit `cell`, or of the whole deck when it
+    defines no subcircuit. X and M lines only; the model is the last word before the
+    parameters. ng (else nf) defaults to 1, m to 1."""
+    lines = _logical_lines(text)
+    subckts = [line.split()[1].lower() for line in lines
+               if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if subckts and cell.lower() not in subckts:
+        raise RuleError(f"guard ring: schematic {where}: no .subckt {cell} "
+                        f"(subcircuits: {', '.join(subckts)})")
+    inside = not subckts
+    instances = {}
+    for line in lines:
+        low = line.lower()
+        words = low.split()
+        if low.startswith(".subckt"):
+            inside = len(words) > 1 and words[1] == cell.lower()
+            continue
+        if low.startswith(".ends"):
+            inside = not subckts
+            continue
+        if not inside or line[0].upper() not in "XM":
+            continue
+        line = re.sub(r"\s*=\s*", "=", line)
+        words = line.split()
+        positional = [w for w in words[1:] if "=" not in w]
+        params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+        if len(positional) < 2:
+            raise RuleError(f"guard ring: schematic {where}: garbled instance line '{line}'")
+        name = words[0]
+        fingers = params.get("ng", params.get("nf", "1"))
+        gates = _count(fingers, "ng", name, where) * _count(params.get("m", "1"), "m", name, where)
+        if name.upper() in instances:
+            raise RuleError(f"guard ring: schematic {where}: instance {name} defined twice")
+        instances[name.upper()] = Instance(name, positional[-1].lower(), gates)
+    return instances
+
+
+def read_schematic(path, cell, kit):
+    """NMOS instances of the kit (kit.models['nmos']) in subcircuit `cell`."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RuleError(f"guard ring: schematic {path}: {error.strerror or error}") from None
+    except UnicodeDecodeError:
+        raise RuleError(f"guard ring: schematic {path}: garbled, not a text netlist") from None
+    instances = parse_schematic(text, cell, str(path))
+    model = kit.models["nmos"].lower()
+    nmos = {key: item for key, item in instances.items() if item.model == model}
+    if not nmos:
+        raise RuleError(f"guard ring: schematic {path}: no {kit.models['nmos']} instance in "
+                        f"cell {cell} (garbled, or a schematic of another kit)")
+    return nmos
+
+
+def group_gates(groups, nmos, schematic):
+    """Fill each group's expected gate count; a fault for a device not in the schematic."""
+    faults = []
+    for group in groups:
+        missing = [d for d in group.devices if d.upper() not in nmos]
+        if missing:
+            faults.append(f"guard ring: group '{group.name}' names {', '.join(missing)}, "
+                          f"not an NMOS instance of schematic {schematic}")
+            group.gates = 0
+        else:
+            group.gates = sum(nmos[d.upper()].gates for d in group.devices)
+    return faults
+
+
+
+def read_layout(path, cell):
+    """(layout, cell) of a GDS (or OASIS) file; RuleError when missing, garbled or cell-less."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as stream:
+            head = stream.read(len(OASIS_MAGIC))
+    except OSError as error:
+        raise RuleError(f"guard ring: GDS {path}: {error.strerror or error}") from None
+    if not (head.startswith(GDS_MAGIC) or head.startswith(OASIS_MAGIC)):
+        raise RuleError(f"guard ring: GDS {path}: garbled, not a GDS stream")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        text = str(error).split(" in Layout.read")[0]
+        raise RuleError(f"guard ring: GDS {path}: garbled or truncated: {text}") from None
+    tops = [c.name for c in layout.top_cells()]
+    if not tops:
+        raise RuleError(f"guard ring: GDS {path}: no top cell")
+    top = layout.cell(cell)
+    if top is None:
+        raise RuleError(f"guard ring: GDS {path}: no cell '{cell}' (top cells: {', '.join(tops)})")
+    return layout, top
+
+
+def layer_region(layout, cell, kit, key):
+    if key not in kit.layers:
+        return kdb.Region()
+    index = layout.find_layer(kdb.LayerInfo(*kit.layers[key]))
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index))
+
+
+def find_gates(layout, cell, kit):
+    """(NMOS gates outside nwell, gates inside nwell), merged, one polygon per finger."""
+    active = layer_region(layout, cell, kit, "active")
+    poly = layer_region(layout, cell, kit, "poly")
+    nwell = layer_region(layout, cell, kit, "nwell")
+    gates = (active & poly).merged()
+    return (gates - nwell).merged(), (gates & nwell).merged()
+
+
+@dataclass
+class Ring:
+    hole: kdb.Polygon
+    area: int
+    gates: int = 0
+    foreign: int = 0
+    group: str = ""
+    extra: dict = field(default_factory=dict)
+
+    def box_um(self, dbu):
+        box = self.hole.bbox()
+        return ",".join(f"{v * dbu:.3f}" for v in (box.left, box.bottom, box.right, box.top))
+
+
+def find_rings(layout, cell, kit):
+    """Every hole of the merged substrate-tap region (active AND tap implant, outside
+    nwell, where the same layers make p-channel diffusion) as a Ring."""
+    taps = ((layer_region(layout, cell, kit, "active")
+             & layer_region(layout, cell, kit, kit.tap_implant))
+            - layer_region(layout, cell, kit, "nwell")).merged()
+    rings = []
+    for polygon in taps.each():
+        for k in range(polygon.holes()):
+            hole = kdb.Polygon(list(polygon.each_point_hole(k)))
+            rings.append(Ring(hole, hole.area()))
+    return rings
+
+
+def fill_rings(rings, gates, foreign):
+    """Give every gate to the least-area ring that holds it (its innermost ring).
+    Returns the rings sorted by area, smallest first."""
+    rings = sorted(rings, key=lambda r: (r.area, r.hole.bbox().left, r.hole.bbox().bottom))
+    left, left_foreign = gates.dup(), foreign.dup()
+    for ring in rings:
+        area = kdb.Region(ring.hole)
+        held = left.inside(area)
+        held_foreign = left_foreign.inside(area)
+        ring.gates, ring.foreign = held.count(), held_foreign.count()
+        left = left.not_inside(area)
+        left_foreign = left_foreign.not_inside(area)
+    return rings
+
+
+def assign(groups, rings):
+    """Give each group an innermost ring holding exactly its gate count and no nwell gate.
+    Returns the faults; sets ring.group on the rings given."""
+    faults = []
+    counts = sorted({g.gates for g in groups if g.gates > 0})
+    for count in counts:
+        wanting = [g for g in groups if g.gates == count]
+        exact = [r for r in rings if r.gates == count]
+        clean = [r for r in exact if r.foreign == 0]
+        for group, ring in zip(wanting, clean):
+            ring.group = group.name
+        unringed = wanting[len(clean):]
+        if not unringed:
+            continue
+        held = ", ".join(str(r.gates) for r in rings if r.gates) or "none"
+        if clean:
+            names = ", ".join(f"'{g.name}'" for g in wanting)
+            faults.append(f"guard ring: groups {names} ({count} gates each) claim one guard "
+                          f"ring: only {len(clean)} innermost ring(s) hold exactly {count} gates")
+            continue
+        for group in unringed:
+            if exact:
+                faults.append(f"guard ring: group '{group.name}' ({count} gates): its innermost "
+                              f"guard ring also holds {exact[0].foreign} gate(s) inside nwell, "
+                              f"devices of another group")
+            elif not rings:
+                faults.append(f"guard ring: group '{group.name}' ({count} gates of "
+                              f"{', '.join(group.devices)}) has no guard ring: the substrate "
+                              f"tap has no closed ring")
+            else:
+                faults.append(f"guard ring: group '{group.name}' ({count} gates of "
+                              f"{', '.join(group.devices)}) has no guard ring of its own: no "
+                              f"innermost ring holds exactly {count} gates (rings hold: {held})")
+    return faults
+
+
+
+def check(kit_name, gds, schematic, cell, config):
+    """Run the rule. Returns (values, faults): values is a dict of printed results,
+    faults a list of lines each containing 'guard ring'; clean when faults is empty."""
+    values, faults = {}, []
+    prefix = f"{RULE}.{cell}"
+    try:
+        kit = load_kit(kit_name)
+    except RuleError as error:
+        return values, [str(error)]
+
+    groups = nmos = None
+    try:
+        groups = load_config(config, cell)
+    except RuleError as error:
+        faults.append(str(error))
+    try:
+        nmos = read_schematic(schematic, cell, kit)
+    except RuleError as error:
+        faults.append(str(error))
+    if groups is not None and nmos is not None:
+        faults += group_gates(groups, nmos, schematic)
+
+    try:
+        layout, top = read_layout(gds, cell)
+    except RuleError as error:
+        return values, faults + [str(error)]
+    gates, foreign = find_gates(layout, top, kit)
+    values[f"{prefix}.gates"] = gates.count()
+    if gates.is_empty():
+        faults.append(f"guard ring: GDS {gds}: no gates (poly AND active outside nwell) in "
+                      f"cell {cell}; it may be a GDS of another kit or a wrong layer table "
+                      f"(kit {kit.name}: active {kit.layers['active']}, poly {kit.layers['poly']})")
+        return values, faults
+    if nmos is not None:
+        expected = sum(item.gates for item in nmos.values())
+        if gates.count() != expected:
+            faults.append(f"guard ring: cell {cell} has {gates.count()} NMOS gates in the GDS, "
+                          f"the schematic {schematic} has {expected} "
+                          f"({kit.models['nmos']}, ng times m)")
+
+    rings = fill_rings(find_rings(layout, top, kit), gates, foreign)
+    values[f"{prefix}.rings"] = len(rings)
+    if groups is not None and nmos is not None:
+        faults += assign([g for g in groups if g.gates > 0], rings)
+        for group in groups:
+            ring = next((r for r in rings if r.group == group.name), None)
+            values[f"{prefix}.{group.name}.gates"] = group.gates
+            if ring is not None:
+                values[f"{prefix}.{group.name}.ring_um"] = ring.box_um(layout.dbu)
+            values[f"{prefix}.{group.name}"] = "pass" if ring is not None else "fail"
+    return values, faults
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="guard_ring.py",
+        description="each configured device group sits in its own closed substrate-tap ring")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--schematic", required=True)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--config", required=True)
+    options = parser.parse_args(argv)
+    values, faults = check(options.kit, options.gds, options.schematic,
+                           options.cell, options.config)
+    if faults:
+        for line in faults:
+            print(line, file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+this is not a netlist
+just some words = and things

@@ -1,0 +1,2 @@
+[sqr
+groups = [{name = "quad"

@@ -1,0 +1,2 @@
+[amp]
+groups = [{name = "pair", devices = ["XM1", "XM2"]}]

@@ -1,0 +1,103 @@
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from holquad import kits
+from holquad.build import SizesError, build
+from holquad.description import DescriptionError, load
+from holquad.structures.quad import SizeError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SQR = ROOT / "descriptions" / "sqr.toml"
+SIZES = ROOT / "sizes" / "sg13g2.toml"
+
+
+def gates_and_labels(path):
+    kit = kits.load("sg13g2")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    region = {}
+    for key in ("poly", "active"):
+        layer = layout.layer(*kit.layers[key])
+        region[key] = kdb.Region(top.begin_shapes_rec(layer))
+    gates = (region["poly"] & region["active"]).merged()
+    labels = set()
+    for key in ("metal1.pin", "metal2.pin"):
+        layer = layout.layer(*kit.layers[key])
+        for shape in top.shapes(layer).each():
+            if shape.is_text():
+                labels.add(shape.text.string)
+    return gates.count(), labels
+
+
+def test_unknown_kit_lists_known_kits():
+    with pytest.raises(kits.UnknownKitError, match="known kits: sg13g2"):
+        kits.load("nokit")
+
+
+def test_unknown_kit_writes_nothing(tmp_path):
+    out = tmp_path / "sqr.gds"
+    with pytest.raises(kits.UnknownKitError):
+        build(SQR, "nokit", SIZES, out)
+    assert not out.exists()
+
+
+def test_squarer_quad_agrees_with_description(tmp_path):
+    out = tmp_path / "sqr.gds"
+    report = build(SQR, "sg13g2", SIZES, out)
+    description = load(SQR)
+    gates, labels = gates_and_labels(out)
+    placed = sum(description.units[name] * device.fingers
+                 for name, device in description.devices.items())
+    assert gates == placed + 2 * description.dummies
+    assert labels == description.nets()
+
+
+def test_squarer_quad_is_common_centroid(tmp_path):
+    report = build(SQR, "sg13g2", SIZES, tmp_path / "sqr.gds")
+    assert report["groups"]["main"] == report["groups"]["dummy"]
+    assert report["devices"]["A"] == report["devices"]["B"]
+    assert report["devices"]["C"] == report["devices"]["D"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sqr_unplaced_device.toml", "device 'D' is missing from the pattern"),
+    ("sqr_undefined_device.toml", "pattern names device 'E'"),
+    ("sqr_unequal_match.toml", "matched group 'main' differ"),
+    ("sqr_unequal_groups.toml", "matched groups differ in finger count"),
+    ("sqr_odd_fingers.toml", "even count"),
+    ("sqr_garbled.toml", "sqr_garbled.toml"),
+    ("absent.toml", "No such file"),
+])
+def test_bad_description_is_refused(tmp_path, case, message):
+    out = tmp_path / "sqr.gds"
+    with pytest.raises(DescriptionError, match=message):
+        build(CASES / case, "sg13g2", SIZES, out)
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ("sizes_short_length.toml", r"length 0.129 um is below the kit minimum 0.13 um \(Gat.a1\)"),
+    ("sizes_narrow_finger.toml", r"finger width 0.149 um is below the kit minimum 0.15 um \(Act.a\)"),
+])
+def test_size_below_kit_minimum_is_refused(tmp_path, sizes, message):
+    out = tmp_path / "sqr.gds"
+    with pytest.raises(SizeError, match=message):
+        build(SQR, "sg13g2", CASES / sizes, out)
+    assert not out.exists()
+
+
+def test_size_at_kit_minimum_is_drawn(tmp_path):
+    out = tmp_path / "sqr.gds"
+    build(SQR, "sg13g2", CASES / "sizes_minimum_length.toml", out)
+    assert out.stat().st_size > 0
+
+
+def test_missing_sizes_file_is_refused(tmp_path):
+    out = tmp_path / "sqr.gds"
+    with pytest.raises(SizesError, match="No such file"):
+        build(SQR, "sg13g2", CASES / "absent_sizes.toml", out)
+    assert not out.exists()

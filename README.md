@@ -1,0 +1,57 @@
+# holquad
+
+holquad is a Python library that draws matched analog structures from one
+kit-neutral description: differential pairs, cross-coupled quads, mirrors,
+poly-resistor arrays, MIM arrays and guard rings. A dummy is a device of the
+description like any other, so a dummy squarer is drawn as a matched twin that
+carries current, inside one common-centroid array with the devices that it
+matches. Placement and routing use laygo2 templates and grids, and every
+device and the GDS are drawn with klayout.db. No kit cell or PCell is placed.
+
+The first release proves the library on the multistage cubic-term generator of
+an IM3-cancelling receiver, laid out on SG13G2 and SKY130. The squarer quad
+(`sqr`) is drawn on SG13G2 and signed off for DRC, LVS and extraction. The
+SKY130 kit module and the generator itself are not built yet. What is still
+open is listed in `signoff/pending`.
+
+## Commands
+
+```
+make        # sets up .venv, draws every layout into build/
+make test   # runs the tests
+```
+
+Both commands do the whole set-up on a fresh machine. They need Python 3.11
+or newer and reach PyPI for laygo2, klayout, numpy, PyYAML and matplotlib
+(laygo2 imports the last three without declaring them).
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine
+(`signoff help`). It runs the kit's DRC and LVS, extracts parasitics, runs the
+benches over corners and mismatch, and holds each figure against the locked
+specification. The project configures it in `signoff/NAME.toml`:
+
+```
+signoff run signoff/ctg_sg13g2.toml
+```
+
+The last line of its output is the verdict. Only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, and no release is cut while that file holds a row.
+`.ci/run` runs `make`, `make test` and `signoff run` on every configuration,
+prints `signoff/pending`, and fails when any sign-off run fails.
+
+## Layout
+
+| Path | Contents |
+| --- | --- |
+| `holquad/` | the library: kit modules, drawn devices, laygo2 templates, patterns, structures |
+| `descriptions/` | kit-neutral descriptions of the structures |
+| `sizes/` | device sizes for each kit |
+| `schematics/` | SPICE schematics for LVS, written apart from the layouts |
+| `rules/` | the project's own layout rules (guard ring rule) |
+| `signoff/` | sign-off configurations, the locked specification and the pending list |
+| `studies/` | decks and scripts of recorded studies that CI does not run |
+| `doc/` | library manual, design reports and the design review table |
+| `tests/` | pytest cases, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
