@@ -13,7 +13,7 @@ all: layouts
 $(VENV)/ready: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
-	$(PYTHON) -m pip install -q -e '.[test]' --config-settings editable_mode=compat
+	$(PYTHON) -m pip install -q -e '.[test]'
 	touch $@
 
 layouts: $(LAYOUTS)

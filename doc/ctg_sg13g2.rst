@@ -97,7 +97,9 @@ transconductance of one device at 1 mA.
      - 0.262 V
 
 These figures come from ``studies/squarer_bias/run.sh`` (ngspice 45, the
-kit's ``cornerMOSlv.lib``), run on 2026-12-19. The temperature and supply of
+kit's ``cornerMOSlv.lib``), run on 2026-12-19. The gm of the derivative
+agrees within 0.01% with the chord of ID over 20 mV around the same point,
+which the same run prints as ``gm_chord_ms``. The temperature and supply of
 the ss_hot and ff_cold corners were not applied.
 
 Sign-off of sqr

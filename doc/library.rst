@@ -85,7 +85,8 @@ Guard ring rule
 ``rules/guard_ring.py`` is a KLayout rule that checks that each device group
 named in its own configuration, ``rules/guard_ring.toml``, has its own
 closed substrate-tap ring, and that the innermost ring around its gates
-holds no device of another group. The list of groups that must have a ring
+holds no other device: it must contain exactly the group's n-channel gates
+and no p-channel gate. The list of groups that must have a ring
 is kept in the rule's configuration and not taken from the description,
 because deleting the ring entry from a description is the ordinary way to
 lose a ring, and the rule must then still expect it. The groups are named
@@ -94,3 +95,16 @@ schematic. The rule fails when it finds no gates, or a number of n-channel
 gates that differs from the schematic. The planted fault
 ``removed_guard_ring`` deletes the ring entry from the squarer description
 and must make the rule fail.
+
+A ring counts as the group's own only when it is closed three times over:
+in tap diffusion, in metal1 over that diffusion, and in contacts, with no
+stretch of the ring longer than 0.6 um without a contact. One missing
+contact in a row of minimum pitch leaves a 0.52 um gap and passes, and two
+leave 0.86 um and fail.
+
+The layout carries no instance names, so the rule matches a group to a ring
+by its gate count. One case is a known miss, kept in the tests as an
+expected failure: two groups of equal gate count, each ringed, with their
+devices exchanged between the rings, pass because each ring holds the right
+number of gates. Resistors and capacitors of another group inside a ring
+are not seen either, because only MOS gates are counted.

@@ -144,30 +144,38 @@ def draw_via1(canvas, name):
     return cell
 
 
-def draw_tap_ring(canvas, cell, outer, side_width):
-    """Closed substrate-tap ring: diffusion under the tap implant, contacts and metal1.
-    outer is (x1, y1, x2, y2) of the diffusion; side_width is the diffusion width."""
+def draw_tap(canvas, cell, box, end_space=None):
+    """Substrate tap: diffusion under the tap implant with a row of contacts along its
+    long side and metal1 over it. end_space keeps the first and last contact that far
+    from the short ends, where a tap abuts another one."""
     kit = canvas.kit
-    x1, y1, x2, y2 = outer
-    inner = (x1 + side_width, y1 + side_width, x2 - side_width, y2 - side_width)
-    ring = kdb.Region(kdb.Box(x1, y1, x2, y2)) - kdb.Region(kdb.Box(*inner))
-    cell.shapes(canvas.index["active"]).insert(ring)
+    x1, y1, x2, y2 = box
+    canvas.box(cell, "active", x1, y1, x2, y2)
     grow = rule(kit, "tap.implant_enclosure")
-    implant = ring.sized(grow)
-    cell.shapes(canvas.index[kit.tap_implant]).insert(implant)
-    cell.shapes(canvas.index["metal1"]).insert(ring)
+    canvas.box(cell, kit.tap_implant, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    canvas.box(cell, "metal1", x1, y1, x2, y2)
 
     contact = rule(kit, "contact.size")
     space = rule(kit, "contact.space")
-    enclosure = rule(kit, "contact.active_enclosure")
-    middle = side_width // 2
-    # bottom and top sides run the full width, left and right sides fill between them
-    for y in (y1 + middle, y2 - middle):
-        for x in cut_positions(x1, x2, contact, space, enclosure):
-            canvas.box(cell, "contact", x - contact // 2, y - contact // 2,
-                       x + contact // 2, y + contact // 2)
-    for x in (x1 + middle, x2 - middle):
-        for y in cut_positions(y1 + side_width, y2 - side_width, contact, space, space):
-            canvas.box(cell, "contact", x - contact // 2, y - contact // 2,
-                       x + contact // 2, y + contact // 2)
-    return inner
+    if end_space is None:
+        end_space = rule(kit, "contact.active_enclosure")
+    horizontal = x2 - x1 >= y2 - y1
+    middle = (y1 + y2) // 2 if horizontal else (x1 + x2) // 2
+    start, stop = (x1, x2) if horizontal else (y1, y2)
+    for position in cut_positions(start, stop, contact, space, end_space):
+        x, y = (position, middle) if horizontal else (middle, position)
+        canvas.box(cell, "contact", x - contact // 2, y - contact // 2,
+                   x + contact // 2, y + contact // 2)
+
+
+def draw_tap_ring(canvas, cell, outer, side_width):
+    """Closed substrate-tap ring of four taps; outer is (x1, y1, x2, y2) of the diffusion.
+    The bottom and top taps run the full width and the side taps fill between them."""
+    x1, y1, x2, y2 = outer
+    space = rule(canvas.kit, "contact.space")
+    draw_tap(canvas, cell, (x1, y1, x2, y1 + side_width))
+    draw_tap(canvas, cell, (x1, y2 - side_width, x2, y2))
+    for left in (x1, x2 - side_width):
+        draw_tap(canvas, cell, (left, y1 + side_width, left + side_width, y2 - side_width),
+                 end_space=space)
+    return (x1 + side_width, y1 + side_width, x2 - side_width, y2 - side_width)

@@ -2,7 +2,7 @@ import argparse
 import re
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
@@ -12,6 +12,9 @@ from holquad import kits
 RULE = "guard_ring"
 GDS_MAGIC = b"\x00\x06\x00\x02"
 OASIS_MAGIC = b"%SEMI-OASIS\r\n"
+
+# one missing contact in a minimum-pitch row is tolerated, two are not
+MAX_CONTACT_GAP_UM = 0.6
 
 
 class RuleError(Exception):
@@ -233,10 +236,10 @@ def find_gates(layout, cell, kit):
 class Ring:
     hole: kdb.Polygon
     area: int
+    band: kdb.Polygon | None = None
     gates: int = 0
     foreign: int = 0
     group: str = ""
-    extra: dict = field(default_factory=dict)
 
     def box_um(self, dbu):
         box = self.hole.bbox()
@@ -253,8 +256,33 @@ def find_rings(layout, cell, kit):
     for polygon in taps.each():
         for k in range(polygon.holes()):
             hole = kdb.Polygon(list(polygon.each_point_hole(k)))
-            rings.append(Ring(hole, hole.area()))
+            rings.append(Ring(hole, hole.area(), polygon))
     return rings
+
+
+def _encloses(region, hole):
+    inner = kdb.Region(hole)
+    for polygon in region.merged().each():
+        for k in range(polygon.holes()):
+            if not inner.inside(kdb.Region(kdb.Polygon(list(polygon.each_point_hole(k))))).is_empty():
+                return True
+    return False
+
+
+def open_stretches(layout, cell, kit, ring, group):
+    """Faults where the tap diffusion of a ring is closed but its metal1 is not, or where
+    it runs longer than MAX_CONTACT_GAP_UM without a contact."""
+    band = kdb.Region(ring.band)
+    metal = layer_region(layout, cell, kit, "metal1") & band
+    half_gap = int(round(MAX_CONTACT_GAP_UM / layout.dbu / 2))
+    contacted = (layer_region(layout, cell, kit, "contact") & band).sized(half_gap) & band
+    faults = []
+    if not _encloses(metal, ring.hole):
+        faults.append(f"guard ring: group '{group}': its ring is open in metal1")
+    if not _encloses(contacted, ring.hole):
+        faults.append(f"guard ring: group '{group}': its ring runs more than "
+                      f"{MAX_CONTACT_GAP_UM} um without a contact")
+    return faults
 
 
 def fill_rings(rings, gates, foreign):
@@ -353,6 +381,9 @@ def check(kit_name, gds, schematic, cell, config):
     values[f"{prefix}.rings"] = len(rings)
     if groups is not None and nmos is not None:
         faults += assign([g for g in groups if g.gates > 0], rings)
+        for ring in rings:
+            if ring.group:
+                faults += open_stretches(layout, top, kit, ring, ring.group)
         for group in groups:
             ring = next((r for r in rings if r.group == group.name), None)
             values[f"{prefix}.{group.name}.gates"] = group.gates

@@ -302,24 +302,47 @@ def test_two_groups_swapped_between_equal_rings_fail(tmp_path):
     assert_fault(run(gds, **PAIRS), "guard ring")
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: a ring is closed by its tap diffusion "
-                   "(active AND pplus) alone; contacts and metal1 removed over one pitch, with "
-                   "the diffusion left whole, still pass")
-def test_ring_with_contacts_and_metal_cut_fails(tmp_path):
+def cut_ring(tmp_path, keys, contacts_removed, name):
+    """Remove keys over the left side of the ring around its middle, and the given
+    number of contacts of that side nearest the middle."""
     layout, top = read_flat(built(tmp_path))
     hole = guard_ring.find_rings(layout, top, KIT)[0].hole.bbox()
     middle = hole.center().y
-    cut = kdb.Region(kdb.Box(hole.left - RING_WIDTH - nm(0.1), middle - nm(0.34),
-                             hole.left + nm(0.1), middle + nm(0.34)))
-    for key in ("contact", "metal1"):
+    cut = kdb.Region(kdb.Box(hole.left - RING_WIDTH - nm(0.1), middle - nm(0.1),
+                             hole.left + nm(0.1), middle + nm(0.1)))
+    for key in keys:
         shapes = top.shapes(layout.find_layer(kdb.LayerInfo(*KIT.layers[key])))
-        kept = kdb.Region(shapes).not_interacting(cut) if key == "contact" else \
-            kdb.Region(shapes) - cut
+        kept = kdb.Region(shapes) - cut
         shapes.clear()
         shapes.insert(kept)
-    gds = tmp_path / "no_contacts.gds"
+    shapes = top.shapes(layout.find_layer(kdb.LayerInfo(*KIT.layers["contact"])))
+    side = kdb.Region(shapes).interacting(kdb.Region(kdb.Box(
+        hole.left - RING_WIDTH, hole.bottom, hole.left, hole.top)))
+    nearest = sorted(side.each(), key=lambda p: abs(p.bbox().center().y - middle))
+    removed = kdb.Region()
+    for polygon in nearest[:contacts_removed]:
+        removed.insert(polygon)
+    kept = kdb.Region(shapes) - removed
+    shapes.clear()
+    shapes.insert(kept)
+    gds = tmp_path / f"{name}.gds"
     layout.write(str(gds))
-    assert_fault(run(gds), "guard ring")
+    return gds
+
+
+def test_ring_with_metal1_cut_fails(tmp_path):
+    gds = cut_ring(tmp_path, ["metal1"], 1, "metal_cut")
+    assert_fault(run(gds), "'quad'", "open in metal1")
+
+
+def test_ring_with_one_contact_missing_passes(tmp_path):
+    gds = cut_ring(tmp_path, [], 1, "one_contact")
+    assert_clean(run(gds))
+
+
+def test_ring_with_two_contacts_missing_fails(tmp_path):
+    gds = cut_ring(tmp_path, [], 2, "two_contacts")
+    assert_fault(run(gds), "'quad'", "without a contact")
 
 
 # GDS faults

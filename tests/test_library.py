@@ -6,6 +6,7 @@ import pytest
 from holquad import kits
 from holquad.build import SizesError, build
 from holquad.description import DescriptionError, load
+from holquad.patterns import row_centroids
 from holquad.structures.quad import SizeError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -101,3 +102,13 @@ def test_missing_sizes_file_is_refused(tmp_path):
     with pytest.raises(SizesError, match="No such file"):
         build(SQR, "sg13g2", CASES / "absent_sizes.toml", out)
     assert not out.exists()
+
+
+def test_row_centroids_match_a_hand_count():
+    # end dummies of 2, then A over fingers 2 to 6 and B over fingers 6 to 10
+    report = row_centroids(["end", "A", "B", "end"], {"end": 2, "A": 4, "B": 4},
+                           {"left": ["A"], "pair": ["A", "B"]})
+    assert report["columns"] == 12
+    assert report["devices"]["A"] == 4
+    assert report["devices"]["B"] == 8
+    assert report["groups"]["pair"] == 6

@@ -12,7 +12,7 @@ for corner in tt ss ff; do
         echo "squarer_bias: ngspice failed at $corner, see $run/sqr_bias_$corner.out" >&2
         exit 1
     }
-    grep -E '^(vgs_1ma_v|gm_1ma_ms|overdrive_v) = [0-9.e+-]+$' "$run/sqr_bias_$corner.out" | sed "s/ =/_$corner =/"
+    grep -E '^(vgs_1ma_v|gm_1ma_ms|overdrive_v|gm_chord_ms) = [0-9.e+-]+$' "$run/sqr_bias_$corner.out" | sed "s/ =/_$corner =/"
     grep -q '^vgs_1ma_v = [0-9]' "$run/sqr_bias_$corner.out" || {
         echo "squarer_bias: no 1 mA point at $corner" >&2
         exit 1
