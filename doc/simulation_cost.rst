@@ -55,7 +55,11 @@ CPU time is ngspice's own transient analysis time (``rusage trantime``), and
 the time points are its accepted time points (``tranpoints``), which equal
 the length of the stored time vector. ngspice adds every analysis of a
 circuit to these figures, so the deck reports the 5 ps run as the
-difference of the two readings.
+difference of the two readings. The script also times the whole ngspice
+process with ``/usr/bin/time`` as a second measurement. In the run of
+21:26:08 UTC the two transients took 10.25 s and 18.73 s by ngspice's count
+(28.98 s together), and the process took 28.86 s of user and 0.40 s of
+system time, so the two agree within 1%.
 
 Results
 -------

@@ -245,27 +245,24 @@ def test_rings_are_filled_innermost_first_whatever_their_order():
         assert [(r.area, r.gates) for r in filled] == [(inner.area(), 4), (outer.area(), 0)]
 
 
-def test_block_ring_with_quad_ring_and_other_group_between_passes(tmp_path):
-    # the other group (a p-channel unit in nwell) sits in the block ring, outside the quad ring
-    quad = built(tmp_path)
+def quad_and_pmos_in_block_ring(tmp_path, description, name):
     canvas = Canvas(KIT)
     top = canvas.cell("sqr")
-    box = paste(canvas, top, quad)
+    box = paste(canvas, top, built(tmp_path, description))
     box += add_unit(canvas, top, "pmos_nf2", box.right + nm(2.0), box.bottom + nm(1.5), pmos=True)
     block_ring(canvas, top, box)
-    gds = write(canvas, tmp_path / "block_pmos.gds")
+    return write(canvas, tmp_path / f"{name}.gds")
+
+
+def test_block_ring_with_quad_ring_and_other_group_between_passes(tmp_path):
+    # the p-channel unit sits in the block ring, outside the quad ring
+    gds = quad_and_pmos_in_block_ring(tmp_path, DESCRIPTION, "block_pmos")
     assert_clean(run(gds, schematic=CASES / "guard_ring_sqr_pmos.spice"))
 
 
 def test_p_channel_device_in_the_quad_innermost_ring_fails(tmp_path):
     # the block ring holds exactly the quad's 36 n-channel gates, plus a p-channel unit
-    quad = built(tmp_path, NO_RING)
-    canvas = Canvas(KIT)
-    top = canvas.cell("sqr")
-    box = paste(canvas, top, quad)
-    box += add_unit(canvas, top, "pmos_nf2", box.right + nm(2.0), box.bottom + nm(1.5), pmos=True)
-    block_ring(canvas, top, box)
-    gds = write(canvas, tmp_path / "quad_pmos.gds")
+    gds = quad_and_pmos_in_block_ring(tmp_path, NO_RING, "quad_pmos")
     assert_fault(run(gds, schematic=CASES / "guard_ring_sqr_pmos.spice"), "'quad'", "nwell")
 
 
