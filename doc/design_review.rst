@@ -65,8 +65,9 @@ First review
      - Budget written for two cores, 20 s for an 80 ns blocking transient,
        AC analysis for mismatch rows where possible, and a measured time
        point cost.
-     - Time point cost on the extracted squarer (simulation cost page).
-       Two-core timing of ``.ci/run`` with benches not built yet.
+     - Time point cost on the extracted squarer and two-core timing of
+       ``.ci/run`` without benches (simulation cost page). Timing with the
+       benches not built yet.
    * - R6
      - The 34 dB of the paper is an error budget, and with 1 dB of
        compression under a WCDMA TX the IER falls to about 29 dB.

@@ -165,11 +165,20 @@ holds at a 10 ps step, with 8 to 11 s to spare, and it does not hold at
 elements in 9.9 s at 5 ps) reads about half of what 36 PSP instances cost
 here at 5 ps.
 
+CI time
+-------
+
+``.ci/run`` on a clean clone, with an empty ``HOME`` and pinned to two
+cores (``taskset -c 0,1``), took 1 min 22 s on 2026-12-19, of which the
+``signoff run`` of ``ctg_sg13g2`` took under a minute. No bench exists yet,
+so this is the time of the build, the tests, DRC, LVS, extraction and the
+planted fault alone.
+
 Not run
 -------
 
 Only the tt corner at 27 C was run. The other corners and temperatures, the
-whole generator, the rppd and MIM models, the KLU solver, other extraction
-settings and the two-core timing of ``.ci/run`` were not run. Each run was
+whole generator, the rppd and MIM models, the KLU solver and other
+extraction settings were not run. Each run was
 made once per netlist and process, on a machine that other work shared on
 its other cores, and the three extracted runs spread by 7% at 10 ps.
