@@ -169,8 +169,8 @@ CI time
 -------
 
 ``.ci/run`` on a clean clone, with an empty ``HOME`` and pinned to two
-cores (``taskset -c 0,1``), took 1 min 22 s on 2026-12-19, of which the
-``signoff run`` of ``ctg_sg13g2`` took under a minute. No bench exists yet,
+cores (``taskset -c 0,1``), took 1 min 22 s on 2026-12-19. Its DRC took
+17 s and its planted fault 14 s, by the signoff log. No bench exists yet,
 so this is the time of the build, the tests, DRC, LVS, extraction and the
 planted fault alone.
 
