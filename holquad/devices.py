@@ -55,6 +55,12 @@ def finger_pitch(kit, length):
     return snap(length + column, 2 * kit.placement_pitch)
 
 
+def strap_width(kit):
+    """Metal1 width of a source or drain column; 5 nm more landing than V1.c asks on each
+    side keeps the strap on a 10 nm grid."""
+    return rule(kit, "via1.size") + 2 * (rule(kit, "metal1.via1_enclosure") + 5)
+
+
 def mos_geometry(kit, width, length, fingers):
     """Coordinates shared by the drawing, the templates and the structures (nm)."""
     contact = rule(kit, "contact.size")

@@ -10,7 +10,7 @@ import pytest
 
 from holquad import kits
 from holquad.build import build
-from holquad.devices import Canvas, draw_mos, draw_tap_ring, nm, rule as kit_rule
+from holquad.devices import Canvas, draw_mos, draw_tap_ring, nm, rule as kit_rule, strap_width
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -92,14 +92,10 @@ def block_ring(canvas, cell, box, margin=nm(1.0)):
                   RING_WIDTH)
 
 
-def strap_width():
-    return kit_rule(KIT, "via1.size") + 2 * max(kit_rule(KIT, "metal1.via1_enclosure"), 15)
-
-
 def add_unit(canvas, cell, name, x, y, fingers=2, pmos=False):
     """A draw_mos unit (another device group) at (x, y); a p-channel one sits in nwell
     under the p implant. Returns its box."""
-    unit, geometry = draw_mos(canvas, name, nm(3.0), nm(0.18), fingers, strap_width())
+    unit, geometry = draw_mos(canvas, name, nm(3.0), nm(0.18), fingers, strap_width(KIT))
     if pmos:
         canvas.box(unit, "pplus", -geometry["half_column"] - 30, -30,
                    geometry["cell_width"] + geometry["half_column"] + 30, geometry["width"] + 30)

@@ -1,5 +1,5 @@
 from holquad import patterns
-from holquad.devices import Canvas, draw_mos, draw_tap_ring, draw_via1, nm, rule
+from holquad.devices import Canvas, draw_mos, draw_tap_ring, draw_via1, nm, rule, strap_width
 from holquad.templates import export_objects, new_design, placement_grid, routing_grid, unit_template
 
 DUMMY_UNIT = "end"
@@ -40,7 +40,7 @@ def draw(description, kit, sizes):
     canvas = Canvas(kit)
     top = canvas.cell(description.name)
     width, length = next(iter(unit_sizes(description, kit, sizes).values()))
-    strap = rule(kit, "via1.size") + 2 * max(rule(kit, "metal1.via1_enclosure"), 15)
+    strap = strap_width(kit)
 
     # unit cells
     masters = {}
