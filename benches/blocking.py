@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Figures of the blocking bench from the raw files that benches/blocking.sp writes.
+
+usage: benches/blocking.py [FOLDER]   (default $SIGNOFF_DIR)
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import raw  # noqa: E402
+import tones  # noqa: E402
+
+TX_HZ = 1980e6
+CW_HZ = 2060e6
+IM3_HZ = 2 * CW_HZ - TX_HZ
+BEAT_HZ = CW_HZ - TX_HZ
+TX_IMAGE_HZ = TX_HZ - BEAT_HZ
+TX_V = 0.178
+CW_V = 0.020
+LOW_DB = 10.0
+BANDWIDTH_HZ = 3.84e6
+EARLY = (100e-9, 150e-9)
+LATE = (150e-9, 200e-9)
+SETTLE_LIMIT = 0.01
+# normalised envelope power variance of the WCDMA TX leakage and the share of its regrowth in the channel
+ENVELOPE_VARIANCE = 0.1
+IN_CHANNEL = 0.6
+SQUARER_DEVICES = (r"\.xsq\.xma\d*\.", r"\.xsq\.xmb\d*\.")
+LOWER_PAIR = (r"\.xgil\.xml1\.", r"\.xgil\.xml2\.", r"\.xgil\.xrs1\.", r"\.xgil\.xrs2\.")
+DRIVEN = (TX_HZ, CW_HZ)
+
+
+class BenchError(ValueError):
+    pass
+
+
+def contribution(vectors, pattern, path):
+    """Summed noise density of the devices whose names hold the pattern.
+
+    A device's total is the vector whose name no other contribution extends by '_' and a part name.
+    """
+    names = sorted(name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum")
+    totals = [name for name in names if not any(other != name and name.startswith(other + "_") for other in names)]
+    chosen = [name for name in totals if re.search(pattern, name)]
+    if not chosen:
+        raise BenchError(f"{path}: no noise contribution of a device matching '{pattern}'")
+    return sum(np.abs(vectors[name]) ** 2 for name in chosen)
+
+
+def at(vectors, frequency, path):
+    """Index of a frequency point of a noise or AC plot."""
+    points = np.real(raw.vector(vectors, "frequency", path))
+    found = np.flatnonzero(np.isclose(points, frequency, rtol=1e-9))
+    if len(found) != 1:
+        raise BenchError(f"{path}: no point at {frequency / 1e6:g} MHz")
+    return found[0]
+
+
+PLOTS = {"noise": "Noise Spectral Density Curves", "ac": "AC Analysis", "tran": "Transient Analysis", "op": "Operating Point"}
+
+
+def load(folder, name):
+    path = Path(folder) / name
+    plot, vectors = raw.read(path)
+    expected = PLOTS[re.match(r"[a-z]+", name)[0]]
+    if not plot.startswith(expected):
+        raise BenchError(f"{path}: holds the plot '{plot}', not '{expected}'")
+    return path, vectors
+
+
+def conversion(folder):
+    path, peak = load(folder, "tran_peak.raw")
+    time = raw.vector(peak, "time", path)
+    output = raw.vector(peak, "i(vop)", path) - raw.vector(peak, "i(von)", path)
+    intermediate = raw.vector(peak, "v(xdut.if_p)", path) - raw.vector(peak, "v(xdut.if_n)", path)
+
+    def phasor(signal, frequency, span):
+        return tones.phasor(time, signal, frequency, *span, driven=DRIVEN)
+
+    found = {"early": phasor(output, IM3_HZ, EARLY), "im3": phasor(output, IM3_HZ, LATE),
+             "tx_image": phasor(output, TX_IMAGE_HZ, LATE), "beat": phasor(intermediate, BEAT_HZ, LATE)}
+
+    # supply current, counting what enters the outputs
+    into_vdd = -tones.mean(time, raw.vector(peak, "i(vsup)", path), *LATE)
+    into_outputs = -tones.mean(time, raw.vector(peak, "i(vop)", path) + raw.vector(peak, "i(von)", path), *LATE)
+    found["idd"] = into_vdd + into_outputs
+    found["iout"] = into_outputs
+
+    # squarer gate tones and the balun gate offset
+    gate = raw.vector(peak, "v(xdut.xsq.g_p)", path)
+    found["gate_tx"] = abs(phasor(gate, TX_HZ, LATE))
+    found["gate_cw"] = abs(phasor(gate, CW_HZ, LATE))
+    balun = raw.vector(peak, "v(xdut.xbal.bg_p)", path) - raw.vector(peak, "v(xdut.xbal.bg_n)", path)
+    found["balun_dc"] = tones.mean(time, balun, *LATE)
+
+    # mean transconductance of the replica squarer device over the TX swing
+    replica = raw.vector(peak, "i(vrp)", path) - raw.vector(peak, "i(vrn)", path)
+    found["replica_mean"] = tones.mean(time, replica, *LATE)
+
+    path, low = load(folder, "tran_low.raw")
+    output = raw.vector(low, "i(vop)", path) - raw.vector(low, "i(von)", path)
+    found["im3_low"] = tones.phasor(raw.vector(low, "time", path), output, IM3_HZ, *LATE, driven=DRIVEN)
+    return found
+
+
+def noise(folder):
+    path, vectors = load(folder, "noise_if.raw")
+    total = np.abs(raw.vector(vectors, "onoise_spectrum", path)) ** 2
+    squarer = sum(contribution(vectors, pattern, path) for pattern in SQUARER_DEVICES)
+    found = {f"if_{hz}": (total[at(vectors, hz * 1e6, path)], squarer[at(vectors, hz * 1e6, path)]) for hz in (80, 160)}
+
+    path, vectors = load(folder, "noise_out.raw")
+    found["out"] = np.abs(raw.vector(vectors, "onoise_spectrum", path))[at(vectors, IM3_HZ, path)] ** 2
+
+    path, vectors = load(folder, "noise_lower.raw")
+    lower = sum(contribution(vectors, pattern, path) for pattern in LOWER_PAIR)
+    transfer_path, transfer = load(folder, "ac_lower.raw")
+    gain = (raw.vector(transfer, "v(xdut.xgil.d_p)", transfer_path) - raw.vector(transfer, "v(xdut.xgil.d_n)", transfer_path)) / (
+        raw.vector(transfer, "v(xdut.if_p)", transfer_path) - raw.vector(transfer, "v(xdut.if_n)", transfer_path))
+    for hz in (160, 4120):
+        found[f"lower_{hz}"] = lower[at(vectors, hz * 1e6, path)] / abs(gain[at(transfer, hz * 1e6, transfer_path)]) ** 2
+    return found
+
+
+def operating_point(folder):
+    path, vectors = load(folder, "op.raw")
+    replica = raw.vector(vectors, "i(vrp)", path) - raw.vector(vectors, "i(vrn)", path)
+    balun = raw.vector(vectors, "v(xdut.xbal.bg_p)", path) - raw.vector(vectors, "v(xdut.xbal.bg_n)", path)
+    return {"replica_rest": float(np.real(replica[0])), "balun_dc_rest": float(np.real(balun[0]))}
+
+
+def figures(folder):
+    """name: value of every figure, or only settle_error when the IM3 has not settled."""
+    tone = conversion(folder)
+    rest = operating_point(folder)
+    settle = abs(tone["im3"] - tone["early"]) / abs(tone["im3"]) if abs(tone["im3"]) > 0 else math.inf
+    if not tones.settled(tone["early"], tone["im3"], SETTLE_LIMIT):
+        return {"settle_error": settle}
+
+    density = noise(folder)
+    im3 = abs(tone["im3"])
+    beat = abs(tone["beat"])
+    cw_gain = im3 / beat
+    tx_gain = abs(tone["tx_image"]) / beat
+    if rest["replica_rest"] <= 0:
+        raise BenchError("the replica squarer device has no transconductance at rest")
+    ratio = tone["replica_mean"] / rest["replica_rest"]
+
+    # the squarer devices' share of the interstage noise rises with their mean transconductance
+    if_80 = density["if_80"][0] + (ratio - 1) * density["if_80"][1]
+    if_160 = density["if_160"][0] + (ratio - 1) * density["if_160"][1]
+    carried = cw_gain**2 * if_80 + tx_gain**2 * (if_160 + density["lower_160"] + density["lower_4120"])
+    noise_power = BANDWIDTH_HZ * (carried + density["out"])
+    inr = im3**2 / 2 / noise_power
+
+    deviation = 20 * math.log10(im3 / (abs(tone["im3_low"]) * 10 ** (3 * LOW_DB / 20)))
+    error = ENVELOPE_VARIANCE * IN_CHANNEL * (1 - 10 ** (-abs(deviation) / 20)) ** 2
+    return {
+        "inr_db": 10 * math.log10(inr),
+        "im3_ua": im3 * 1e6,
+        "im3_comp_db": abs(deviation),
+        "idd_ma": tone["idd"] * 1e3,
+        "iout_dc_ma": tone["iout"] * 1e3,
+        "ier_db": -10 * math.log10(1 / inr + error),
+        "settle_pct": settle * 100,
+        "beat_if_mv": beat * 1e3,
+        "cw_conv_ms": cw_gain * 1e3,
+        "tx_conv_ms": tx_gain * 1e3,
+        "tx_conv_scaled_ms": cw_gain * TX_V / CW_V * 1e3,
+        "gm_ratio": ratio,
+        "gate_tx_mv": tone["gate_tx"] * 1e3,
+        "gate_cw_mv": tone["gate_cw"] * 1e3,
+        "gate_share": tone["gate_tx"] / (TX_V / 2),
+        "balun_gate_dc_mv": (tone["balun_dc"] - rest["balun_dc_rest"]) * 1e3,
+        "noise_if160_nv": math.sqrt(if_160) * 1e9,
+        "noise_share_tx_pct": 100 * tx_gain**2 * if_160 * BANDWIDTH_HZ / noise_power,
+        "noise_share_lower_pct": 100 * tx_gain**2 * (density["lower_160"] + density["lower_4120"]) * BANDWIDTH_HZ / noise_power,
+        "noise_share_out_pct": 100 * density["out"] * BANDWIDTH_HZ / noise_power,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("blocking.py: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        values = figures(folder)
+    except (raw.RawError, tones.ToneError, BenchError) as error:
+        print(f"blocking.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

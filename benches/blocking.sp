@@ -1,0 +1,67 @@
+blocking: peak blocking transient, noise and conversion of the cubic-term generator
+* post-processed by benches/blocking.py
+
+.param scale=1
+.param atx={0.178*scale} acw={0.020*scale}
+
+* supplies and reference
+vsup vdd 0 {vdd}
+vref ref 0 {vdd}
+iref ref ibias 50u
+
+* TX leakage and CW blocker, half of each differential peak on each pin
+vp1 rf_p p1 dc 0 sin(0 {atx/2} 1980meg)
+vp2 p1 0 dc 0 sin(0 {acw/2} 2060meg)
+vn1 rf_n n1 dc 0 sin(0 {-atx/2} 1980meg)
+vn2 n1 0 dc 0 sin(0 {-acw/2} 2060meg)
+
+* outputs held at half the supply, their currents sensed for the noise analysis
+vop im3_p 0 {vdd/2}
+von im3_n 0 {vdd/2}
+hop sense_p 0 vop 1
+hon sense_n 0 von 1
+
+xdut vdd 0 ibias rf_p rf_n im3_p im3_n ctg
+
+* test current into if_p, if_n for the lower pair transfer
+iif xdut.if_n xdut.if_p dc 0 ac 1u
+
+* replica of one squarer device on the gate and drain waveforms of xdut.xsq, 1 mV either side
+erp rep_gp 0 vol='v(xdut.xsq.g_p) + 1m'
+ern rep_gn 0 vol='v(xdut.xsq.g_p) - 1m'
+erd rep_d 0 xdut.xsq.sd 0 1
+vrp rep_d rep_dp 0
+vrn rep_d rep_dn 0
+xrp rep_dp rep_gp 0 0 squarer_unit
+xrn rep_dn rep_gn 0 0 squarer_unit
+
+.control
+set num_threads=1
+* noise at if_p, if_n, at the output and at the lower pair drains, with each device's share
+op
+write op.raw i(vrp) i(vrn) v(xdut.xbal.bg_p) v(xdut.xbal.bg_n)
+noise v(xdut.if_p, xdut.if_n) iif lin 2 80meg 160meg 1
+setplot noise1
+write noise_if.raw all
+noise v(sense_p, sense_n) iif lin 3 2138.08meg 2141.92meg 1
+setplot noise3
+write noise_out.raw all
+noise v(xdut.xgil.d_p, xdut.xgil.d_n) iif lin 2 160meg 4120meg 1
+setplot noise5
+write noise_lower.raw all
+
+* lower pair transfer from if_p, if_n to its drains
+ac lin 3 160meg 4120meg
+write ac_lower.raw v(xdut.if_p) v(xdut.if_n) v(xdut.xgil.d_p) v(xdut.xgil.d_n)
+
+* peak blocking, then both tones 10 dB lower
+tran 10p 200n 0 10p
+linearize i(vop) i(von) i(vsup) i(vrp) i(vrn) v(xdut.if_p) v(xdut.if_n) v(xdut.xsq.g_p) v(xdut.xbal.bg_p) v(xdut.xbal.bg_n)
+write tran_peak.raw
+alterparam scale=0.31622777
+reset
+tran 10p 200n 0 10p
+linearize i(vop) i(von) i(vsup) v(xdut.if_p) v(xdut.if_n)
+write tran_low.raw
+.endc
+.end

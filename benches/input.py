@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Input capacitance and conductance from the raw file that benches/input.sp writes.
+
+usage: benches/input.py [FOLDER]   (default $SIGNOFF_DIR)
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import raw  # noqa: E402
+
+FREQUENCY_HZ = 2140e6
+
+
+class InputError(ValueError):
+    pass
+
+
+def admittances(folder):
+    """Admittance of each input, the current into the pin over the pin voltage."""
+    path = Path(folder) / "ac_input.raw"
+    plot, vectors = raw.read(path)
+    if not plot.startswith("AC Analysis"):
+        raise InputError(f"{path}: holds the plot '{plot}', not an AC analysis")
+    frequency = np.real(raw.vector(vectors, "frequency", path))
+    found = np.flatnonzero(np.isclose(frequency, FREQUENCY_HZ, rtol=1e-9))
+    if len(found) != 1:
+        raise InputError(f"{path}: no point at {FREQUENCY_HZ / 1e6:g} MHz")
+    index = found[0]
+    result = {}
+    for pin in ("p", "n"):
+        voltage = raw.vector(vectors, f"v(rf_{pin})", path)[index]
+        if voltage == 0:
+            raise InputError(f"{path}: rf_{pin} is not driven")
+        # ngspice gives a source's current from its + terminal through it, so the pin draws the negative
+        result[pin] = -raw.vector(vectors, f"i(vr{pin})", path)[index] / voltage
+    return result
+
+
+def figures(folder):
+    found = admittances(folder)
+    omega = 2 * math.pi * FREQUENCY_HZ
+    capacitance = {pin: value.imag / omega for pin, value in found.items()}
+    conductance = {pin: value.real for pin, value in found.items()}
+    return {
+        "cin_p_ff": capacitance["p"] * 1e15,
+        "cin_n_ff": capacitance["n"] * 1e15,
+        "cin_ff": max(capacitance.values()) * 1e15,
+        "gin_p_us": conductance["p"] * 1e6,
+        "gin_n_us": conductance["n"] * 1e6,
+        "gin_us": max(conductance.values()) * 1e6,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("input.py: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        values = figures(folder)
+    except (raw.RawError, InputError) as error:
+        print(f"input.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
