@@ -105,8 +105,14 @@ def conversion(folder):
 
     path, low = load(folder, "tran_low.raw")
     output = raw.vector(low, "i(vop)", path) - raw.vector(low, "i(von)", path)
-    found["im3_low"] = tones.phasor(raw.vector(low, "time", path), output, IM3_HZ, *LATE, driven=DRIVEN)
+    time = raw.vector(low, "time", path)
+    found["early_low"] = tones.phasor(time, output, IM3_HZ, *EARLY, driven=DRIVEN)
+    found["im3_low"] = tones.phasor(time, output, IM3_HZ, *LATE, driven=DRIVEN)
     return found
+
+
+def settling(earlier, later):
+    return abs(later - earlier) / abs(later) if abs(later) > 0 else math.inf
 
 
 def noise(folder):
@@ -136,12 +142,14 @@ def operating_point(folder):
 
 
 def figures(folder):
-    """name: value of every figure, or only settle_error when the IM3 has not settled."""
+    """name: value of every figure, or only settle_error when the IM3 of either run has not settled."""
     tone = conversion(folder)
     rest = operating_point(folder)
-    settle = abs(tone["im3"] - tone["early"]) / abs(tone["im3"]) if abs(tone["im3"]) > 0 else math.inf
-    if not tones.settled(tone["early"], tone["im3"], SETTLE_LIMIT):
-        return {"settle_error": settle}
+    settle = settling(tone["early"], tone["im3"])
+    settle_low = settling(tone["early_low"], tone["im3_low"])
+    if not (tones.settled(tone["early"], tone["im3"], SETTLE_LIMIT)
+            and tones.settled(tone["early_low"], tone["im3_low"], SETTLE_LIMIT)):
+        return {"settle_error": max(settle, settle_low)}
 
     density = noise(folder)
     im3 = abs(tone["im3"])
@@ -169,6 +177,7 @@ def figures(folder):
         "iout_dc_ma": tone["iout"] * 1e3,
         "ier_db": -10 * math.log10(1 / inr + error),
         "settle_pct": settle * 100,
+        "settle_low_pct": settle_low * 100,
         "beat_if_mv": beat * 1e3,
         "cw_conv_ms": cw_gain * 1e3,
         "tx_conv_ms": tx_gain * 1e3,

@@ -23,7 +23,8 @@ def read(path):
     variables = []
     for number, line in enumerate(lines):
         if line.startswith("Variables:"):
-            variables = [entry.split() for entry in lines[number + 1:] if entry.strip()]
+            # ngspice separates index, name and type by tabs, and a name may hold spaces
+            variables = [entry.strip().split("\t") for entry in lines[number + 1:] if entry.strip()]
             break
         key, _, value = line.partition(":")
         fields[key.strip().lower()] = value.strip()
@@ -36,7 +37,7 @@ def read(path):
         raise RawError(f"{path}: the header lacks the plot name, flags or counts") from None
     if count < 1 or points < 1 or len(variables) != count or any(len(entry) < 3 for entry in variables):
         raise RawError(f"{path}: the header lists {len(variables)} variables for {count}, or no points")
-    names = [entry[1].lower() for entry in variables]
+    names = [entry[1].strip().lower() for entry in variables]
     complex_values = "complex" in flags
     if kind == "binary":
         values = _binary(path, body, count, points, complex_values)
@@ -44,7 +45,21 @@ def read(path):
         values = _ascii(path, body, count, points, complex_values)
     if not np.all(np.isfinite(values)):
         raise RawError(f"{path}: a value is not finite")
-    return plot, {name: values[:, column] for column, name in enumerate(names)}
+    vectors = Vectors()
+    for column, name in enumerate(names):
+        if name in vectors:
+            vectors.repeated.add(name)
+        else:
+            vectors[name] = values[:, column]
+    return plot, vectors
+
+
+class Vectors(dict):
+    """Vectors by name; a name that the file gives twice is kept once and refused by vector()."""
+
+    def __init__(self):
+        super().__init__()
+        self.repeated = set()
 
 
 def _split(path, data):
@@ -99,7 +114,9 @@ def _number(path, word, complex_values):
 
 def vector(vectors, name, path="raw file"):
     """The named vector, or an error that lists the names there are."""
-    key = re.sub(r"\s+", "", name.lower())
+    key = name.lower().strip()
+    if key in getattr(vectors, "repeated", ()):
+        raise RawError(f"{path}: the vector {name} is given twice")
     if key not in vectors:
         shown = ", ".join(sorted(vectors)[:8]) + (", ..." if len(vectors) > 8 else "")
         raise RawError(f"{path}: no vector {name} (there are {shown})")

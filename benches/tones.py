@@ -8,7 +8,7 @@ class ToneError(ValueError):
 
 
 def window(time, start, stop):
-    """Indices of the samples in [start, stop), after checking that the record is uniform there."""
+    """Indices of the samples in [start, stop), after checking that the whole record is uniform."""
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 2:
         raise ToneError("the record holds fewer than two samples")
@@ -34,12 +34,13 @@ def whole_periods(frequency, length, tolerance=1e-6):
     return cycles >= 1 and abs(cycles - round(cycles)) <= tolerance * max(1.0, cycles)
 
 
-def phasor(time, signal, frequency, start, stop, driven=()):
+def phasor(time, signal, frequency, start, stop, driven=(), hann=True):
     """Complex peak amplitude of one tone over the window, a cos(2 pi f t + phase) reading a e^(j phase).
 
     The window must hold a whole number of periods of the tone and of every driven tone.
-    The samples are weighted by a Hann window, which reads a tone on the grid exactly and
-    keeps a slowly settling residue from leaking into the bin.
+    By default the samples are weighted by a Hann window, which reads a tone on the grid
+    exactly and keeps a slowly settling residue from leaking into the bin. A Hann window
+    reads half of a tone one bin away, so it is refused when a driven tone lies there.
     """
     indices, step = window(time, start, stop)
     length = len(indices) * step
@@ -47,9 +48,17 @@ def phasor(time, signal, frequency, start, stop, driven=()):
         if not whole_periods(tone, length):
             raise ToneError(f"the window of {length * 1e9:.6g} ns holds {tone * length:.6g} periods "
                             f"of {tone / 1e6:.6g} MHz, not a whole number")
+    if hann:
+        for tone in driven:
+            if round(abs(tone - frequency) * length) == 1:
+                raise ToneError(f"{tone / 1e6:.6g} MHz lies one bin from {frequency / 1e6:.6g} MHz in a "
+                                f"{length * 1e9:.6g} ns window, where a Hann window reads half of it")
     samples = np.asarray(signal)[indices]
     times = np.asarray(time, dtype=float)[indices]
-    weight = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(indices)) / len(indices))
+    if hann:
+        weight = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(indices)) / len(indices))
+    else:
+        weight = np.ones(len(indices))
     return 2 * np.sum(weight * samples * np.exp(-2j * np.pi * frequency * times)) / np.sum(weight)
 
 

@@ -1,99 +1,191 @@
 Bench methods
 =============
 
-The generator benches follow the measurement methods of the plan. The rules
-below amend those methods after the second review of the plan, and each
-bench must keep them when it is written. None of these benches exists yet,
-so every rule here is open in ``signoff/pending`` under the row of the
-generator specification.
+The generator benches are plain ngspice decks in ``benches/``, shared by
+both kits. Each deck instantiates ``ctg``, writes raw files into its run
+folder and leaves the arithmetic to a Python script of the same name, which
+prints every figure as ``name = value``. The sign-off command supplies the
+models, the corner and the cell netlist. The only kit-specific piece that a
+deck uses is the replica squarer device ``squarer_unit``, which each kit's
+configuration includes from ``benches/kits/KIT.spice``.
 
-Blocking window after settling
-------------------------------
+Common set-up
+-------------
 
-When the two blockers start, the mean current of the squarer steps up by
-about 4.5 times the beat amplitude, and the step decays through the balun
-coupling (corner near 10 MHz, time constant 16 ns at tt and about 20 ns at
-ss_hot with resistor and capacitor high) and the interstage coupling. Inside
-a window that opens at 30 ns, 15% of the step is left and it leaks into the
-2140 MHz reading through the TX leakage. The `blocking` bench therefore
-opens its window only after the coupling networks have settled.
+.. list-table::
+   :header-rows: 1
 
-Settling is shown by two successive 50 ns windows. The bench compares the
-complex 2140 MHz phasors of the two windows, and it prints the figures of
-the later window only when the magnitude of their difference is under 1% of
-that phasor. An amplitude comparison alone is not enough, because a residue
-in quadrature with the IM3 changes the amplitude by only its square. When
-the check fails the bench prints ``settle_error`` and no blocking figure,
-so the missing figure fails sign-off. The first window opens at 100 ns, five
-time constants at ss_hot, and the run ends at 200 ns. The same rule holds
-for the run 10 dB lower that `im3_compression` uses, and for the settled
-runs of the `feedthrough` and `threetone` benches, because every such run
-carries the same kind of step.
+   * - Pin
+     - Bench connection
+   * - ``vdd``
+     - ideal source at the corner supply
+   * - ``ibias``
+     - 50 uA from an ideal current source fed by its own supply, so the
+       reference does not count in the supply current
+   * - ``rf_p``, ``rf_n``
+     - ideal sources, half of each differential peak on each pin in antiphase
+   * - ``im3_p``, ``im3_n``
+     - ideal sources at half the supply, standing in for the switching pair
 
-Three-tone reference from the in-band beat
-------------------------------------------
+Peak blocking is the TX leakage at 1980 MHz with 178 mV and the CW blocker
+at 2060 MHz with 20 mV, both differential peak. The IM3 current is the
+differential output current ``i(im3_p) - i(im3_n)``, as the switching pair
+commutates it, and every output noise density in the benches is taken of
+the same difference, so the interference to noise does not depend on this
+choice.
 
-The numpy reference of the `three_tone_magnitude` and `three_tone_phase`
-rows keeps only the in-band beat. The products at 4 MHz and near the sum
-frequency stay in the ngspice result, so their leakage through the
-interstage counts as error. A reference that kept both beats, filtered by
-the response measured on the same netlist, would contain the same leakage
-as ngspice and would read about zero error even when the rejected beat
-changes the IM3 by 10% (0.83 dB, or 5.7 degrees in quadrature, at the 20 dB
-of `dc_im2_rejection`).
+A tone is read as the complex amplitude of one frequency over a window of
+the linearized record, with the samples weighted by a Hann window. The
+script refuses a window that does not hold a whole number of periods of the
+tone and of every driven tone. Every product of the two blockers lies on
+the 80 MHz grid, four bins apart at the 50 ns windows, so the Hann window
+reads each tone exactly. It keeps the slowly settling residue of the
+squarer's mean-current step out of the bin. With a plain window that
+residue moved the 2140 MHz phasor between the two blocking windows by 0.82%
+at ss_hot, against 0.23% with the Hann window, while the later window's
+reading differed by 0.1% between the two.
 
-The ideal-multiplier pytest case runs two decks. In the first, the ideal
-bandpass rejects 4 MHz by 80 dB, and the reference must agree within
-0.05 dB and 0.5 degrees in both orders. In the second, the ideal bandpass
-has a real gain of 0.1 at 4 MHz relative to its gain at the in-band beat,
-with no phase difference between the two. Both beat terms carry the same
-tone phasor, so the reported error must equal 20 log10(1.1), which is
-0.83 dB, within 0.05 dB in both orders. A reference that keeps both beats
-reads about 0 dB there and is caught. The gain is given as a real ratio
-because the error depends on the phase of the leaking beat, and a
-one-pole high-pass of the same rejection would give only 0.45 dB.
+blocking
+--------
 
-Lower-pair noise in the interference to noise
----------------------------------------------
+The deck runs, in one ngspice process at one corner:
 
-The noise sum of `blocking.inr_db` adds the noise of the Gilbert lower pair
-(channel, degeneration and tail) near 160 MHz and 4120 MHz. This noise
-arises after ``if_p``, ``if_n``, so the balanced quad cancels it in the
-quiescent noise analysis, but under blocking the 1980 MHz TX leakage
-carries it to 2140 MHz. Only the lower pair's own contributions are added.
-The bench takes them from the per-device noise contributions of the noise
-analysis (the lower pair, its degeneration and its tail), refers them to
-``if_p``, ``if_n`` through the lower pair transconductance from an AC run at
-the same operating point, and adds them to the interstage density before
-the TX conversion is applied. The whole noise current at the lower pair
-drains must not be used, because it already holds the interstage noise
-amplified by the lower pair and would count that noise twice. A lower pair
-with 12 nV per root hertz at its input beside 40 nV per root hertz of
-interstage noise adds 9% of noise power at each of 160 MHz and 4120 MHz.
-The transient-noise comparison injects this term from its own noise source
-at the lower pair input, not from the figure of the noise analysis.
+1. an operating point, which also gives the replica squarer device's
+   transconductance at rest;
+2. three noise analyses, each with every device's share: at
+   ``if_p``, ``if_n`` (80 and 160 MHz), at the output current (2140 MHz
+   and 1.92 MHz either side), and at the lower pair drains (160 and
+   4120 MHz);
+3. an AC analysis with a test current into ``if_p``, ``if_n``, which gives
+   the lower pair transfer from ``if_p``, ``if_n`` to its drains;
+4. a 200 ns transient at peak blocking and one with both tones 10 dB lower.
 
-Supply current with the output current
+The 2140 MHz phasors of the windows 100 to 150 ns and 150 to 200 ns must
+differ by less than 1% of the later one. Otherwise the script prints
+``settle_error`` and no other figure, so every blocking row fails. The same
+rule holds in ``feedthrough``.
+
+The CW conversion is the 2140 MHz output over the 80 MHz beat at ``if_p``,
+``if_n``, and the TX conversion is the 1900 MHz output over the same beat,
+both from the peak transient. The noise in the 3.84 MHz channel is the sum
+of three terms:
+
+* the CW conversion squared times the ``if_p``, ``if_n`` density at 80 MHz;
+* the TX conversion squared times the sum of the ``if_p``, ``if_n`` density
+  at 160 MHz and the lower pair's own noise at 160 and 4120 MHz, referred to
+  ``if_p``, ``if_n``;
+* the output current density at 2140 MHz.
+
+The squarer devices' share of the ``if_p``, ``if_n`` density is scaled by
+the ratio of the mean to the rest transconductance of a replica device. Two
+replicas of one squarer device are driven with the gate waveform of ``g_p``
+offset by 1 mV either way, with their drains on the squarer drain node
+``sd``, and their current difference over the window against its value at
+rest gives the ratio. The lower pair's own noise is the sum of the shares
+of its two devices and its two source resistors at its drains, divided by
+the squared transfer at the same frequency, so the interstage noise that
+reaches the drains through the lower pair is not counted twice.
+
+.. list-table:: Figures of blocking
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``inr_db``
+     - IM3 power over the noise power in the channel
+   * - ``im3_ua``
+     - amplitude of the 2140 MHz output current
+   * - ``im3_comp_db``
+     - magnitude of the peak IM3's deviation from the low run times 30 dB
+   * - ``idd_ma``
+     - mean current into ``vdd`` plus the mean currents entering
+       ``im3_p`` and ``im3_n``, later window
+   * - ``iout_dc_ma``
+     - mean current entering ``im3_p`` and ``im3_n`` together
+   * - ``ier_db``
+     - IM3 power over the noise and the compression error
+   * - ``cw_conv_ms``, ``tx_conv_ms``
+     - measured conversions
+   * - ``tx_conv_scaled_ms``
+     - CW conversion times 178/20, printed beside the measured one
+   * - ``gm_ratio``
+     - mean over rest transconductance of the replica squarer device
+   * - ``gate_tx_mv``, ``gate_cw_mv``, ``gate_share``
+     - tones at ``g_p`` and their share of the single-ended pin level
+   * - ``balun_gate_dc_mv``
+     - DC difference between the balun gate nets, with blockers less without
+   * - ``settle_pct``
+     - difference of the two windows' IM3 phasors
+   * - ``noise_share_*_pct``
+     - shares of the TX-carried interstage noise, the lower pair noise and
+       the output noise in the channel
+
+The compression error of the ``ier`` row takes the IM3 gain as falling in
+proportion to the instantaneous TX power, with the fall at peak given by
+``im3_comp_db``. For a WCDMA-modulated TX leakage with a normalised envelope
+power variance of 0.1 and 60% of the regrowth in the channel, the error
+power is 0.06 times the square of that fall, relative to the IM3 power.
+
+cmrr
+----
+
+The two tones are applied once differentially, half the level on each pin
+in antiphase, and once in common mode, each pin carrying the full level.
+Each run lasts 80 ns, and the 80 MHz beat at ``if_p``, ``if_n`` is read
+from 30 to 80 ns. ``cmrr_db`` is the differential beat over the
+common-mode beat. Both runs of one mismatch sample share the sample's
+draws.
+
+ifresp
+------
+
+A test current between ``sq_main`` and ``sq_dummy`` drives the chain, and
+the response is the ratio of ``if_p`` minus ``if_n`` to ``sq_main`` minus
+``sq_dummy``. The gain and the group delay at 157.5 MHz, 80 MHz, 4 MHz and
+4040 MHz come from three-point sweeps 10 kHz apart around each frequency,
+the group delay from the slope of the unwrapped phase. The -3 dB edges are
+taken against the gain at 157.5 MHz on a 200-point-per-decade sweep from
+1 MHz to 10 GHz, with logarithmic interpolation. The largest delay between
+65 and 250 MHz comes from a 401-point sweep from 50 to 300 MHz. The script
+also prints the corner of the balun coupling and its time constant, read
+from the balun gate nets on the wide sweep.
+
+feedthrough
+-----------
+
+The deck runs an AC analysis at 2145 MHz with a 1 mV differential input,
+0.5 mV on each pin in antiphase, and a 200 ns peak blocking transient.
+``ft_rej_db`` is the settled 2140 MHz output of the transient over the
+2145 MHz output current of the AC analysis, scaled to exactly 1 mV of drive.
+
+input
+-----
+
+An AC analysis at 2140 MHz drives the pins differentially. Each input's
+admittance is the current that the pin draws over the pin voltage.
+``cin_ff`` is the greater of the two capacitances and ``gin_us`` the
+greater of the two conductances. The conductance is printed because the
+LNA tank of the next release must not be loaded by more than a tenth of
+its parallel conductance.
+
+Cases of the second review of the plan
 --------------------------------------
 
-The outputs ``im3_p`` and ``im3_n`` sink current from nodes that the
-switching pair holds at VDD/2, and in the bench these nodes are separate
-sources. ``blocking.idd_ma`` is therefore the mean current into ``vdd``
-plus the mean currents entering ``im3_p`` and ``im3_n``, so that the
-multiplier current is counted in `supply_current` and `supply_goal`. The
-bench also prints the mean output current ``iout_dc_ma`` (the sum into
-``im3_p`` and ``im3_n``) as an interface figure for the switching pair of
-the next release.
+The five cases of the second review are built as follows.
 
-Time budget of the settled runs
--------------------------------
+.. list-table::
+   :header-rows: 1
 
-At the 20 s that the time budget allows an 80 ns blocking transient, the
-200 ns settled run takes 50 s. With both blocking runs at three corners,
-`cmrr` at three corners and 20 samples, the settled three-tone runs and the
-settled feedthrough run, the simulations of one kit add up to more than the
-30 core-minutes of their share, before the AC and noise analyses. The
-budget is therefore open. It is closed again when the benches are written,
-from the time point cost measured on the extracted netlist (see the
-simulation cost page) and not from the ceiling, and a bench that misses its
-share is shortened before anything else.
+   * - Case
+     - Where it is built
+   * - blocking window after settling
+     - two 50 ns windows from 100 ns, no figure unless they agree within 1%
+   * - three-tone reference from the in-band beat
+     - not built (the three-tone bench is open)
+   * - ring deleted from the description
+     - the guard ring rule's own configuration and the removed-ring fault
+   * - lower-pair noise carried by the TX leakage
+     - the lower pair's own shares, referred through its transfer and added
+       before the TX conversion
+   * - supply current with the output current
+     - ``idd_ma`` adds the currents entering ``im3_p`` and ``im3_n``

@@ -112,13 +112,13 @@ def write(canvas, path):
 
 
 def pair_description(tmp_path, first, second, ring):
-    """A 16-gate row of two devices of sqr_pairs.spice, with or without its own ring."""
+    """A 64-gate row of two devices of guard_ring_sqr_pairs.spice, with or without its own ring."""
     gates = {"A": "rf_p", "B": "rf_n", "C": "rf_cm", "D": "rf_cm"}
     drains = {"A": "sq_main", "B": "sq_main", "C": "sq_dummy", "D": "sq_dummy"}
     text = f'name = "sqr"\npattern = "{first}{second}{second}{first}"\ndummies = 0\nbody = "vss"\n'
     for device in (first, second):
         text += (f'\n[device.{device}]\nkind = "nmos"\ngate = "{gates[device]}"\n'
-                 f'drain = "{drains[device]}"\nsource = "vss"\nfingers = 4\nsize = "squarer"\n')
+                 f'drain = "{drains[device]}"\nsource = "vss"\nfingers = 16\nsize = "squarer"\n')
     if ring:
         text += '\n[ring]\nnet = "vss"\n'
     path = tmp_path / f"pair_{first}{second}{'_ring' if ring else ''}.toml"
@@ -142,15 +142,15 @@ PAIRS = dict(schematic=CASES / "guard_ring_sqr_pairs.spice", config=CASES / "gua
 
 def test_quad_with_its_own_ring_passes(tmp_path):
     values = assert_clean(run(built(tmp_path)))
-    assert values["guard_ring.sqr.gates"] == 36
-    assert values["guard_ring.sqr.quad.gates"] == 36
+    assert values["guard_ring.sqr.gates"] == 132
+    assert values["guard_ring.sqr.quad.gates"] == 132
     assert values["guard_ring.sqr.quad"] == "pass"
 
 
 def test_command_line_passes_and_prints_values(tmp_path):
     done = cli(*cli_args(built(tmp_path)))
     assert done.returncode == 0, done.stderr
-    assert "guard_ring.sqr.gates = 36" in done.stdout.splitlines()
+    assert "guard_ring.sqr.gates = 132" in done.stdout.splitlines()
     assert "guard_ring.sqr.quad = pass" in done.stdout.splitlines()
 
 
@@ -172,7 +172,7 @@ def test_quad_without_ring_inside_a_block_ring_with_another_group_fails(tmp_path
     gds = write(canvas, tmp_path / "block.gds")
     # the schematic holds the other group's device too, so only the ring can fail
     faults = assert_fault(run(gds, schematic=CASES / "guard_ring_sqr_block.spice"),
-                          "'quad'", "no guard ring of its own", "rings hold: 38")
+                          "'quad'", "no guard ring of its own", "rings hold: 134")
     assert len(faults) == 1
 
 
@@ -257,7 +257,7 @@ def test_block_ring_with_quad_ring_and_other_group_between_passes(tmp_path):
 
 
 def test_p_channel_device_in_the_quad_innermost_ring_fails(tmp_path):
-    # the block ring holds exactly the quad's 36 n-channel gates, plus a p-channel unit
+    # the block ring holds exactly the quad's 132 n-channel gates, plus a p-channel unit
     gds = quad_and_pmos_in_block_ring(tmp_path, NO_RING, "quad_pmos")
     assert_fault(run(gds, schematic=CASES / "guard_ring_sqr_pmos.spice"), "'quad'", "nwell")
 
@@ -279,9 +279,9 @@ def test_two_groups_claiming_one_ring_fail(tmp_path):
 
 def test_two_groups_claiming_one_ring_fail_in_assign():
     hole = kdb.Polygon(kdb.Box(0, 0, 1000, 1000))
-    ring = guard_ring.Ring(hole, hole.area(), gates=16)
-    groups = [guard_ring.Group("main", ["XMA", "XMB"], 16),
-              guard_ring.Group("dummy", ["XMC", "XMD"], 16)]
+    ring = guard_ring.Ring(hole, hole.area(), gates=64)
+    groups = [guard_ring.Group("main", ["XMA1", "XMA2", "XMB1", "XMB2"], 64),
+              guard_ring.Group("dummy", ["XMC1", "XMC2", "XMD1", "XMD2"], 64)]
     faults = guard_ring.assign(groups, [ring])
     assert len(faults) == 1 and "claim one guard ring" in faults[0]
 
@@ -417,7 +417,7 @@ def test_schematic_without_the_cell_fails(tmp_path):
 
 def test_schematic_with_one_device_fewer_fails(tmp_path):
     faults = assert_fault(run(built(tmp_path), schematic=CASES / "guard_ring_sqr_one_fewer.spice"),
-                          "36 NMOS gates", "has 32")
+                          "132 NMOS gates", "has 128")
     assert any("XME" in line for line in faults)
 
 
@@ -449,16 +449,16 @@ def test_cell_absent_from_configuration_fails(tmp_path):
 
 def test_configuration_naming_an_unknown_device_fails(tmp_path):
     config = tmp_path / "config.toml"
-    config.write_text('[sqr]\ngroups = [{name = "quad", devices = '
-                      '["XMA", "XMB", "XMC", "XMD", "XME", "XMZ"]}]\n')
+    config.write_text('[sqr]\ngroups = [{name = "quad", devices = ["XMA1", "XMA2", '
+                      '"XMB1", "XMB2", "XMC1", "XMC2", "XMD1", "XMD2", "XME", "XMZ"]}]\n')
     assert_fault(run(built(tmp_path), config=config), "'quad'", "XMZ")
 
 
 def test_configuration_with_a_device_in_two_groups_fails(tmp_path):
     config = tmp_path / "config.toml"
-    config.write_text('[sqr]\ngroups = [{name = "a", devices = ["XMA", "XMB"]},\n'
-                      '          {name = "b", devices = ["XMB", "XMC"]}]\n')
-    assert_fault(run(built(tmp_path), config=config), "XMB", "'a'", "'b'")
+    config.write_text('[sqr]\ngroups = [{name = "a", devices = ["XMA1", "XMB1"]},\n'
+                      '          {name = "b", devices = ["XMB1", "XMC1"]}]\n')
+    assert_fault(run(built(tmp_path), config=config), "XMB1", "'a'", "'b'")
 
 
 def test_unknown_kit_fails_listing_the_known_kits(tmp_path):

@@ -25,12 +25,13 @@ CORNERS = {
     "ss_hot": ("ss", 85.0),
     "ff_cold": ("ff", -40.0),
 }
-WIDTHS = [24, 48, 72, 96, 144]
+WIDTHS = [48, 72, 96, 144]
 LENGTHS = [0.13, 0.18, 0.25]
-CURRENTS_MA = [0.25, 0.5, 0.75, 1.0, 1.5]
-COUPLING_FF = [250, 300, 350, 400, 450]
+CURRENTS_MA = [0.2, 0.25, 0.35, 0.5, 0.75, 1.0]
+COUPLING_FF = [250, 300, 350, 400]
 FINGER_WIDTH = 3.0
-DRAIN_V = 0.5
+# the cascode holds the squarer drains near 0.3 V
+DRAIN_V = 0.3
 
 # peak blocking at the pins, differential peak
 TX_V = 0.178

@@ -1,3 +1,3 @@
 [sqr.squarer]
 finger_width = 0.149
-length = 0.18
+length = 0.13

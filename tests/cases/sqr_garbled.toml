@@ -10,7 +10,7 @@ kind = "nmos"
 gate = "rf_p"
 drain = "sq_main"
 source = "vss"
-fingers = 4
+fingers = 16
 size = "squarer"
 
 [device.B]
@@ -18,7 +18,7 @@ kind = "nmos"
 gate = "rf_n"
 drain = "sq_main"
 source = "vss"
-fingers = 4
+fingers = 16
 size = "squarer"
 
 [device.C]
@@ -26,7 +26,7 @@ kind = "nmos"
 gate = "rf_cm"
 drain = "sq_dummy"
 source = "vss"
-fingers = 4
+fingers = 16
 size = "squarer"
 
 [device.D]
@@ -34,7 +34,7 @@ kind = "nmos"
 gate = "rf_cm"
 drain = "sq_dummy"
 source = "vss"
-fingers = 4
+fingers = 16
 size = "squarer"
 
 [match]

@@ -9,7 +9,7 @@ kind = "nmos"
 gate = "rf_p"
 drain = "sq_main"
 source = "vss"
-fingers = 4
+fingers = 16
 size = "squarer"
 
 [device.B]
@@ -17,7 +17,7 @@ kind = "nmos"
 gate = "rf_n"
 drain = "sq_main"
 source = "vss"
-fingers = 4
+fingers = 16
 size = "squarer"
 
 [device.C]
@@ -25,7 +25,7 @@ kind = "nmos"
 gate = "rf_cm"
 drain = "sq_dummy"
 source = "vss"
-fingers = 4
+fingers = 16
 size = "squarer"
 
 [device.D]
@@ -33,7 +33,7 @@ kind = "nmos"
 gate = "rf_cm"
 drain = "sq_dummy"
 source = "vss"
-fingers = 4
+fingers = 16
 size = "squarer"
 
 [match]
