@@ -15,7 +15,7 @@ import tones  # noqa: E402
 
 BEAT_HZ = 80e6
 DRIVEN = (1980e6, 2060e6)
-WINDOW = (30e-9, 80e-9)
+WINDOW = (150e-9, 200e-9)
 
 
 class CmrrError(ValueError):

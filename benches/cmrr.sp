@@ -23,12 +23,12 @@ xdut vdd 0 ibias rf_p rf_n im3_p im3_n ctg
 set num_threads=1
 
 * differential drive, then common mode
-tran 10p 80n 0 10p
+tran 10p 200n 0 10p
 linearize v(xdut.if_p) v(xdut.if_n)
 write tran_dm.raw
 alterparam dm=0
 reset
-tran 10p 80n 0 10p
+tran 10p 200n 0 10p
 linearize v(xdut.if_p) v(xdut.if_n)
 write tran_cm.raw
 .endc

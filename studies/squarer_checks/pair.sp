@@ -12,14 +12,14 @@ vn2 n1 0 dc 0 sin(0 {-scale*acw/2} 2060meg)
 * coupling, gate bias and devices of ctg_squarer
 XCP rf_p g_p cap_cmim w=14.2u l=14.2u
 XCN rf_n g_n cap_cmim w=14.2u l=14.2u
-XRP1 g_p bp1 0 rppd w=0.5u l=96u
-XRP2 bp1 bp2 0 rppd w=0.5u l=96u
-XRP3 bp2 bp3 0 rppd w=0.5u l=96u
-XRP4 bp3 vsq 0 rppd w=0.5u l=96u
-XRN1 g_n bn1 0 rppd w=0.5u l=96u
-XRN2 bn1 bn2 0 rppd w=0.5u l=96u
-XRN3 bn2 bn3 0 rppd w=0.5u l=96u
-XRN4 bn3 vsq 0 rppd w=0.5u l=96u
+XRP1 g_p bp1 0 rppd w=0.5u l=48u
+XRP2 bp1 bp2 0 rppd w=0.5u l=48u
+XRP3 bp2 bp3 0 rppd w=0.5u l=48u
+XRP4 bp3 vsq 0 rppd w=0.5u l=48u
+XRN1 g_n bn1 0 rppd w=0.5u l=48u
+XRN2 bn1 bn2 0 rppd w=0.5u l=48u
+XRN3 bn2 bn3 0 rppd w=0.5u l=48u
+XRN4 bn3 vsq 0 rppd w=0.5u l=48u
 XMA1 sd g_p 0 0 sg13_lv_nmos w=48u l=0.13u ng=16
 XMA2 sd g_p 0 0 sg13_lv_nmos w=48u l=0.13u ng=16
 XMB1 sd g_n 0 0 sg13_lv_nmos w=48u l=0.13u ng=16

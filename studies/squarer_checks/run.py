@@ -25,8 +25,8 @@ DRIVEN = (1980e6, 2060e6)
 MIM_AREA = 1.5e-15
 MIM_PERIMETER = 40e-18
 COUPLING_UM = 14.2
-# rppd end capacitance of the first 96 um bias segment: half its area at 90 aF/um2, half its perimeter at 25 aF/um
-BIAS_END = 90e-18 * 0.5 * (96.0 + 0.86) * 0.5 + 25e-18 * (96.0 + 0.86 + 0.5)
+# rppd end capacitance of the first 48 um bias segment: half its area at 90 aF/um2, half its perimeter at 25 aF/um
+BIAS_END = 90e-18 * 0.5 * (48.0 + 0.86) * 0.5 + 25e-18 * (48.0 + 0.86 + 0.5)
 
 
 def printed(log, name):
