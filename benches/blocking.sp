@@ -37,9 +37,13 @@ xrn rep_dn rep_gn 0 0 squarer_unit
 
 .control
 set num_threads=1
-* noise at if_p, if_n, at the output and at the lower pair drains, with each device's share
+
+* rest current of the replica, and the balun gate offset at rest
 op
 write op.raw i(vrp) i(vrn) v(xdut.xbal.bg_p) v(xdut.xbal.bg_n)
+
+* noise with each device's share at if_p, if_n, at the output current and at the lower pair drains;
+* each analysis leaves a density and an integrated plot, so the densities are noise1, noise3, noise5
 noise v(xdut.if_p, xdut.if_n) iif lin 2 80meg 160meg 1
 setplot noise1
 write noise_if.raw all
@@ -50,7 +54,7 @@ noise v(xdut.xgil.d_p, xdut.xgil.d_n) iif lin 2 160meg 4120meg 1
 setplot noise5
 write noise_lower.raw all
 
-* lower pair transfer from if_p, if_n to its drains
+* lower pair transfer from if_p, if_n to its drains; ngspice's ac lin 2 gives one point, so three
 ac lin 3 160meg 4120meg
 write ac_lower.raw v(xdut.if_p) v(xdut.if_n) v(xdut.xgil.d_p) v(xdut.xgil.d_n)
 

@@ -92,10 +92,9 @@ def figures(folder):
         raise ResponseError("the band sweep holds no point between 65 and 250 MHz")
     largest = float(np.max(delay(band, band_ratio)[inside]))
 
-    # balun coupling corner against its plateau, and the time constant that the settling rule assumes
+    # balun coupling corner against its value at 157.5 MHz, and the time constant that the settling rule assumes
     _, coupling = response(folder, "ac_wide.raw", ("v(xdut.xbal.bg_p)", "v(xdut.xbal.bg_n)"))
-    peak = int(np.argmax(np.abs(coupling)))
-    corner = edge(frequency, np.abs(coupling), abs(coupling[peak]) / math.sqrt(2), peak, -1)
+    corner = edge(frequency, np.abs(coupling), abs(coupling[centre]) / math.sqrt(2), centre, -1)
 
     return {
         "gain_db": 20 * math.log10(midband),

@@ -40,10 +40,10 @@ script refuses a window that does not hold a whole number of periods of the
 tone and of every driven tone. Every product of the two blockers lies on
 the 80 MHz grid, four bins apart at the 50 ns windows, so the Hann window
 reads each tone exactly. It keeps the slowly settling residue of the
-squarer's mean-current step out of the bin. With a plain window that
-residue moved the 2140 MHz phasor between the two blocking windows by 0.82%
-at ss_hot, against 0.23% with the Hann window, while the later window's
-reading differed by 0.1% between the two.
+squarer's mean-current step out of the bin (0.30% between the two blocking
+windows at ss_hot, against 0.86% with a plain window, in the one-off check
+of the SG13G2 design report). A tone one bin away would be read at half
+its amplitude, so the script refuses such a window.
 
 blocking
 --------
@@ -131,8 +131,10 @@ cmrr
 
 The two tones are applied once differentially, half the level on each pin
 in antiphase, and once in common mode, each pin carrying the full level.
-Each run lasts 80 ns, and the 80 MHz beat at ``if_p``, ``if_n`` is read
-from 30 to 80 ns. ``cmrr_db`` is the differential beat over the
+Each run lasts 200 ns, and the 80 MHz beat at ``if_p``, ``if_n`` is read
+from 150 to 200 ns. The plan's 80 ns runs read from 30 ns, while the
+squarer's gate bias is still settling, and on the worst mismatch sample they
+read 2.5 dB high. ``cmrr_db`` is the differential beat over the
 common-mode beat. Both runs of one mismatch sample share the sample's
 draws.
 

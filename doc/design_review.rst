@@ -5,10 +5,14 @@ The plan of the cubic-term generator was reviewed before any design work,
 against the requirements alone. A second review of the plan followed, and
 the changes that it caused were reviewed once more by a reviewer who had no
 part in them and read only the requirements, the plan and the change. The
-tables below keep the findings of all three, each with the fix and the test
-or run that covers it. "Not built yet" means that the covering test belongs
-to a part that does not exist yet, and the part is open in
-``signoff/pending``. No limit of the specification was eased by any fix.
+plan's own later findings (R11, R12 and the review of the merged
+extraction) came next. When the generator's schematic and benches were
+built, the changes that they made to the plan's methods were reviewed in
+the same way. The tables below keep the findings of every review, each with
+the fix and the test or run that covers it. "Not built yet" means that the
+covering test belongs to a part that does not exist yet, and the part is
+open in ``signoff/pending``. No limit of the specification was eased by any
+fix.
 
 First review
 ------------
@@ -30,24 +34,32 @@ First review
      - Three-tone set moved to 2036, 2040 and 2136 MHz on a 4 MHz grid with
        250 ns windows. Feedthrough by AC analysis. The post-processing
        refuses a window without a whole number of periods of every tone.
-     - Post-processing pytest and the ideal-multiplier deck. Not built yet.
+     - ``test_phasor_separates_tones_4_mhz_apart_in_250_ns`` and
+       ``test_phasor_refuses_a_window_without_whole_periods_of_a_driven_tone``
+       in ``tests/test_benches.py``, and the AC analysis of the
+       `feedthrough` bench. The ideal-multiplier deck belongs to the
+       three-tone bench, not built yet.
    * - R2
      - Under differential drive the dummy coupling pair loads each input,
        and with 0.5 um squarer devices the INR fell to 28.5 dB at ss_hot.
      - serious
      - Benches drive the table levels at the pins, a 500 fF row bounds the
-       input capacitance, and the squarer length is well below 0.5 um
-       (0.18 um on SG13G2, see the squarer section of the SG13G2 design
+       input capacitance, and the squarer is sized from the kit model
+       (96 um / 0.13 um on SG13G2, squarer sizing of the SG13G2 design
        report).
-     - `input` bench and the gate amplitudes printed by `blocking`. Not
-       built yet.
+     - `input` bench at every corner (452 fF at ss_hot), and the gate
+       tones printed by `blocking`, 0.03 dB from the coupling-network
+       calculation (``studies/squarer_checks/run.py``).
    * - R3
      - The DC rise of the squarer current under blocking compressed a
        DC-coupled balun by about 1 dB.
      - serious
      - Balun gates AC coupled through a matched MIM pair with a corner
-       near 10 MHz, biased from the replica.
-     - `blocking` at ss_hot and ff_cold. Not built yet.
+       near 12.5 MHz, biased from a replica.
+     - `blocking` at ss_hot and ff_cold (``im3_comp_db`` at most 0.19 dB,
+       ``balun_gate_dc_mv`` at most 0.19 mV). The squarer's DC rise is
+       4.65 times the beat against 4.51 by hand
+       (``studies/squarer_checks/run.py``).
    * - R4
      - A rule that only asks every gate to lie in some ring passes when the
        squarer ring is removed inside the block ring, or when it finds no
@@ -65,15 +77,17 @@ First review
      - Budget written for two cores, 20 s for an 80 ns blocking transient,
        AC analysis for mismatch rows where possible, and a measured time
        point cost.
-     - Time point cost on the extracted squarer and two-core timing of
-       ``.ci/run`` without benches (simulation cost page). Timing with the
-       benches not built yet.
+     - CPU time of every bench at every corner on one core
+       (``studies/bench_cost/run.py``, simulation budget of the SG13G2
+       design report) and the two-core timing of ``.ci/run``.
    * - R6
      - The 34 dB of the paper is an error budget, and with 1 dB of
        compression under a WCDMA TX the IER falls to about 29 dB.
      - serious
      - `ier` stretch row, and a design target of 36 dB INR at ss_hot.
-     - `blocking` and the two-tone TX study. Not built yet.
+     - `blocking` prints ``ier_db``. The two-tone TX study
+       (``studies/ier_two_tone/run.py``) finds the formula 6 to 9 dB low,
+       entered below as G1.
    * - R7
      - An interstage that meets every `ifresp` row has 1.21 ns of delay at
        157.5 MHz but 2.42 ns at 80 MHz.
@@ -81,14 +95,16 @@ First review
      - The row stays at the band centre because the peak blocking product
        is only delayed. The delay at 80 MHz and its largest value over the
        band are printed without a bound.
-     - `ifresp` post-processing pytest. Not built yet.
+     - ``test_ifresp_figures_of_two_high_and_two_low_poles`` (1.21 ns and
+       2.42 ns).
    * - R8
      - The quiescent noise and a scaled TX conversion let the INR read up
        to 1 dB high under the TX swing.
      - minor
      - TX conversion measured at 1900 MHz in the same transient, and the
        squarer noise scaled by a replica's mean-to-quiescent gm.
-     - Ideal multiplier pytest. Not built yet.
+     - ``test_blocking_tx_conversion_is_the_describing_function`` and
+       ``test_blocking_tx_conversion_equals_the_scaled_one_without_a_cubic_term``.
    * - R9
      - Four loose devices placed symmetrically have equal centroids.
      - minor
@@ -126,8 +142,9 @@ page and their rows of ``signoff/pending`` name the case.
      - The blocking window opens after settling, checked on the phasors of
        two successive windows (bench methods, blocking window after
        settling).
-     - Pending row ``ctg_sg13g2:spec:im3`` and its neighbours. Not built
-       yet.
+     - ``test_blocking_prints_only_settle_error_above_one_percent``,
+       ``test_blocking_refuses_an_unsettled_low_run`` and the settling of
+       every blocking run (0.30% at ss_hot).
    * - S2
      - A reference that filters both beats by the measured response hides
        the leakage of the rejected beat, so the three-tone rows cannot show
@@ -151,14 +168,16 @@ page and their rows of ``signoff/pending`` name the case.
      - serious
      - The lower pair's own noise is added to the TX-carried term (bench
        methods, lower-pair noise).
-     - Pending row ``ctg_sg13g2:spec:inr``. Not built yet.
+     - ``test_blocking_noiseless_lower_pair_adds_nothing``, the lower-pair
+       share printed by `blocking` (0.5% of the channel noise at ss_hot)
+       and the transient-noise study.
    * - S5
      - The multiplier current flows in through ``im3_p`` and ``im3_n`` and
        bypasses ``vdd``, so ``idd_ma`` can read 9 mA for an 11 mA block.
      - serious
      - ``idd_ma`` counts the currents entering ``im3_p`` and ``im3_n``, and
        the output DC current is printed (bench methods, supply current).
-     - Pending row ``ctg_sg13g2:spec:supply_current``. Not built yet.
+     - ``test_blocking_supply_current_counts_the_output_current``.
 
 Review of the changes
 ---------------------
@@ -183,8 +202,7 @@ figures below are the reviewer's arithmetic.
      - serious
      - Only the lower pair's own device contributions are added, and the
        transient-noise study injects the term from its own source.
-     - A deck whose lower pair is a noiseless controlled source must add
-       about nothing. Not built yet.
+     - ``test_blocking_noiseless_lower_pair_adds_nothing``.
    * - C2
      - If the rule counted only the gates of configured groups, a block
        ring around the squarer and unconfigured stages would pass. A
@@ -212,12 +230,121 @@ figures below are the reviewer's arithmetic.
      - minor
      - Complex phasors of two windows must agree within 1%, the bench
        prints no blocking figure otherwise, and the window opens at 100 ns.
-     - Blocking bench with the window at 30 ns at ss_hot must fail. Not
-       built yet.
+     - ``test_settled_limit_is_one_percent_of_the_later_phasor`` (in phase
+       and in quadrature) and the two settling tests of the blocking script.
    * - C5
      - The longer settled runs push the simulations of one kit past their
        30 core-minutes, and the three-tone bench past its 3 minutes.
      - minor
      - Budget declared open and to be closed from the measured time point
        cost when the benches are written.
-     - Two-core timing of ``.ci/run`` once the benches exist. Not built yet.
+     - ``studies/bench_cost/run.py`` and the two-core timing of ``.ci/run``.
+
+Later findings of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The squarer's gain had been taken from the long-channel law. On the
+       kit model the 24 um / 0.18 um device gives about 32 dB of
+       devices-alone INR at ss_hot, not 40.6 dB.
+     - serious
+     - The squarer is sized from the kit model over width, length, current
+       and coupling capacitance (96 um / 0.13 um at about 0.25 mA a
+       device).
+     - ``studies/squarer_sizing/sweep.py``, and the bench's INR compared
+       with the sweep's figure plus the later noise (36.3 against 36.6 dB
+       at ss_hot, SG13G2 design report).
+   * - R12
+     - In ``ACBDDBCA`` the main and dummy sets have equal centroids but
+       unequal second moments, and the main units sit at the row ends.
+     - serious
+     - A 16-unit ordering and enough end dummies.
+     - Centroid report and its cases. Not built yet.
+   * - B1
+     - At the first recast ceilings the simulations of both kits took 103
+       to 123 of the 120 core-minutes.
+     - serious
+     - Shares set from counted runs.
+     - ``studies/bench_cost/run.py``: about 19 core-minutes for SG13G2.
+   * - B2
+     - The 30 s ceiling of a 200 ns run was below its measured cost.
+     - serious
+     - Shares from the instance count, merge drops idle instances.
+     - Blocking runs of the schematic take 29 to 34 s a corner. The merge
+       is not built yet.
+   * - B3
+     - The settling test bounds the earlier window, so at 20 ns of coupling
+       time constant it failed where the figure was accurate.
+     - serious
+     - Balun coupling with at most 16 ns at ss_hot.
+     - `ifresp` prints the coupling corner: 12.4 MHz at tt, 15.2 ns at
+       ss_hot. The blocking windows agree within 0.30% at ss_hot.
+   * - B4
+     - A merge that lost capacitors passed the sign-off's half rule.
+     - serious
+     - Every capacitor line copied unchanged.
+     - Merge pytest. Not built yet.
+   * - B5
+     - Merging by nets widened the squarer's mismatch spread.
+     - serious
+     - Fingers merged only within one schematic device.
+     - Merge pytest. Not built yet. Each squarer device is written as its
+       two layout units, so the merge keeps two instances a device.
+
+Cases found while building the benches
+--------------------------------------
+
+These were found by the one-off checks of the SG13G2 design report and were
+then reviewed with the other changes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With the TX leakage as two tones 2 MHz apart the IM3 sidebands stand
+       6 to 9 dB above what the `ier` formula predicts from
+       ``im3_comp_db``, so ``ier_db`` reads high: about 33.4 dB at ss_hot
+       against 36.1 dB printed.
+     - minor (stretch row)
+     - None yet. The formula is the plan's. A measurement of the error
+       with a modulated TX leakage in the blocking bench is open.
+     - ``studies/ier_two_tone/run.py``.
+   * - G2
+     - The plan's 80 ns `cmrr` runs read the beat while the squarer's gate
+       bias is still settling (a 3 mV step relaxing in about 100 ns), so
+       a mismatch sample read 2.5 dB high.
+     - serious
+     - Gate bias lines of 100 kohm, and 200 ns runs read from 150 ns.
+     - ``studies/bench_checks/run.py``.
+   * - G3
+     - A plain window lets the residue of the squarer's mean-current step
+       move the 2140 MHz phasor between the blocking windows by 0.86% at
+       ss_hot, close to the 1% refusal.
+     - minor
+     - Hann-weighted phasors, refused where a driven tone lies one bin
+       away.
+     - ``test_phasor_refuses_a_hann_window_with_a_tone_one_bin_away`` and
+       ``studies/bench_checks/run.py`` (0.30% with the Hann window).
+   * - G4
+     - The kit draws one length deviation for each instance, 1.5% of k for
+       a 0.13 um device, so with each squarer device as one instance at
+       about 0.35 mA, 5 of 16 mismatch samples read under 20 dB of CMRR.
+     - serious
+     - Each squarer device written as the two units that the quad places
+       apart, and the squarer current lowered to about 0.26 mA.
+     - ``cmrr_mismatch`` in ``signoff run``: 28.6 dB, worst of 20 samples.

@@ -28,7 +28,7 @@ The squarer quad of the cubic-term generator is described in
    gate = "rf_p"
    drain = "sq_main"
    source = "vss"
-   fingers = 4
+   fingers = 16
    size = "squarer"
 
    [match]

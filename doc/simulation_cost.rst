@@ -1,10 +1,13 @@
 Simulation cost
 ===============
 
-The time budget of CI gives an 80 ns blocking transient of the whole
-generator under 20 s of one core at every corner. This page gives the cost
-of one transient time point on the first extracted cell, the squarer quad
-``sqr`` on SG13G2, and what it implies for that budget.
+This page gives the cost of one transient time point on the first
+extracted cell, the squarer quad ``sqr`` on SG13G2, and what it implies
+for the time budget of CI. It was measured on the quad at its earlier size
+(24 um / 0.18 um a device, 8 fingers of 3 um, about 1 mA a device) and
+was not repeated after the quad was resized to 96 um / 0.13 um in two
+units of 16 fingers. The measured cost of the generator's own benches on
+its schematic is in the simulation budget of the SG13G2 design report.
 
 Deck and netlists
 -----------------

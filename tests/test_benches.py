@@ -168,6 +168,23 @@ def test_raw_refuses_bad_file(tmp_path, make, message):
         raw.read(make(tmp_path))
 
 
+def test_raw_refuses_a_name_given_twice(tmp_path):
+    path = write_raw(tmp_path / "plot.raw", "Transient Analysis", sample_vectors())
+    data = path.read_bytes().replace(b"\t2\tI(VSUP)\t", b"\t2\tv(out)\t")
+    path.write_bytes(data)
+    plot, found = raw.read(path)
+    assert np.array_equal(raw.vector(found, "time"), sample_vectors()["time"])
+    with pytest.raises(raw.RawError, match="given twice"):
+        raw.vector(found, "v(out)")
+
+
+def test_raw_keeps_a_name_that_holds_spaces(tmp_path):
+    path = write_raw(tmp_path / "plot.raw", "Transient Analysis", sample_vectors())
+    path.write_bytes(path.read_bytes().replace(b"\tI(VSUP)\t", b"\tnr1_body thermal noise\t"))
+    plot, found = raw.read(path)
+    assert np.array_equal(raw.vector(found, "nr1_body thermal noise"), sample_vectors()["I(VSUP)"])
+
+
 def test_raw_vector_names_the_missing_vector():
     with pytest.raises(raw.RawError, match=r"no vector v\(in\)"):
         raw.vector({"v(out)": np.zeros(2)}, "v(in)")
@@ -591,8 +608,15 @@ def test_ifresp_figures_of_two_high_and_two_low_poles(tmp_path):
 def test_ifresp_balun_corner_of_a_one_pole_network(tmp_path):
     ifresp_folder(tmp_path)
     values = ifresp.figures(tmp_path)
-    assert values["balun_corner_mhz"] == pytest.approx(BALUN_HZ / 1e6, rel=1e-3)
-    assert values["balun_tau_ns"] == pytest.approx(1e9 / (2 * math.pi * BALUN_HZ), rel=1e-3)
+    assert values["balun_corner_mhz"] == pytest.approx(BALUN_HZ / 1e6, rel=0.01)
+    assert values["balun_tau_ns"] == pytest.approx(1e9 / (2 * math.pi * BALUN_HZ), rel=0.01)
+
+    # read against the value at 157.5 MHz, which a one-pole network reaches to 0.3%
+    def coupling(frequency):
+        return frequency / math.hypot(frequency, BALUN_HZ)
+
+    reference = crossing(coupling, coupling(157.5e6) / math.sqrt(2), 1e6, 157.5e6)
+    assert values["balun_corner_mhz"] == pytest.approx(reference / 1e6, rel=1e-3)
 
 
 @pytest.mark.parametrize("slope", [4e-9, -4e-9], ids=["rising", "falling"])
@@ -642,7 +666,7 @@ def test_ifresp_refuses_an_undriven_sweep(tmp_path):
 # common-mode rejection
 
 def write_beat(path, beat):
-    time = record(80e-9)
+    time = record(200e-9)
     difference = tone(time, beat * np.exp(-0.8j), BEAT_HZ)
     common = 0.55 + 0.02 * np.cos(2 * np.pi * TX_HZ * time) + 0.003 * np.cos(2 * np.pi * CW_HZ * time)
     write_raw(path, "Transient Analysis (linearized)", {

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""One-off checks of the bench windows: cmrr's 80 ns run against a 200 ns run, and the blocking
-windows read with and without the Hann weighting.
+"""One-off checks of the bench windows: the cmrr beat read from 30, 150 and 350 ns of one 400 ns
+run, and the blocking windows read with and without the Hann weighting.
 
 usage: studies/bench_checks/run.py [--seeds 20,7] [--folder build/bench_checks]
 """
@@ -20,7 +20,8 @@ import kit  # noqa: E402
 import raw  # noqa: E402
 import tones  # noqa: E402
 
-LONG = (("tran 10p 80n 0 10p", "tran 10p 200n 0 10p"),)
+LONG = (("tran 10p 200n 0 10p", "tran 10p 400n 0 10p"),)
+WINDOWS = {"plan_80ns": (30e-9, 80e-9), "bench_200ns": (150e-9, 200e-9), "long_400ns": (350e-9, 400e-9)}
 
 
 def beat(folder, name, window):
@@ -35,18 +36,13 @@ def main():
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "bench_checks")
     args = parser.parse_args()
 
-    # cmrr: the 80 ns run with its window from 30 ns against 200 ns with the window from 150 ns
+    # cmrr: one 400 ns run a sample, read where the plan's 80 ns run, the bench's 200 ns run and a longer one end
     for seed in [int(seed) for seed in args.seeds.split(",")]:
-        short = args.folder / f"cmrr_short_{seed}"
-        long = args.folder / f"cmrr_long_{seed}"
-        kit.run(ROOT / "benches" / "cmrr.sp", short, "tt", seed=seed)
-        kit.run(ROOT / "benches" / "cmrr.sp", long, "tt", seed=seed, replace=LONG)
-        values = []
-        for folder, window in ((short, cmrr.WINDOW), (long, (150e-9, 200e-9))):
-            values.append(20 * math.log10(beat(folder, "tran_dm.raw", window) / beat(folder, "tran_cm.raw", window)))
-        print(f"cmrr_sample_{seed}_80ns_db = {values[0]:.3f}")
-        print(f"cmrr_sample_{seed}_200ns_db = {values[1]:.3f}")
-        print(f"cmrr_sample_{seed}_difference_db = {values[0] - values[1]:.3f}")
+        folder = args.folder / f"cmrr_{seed}"
+        kit.run(ROOT / "benches" / "cmrr.sp", folder, "tt", seed=seed, replace=LONG)
+        for name, window in WINDOWS.items():
+            value = 20 * math.log10(beat(folder, "tran_dm.raw", window) / beat(folder, "tran_cm.raw", window))
+            print(f"cmrr_sample_{seed}_{name}_db = {value:.3f}")
 
     # blocking at ss_hot: the settling test with and without the Hann weighting
     folder = args.folder / "blocking_ss_hot"

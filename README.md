@@ -9,9 +9,13 @@ matches. Placement and routing use laygo2 templates and grids, and every
 device and the GDS are drawn with klayout.db. No kit cell or PCell is placed.
 
 The first release proves the library on the multistage cubic-term generator of
-an IM3-cancelling receiver, laid out on SG13G2 and SKY130. The squarer quad
-(`sqr`) is drawn on SG13G2 and signed off for DRC, LVS and extraction. The
-SKY130 kit module and the generator itself are not built yet. What is still
+an IM3-cancelling receiver, laid out on SG13G2 and SKY130. On SG13G2 the
+generator is designed at the schematic level (`schematics/sg13g2/ctg.spice`),
+and its benches meet every binding row of the specification on that schematic
+at the three corners and over the mismatch samples, apart from the three-tone
+rows, whose bench is not written. Its layout does not exist yet, so no row is
+met after extraction. The squarer quad (`sqr`) is drawn on SG13G2 and passes
+DRC, LVS and extraction. The SKY130 kit module is not built yet. What is still
 open is listed in `signoff/pending`.
 
 ## Commands
@@ -51,7 +55,8 @@ prints `signoff/pending`, and fails when any sign-off run fails.
 | `sizes/` | device sizes for each kit |
 | `schematics/` | SPICE schematics for LVS, written apart from the layouts |
 | `rules/` | the project's own layout rules (guard ring rule) |
+| `benches/` | ngspice benches of the generator and their post-processing scripts |
 | `signoff/` | sign-off configurations, the locked specification and the pending list |
 | `studies/` | decks and scripts of recorded studies that CI does not run |
-| `doc/` | library manual, design reports and the design review table |
+| `doc/` | library manual, bench methods, design reports and the design review table |
 | `tests/` | pytest cases, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
