@@ -142,14 +142,15 @@ def operating_point(folder):
 
 
 def figures(folder):
-    """name: value of every figure, or only settle_error when the IM3 of either run has not settled."""
+    """name: value of every figure; only settle_error when the peak run has not settled, and no
+    compression figure when the low run has not."""
     tone = conversion(folder)
     rest = operating_point(folder)
     settle = settling(tone["early"], tone["im3"])
     settle_low = settling(tone["early_low"], tone["im3_low"])
-    if not (tones.settled(tone["early"], tone["im3"], SETTLE_LIMIT)
-            and tones.settled(tone["early_low"], tone["im3_low"], SETTLE_LIMIT)):
-        return {"settle_error": max(settle, settle_low)}
+    if not tones.settled(tone["early"], tone["im3"], SETTLE_LIMIT):
+        return {"settle_error": settle}
+    low_settled = tones.settled(tone["early_low"], tone["im3_low"], SETTLE_LIMIT)
 
     density = noise(folder)
     im3 = abs(tone["im3"])
@@ -167,15 +168,11 @@ def figures(folder):
     noise_power = BANDWIDTH_HZ * (carried + density["out"])
     inr = im3**2 / 2 / noise_power
 
-    deviation = 20 * math.log10(im3 / (abs(tone["im3_low"]) * 10 ** (3 * LOW_DB / 20)))
-    error = ENVELOPE_VARIANCE * IN_CHANNEL * (1 - 10 ** (-abs(deviation) / 20)) ** 2
-    return {
+    values = {
         "inr_db": 10 * math.log10(inr),
         "im3_ua": im3 * 1e6,
-        "im3_comp_db": abs(deviation),
         "idd_ma": tone["idd"] * 1e3,
         "iout_dc_ma": tone["iout"] * 1e3,
-        "ier_db": -10 * math.log10(1 / inr + error),
         "settle_pct": settle * 100,
         "settle_low_pct": settle_low * 100,
         "beat_if_mv": beat * 1e3,
@@ -192,6 +189,15 @@ def figures(folder):
         "noise_share_lower_pct": 100 * tx_gain**2 * (density["lower_160"] + density["lower_4120"]) * BANDWIDTH_HZ / noise_power,
         "noise_share_out_pct": 100 * density["out"] * BANDWIDTH_HZ / noise_power,
     }
+    if not low_settled:
+        return {**values, "settle_low_error": settle_low}
+
+    # complex deviation from the cubic extrapolation, so that a rotation of the IM3 counts too
+    deviation = abs(1 - tone["im3"] / (tone["im3_low"] * 10 ** (3 * LOW_DB / 20)))
+    error = ENVELOPE_VARIANCE * IN_CHANNEL * deviation**2
+    values["im3_comp_db"] = -20 * math.log10(1 - deviation) if deviation < 1 else math.inf
+    values["ier_db"] = -10 * math.log10(1 / inr + error)
+    return values
 
 
 def main(argv=None):

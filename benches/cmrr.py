@@ -15,7 +15,12 @@ import tones  # noqa: E402
 
 BEAT_HZ = 80e6
 DRIVEN = (1980e6, 2060e6)
+EARLY = (100e-9, 150e-9)
 WINDOW = (150e-9, 200e-9)
+# the differential beat must settle within 1%, and the common-mode beat within 0.3% of the
+# differential one, which bounds the error of a 20 dB reading to about 0.3 dB
+DIFFERENTIAL_LIMIT = 0.01
+COMMON_LIMIT = 0.003
 
 
 class CmrrError(ValueError):
@@ -23,24 +28,30 @@ class CmrrError(ValueError):
 
 
 def beat(folder, name):
+    """Beat phasors at if_p, if_n of the earlier and the later window."""
     path = Path(folder) / name
     plot, vectors = raw.read(path)
     if not plot.startswith("Transient Analysis"):
         raise CmrrError(f"{path}: holds the plot '{plot}', not a transient")
     time = raw.vector(vectors, "time", path)
     intermediate = raw.vector(vectors, "v(xdut.if_p)", path) - raw.vector(vectors, "v(xdut.if_n)", path)
-    return abs(tones.phasor(time, intermediate, BEAT_HZ, *WINDOW, driven=DRIVEN))
+    return [tones.phasor(time, intermediate, BEAT_HZ, *span, driven=DRIVEN) for span in (EARLY, WINDOW)]
 
 
 def figures(folder):
-    differential = beat(folder, "tran_dm.raw")
-    common = beat(folder, "tran_cm.raw")
-    if differential == 0:
+    """cmrr_db and the beats, or only settle_error when either beat has not settled."""
+    differential_early, differential = beat(folder, "tran_dm.raw")
+    common_early, common = beat(folder, "tran_cm.raw")
+    if abs(differential) == 0:
         raise CmrrError("the differential drive gives no beat at if_p, if_n")
-    if common == 0:
+    if abs(common) == 0:
         raise CmrrError("the common-mode beat is exactly zero, which no circuit gives")
-    return {"cmrr_db": 20 * math.log10(differential / common), "beat_dm_mv": differential * 1e3,
-            "beat_cm_mv": common * 1e3}
+    moved = max(abs(differential - differential_early) / DIFFERENTIAL_LIMIT,
+                abs(common - common_early) / COMMON_LIMIT) / abs(differential)
+    if moved >= 1:
+        return {"settle_error": moved}
+    return {"cmrr_db": 20 * math.log10(abs(differential) / abs(common)), "beat_dm_mv": abs(differential) * 1e3,
+            "beat_cm_mv": abs(common) * 1e3}
 
 
 def main(argv=None):

@@ -32,18 +32,20 @@ at 2060 MHz with 20 mV, both differential peak. The IM3 current is the
 differential output current ``i(im3_p) - i(im3_n)``, as the switching pair
 commutates it, and every output noise density in the benches is taken of
 the same difference, so the interference to noise does not depend on this
-choice.
+choice. The ``feedthrough`` bench takes the same difference.
 
 A tone is read as the complex amplitude of one frequency over a window of
 the linearized record, with the samples weighted by a Hann window. The
 script refuses a window that does not hold a whole number of periods of the
-tone and of every driven tone. Every product of the two blockers lies on
-the 80 MHz grid, four bins apart at the 50 ns windows, so the Hann window
-reads each tone exactly. It keeps the slowly settling residue of the
+tone and of every driven tone. The products of the two blockers lie on a
+20 MHz grid, and the bins next to 2140, 1900 and 80 MHz hold only products
+of an order above 40, so the Hann window reads each tone exactly. It keeps the slowly settling residue of the
 squarer's mean-current step out of the bin (0.30% between the two blocking
 windows at ss_hot, against 0.86% with a plain window, in the one-off check
 of the SG13G2 design report). A tone one bin away would be read at half
-its amplitude, so the script refuses such a window.
+its amplitude, so the script refuses such a window. The three-tone bench of
+the plan has its tones one bin apart and must read with the plain window,
+which its whole-period windows allow.
 
 blocking
 --------
@@ -63,7 +65,9 @@ The deck runs, in one ngspice process at one corner:
 The 2140 MHz phasors of the windows 100 to 150 ns and 150 to 200 ns must
 differ by less than 1% of the later one. Otherwise the script prints
 ``settle_error`` and no other figure, so every blocking row fails. The same
-rule holds in ``feedthrough``.
+rule holds in ``feedthrough``. When only the run 10 dB lower has not
+settled, the script prints ``settle_low_error`` in place of
+``im3_comp_db`` and ``ier_db``, and the other figures stand.
 
 The CW conversion is the 2140 MHz output over the 80 MHz beat at ``if_p``,
 ``if_n``, and the TX conversion is the 1900 MHz output over the same beat,
@@ -78,10 +82,11 @@ of three terms:
 
 The squarer devices' share of the ``if_p``, ``if_n`` density is scaled by
 the ratio of the mean to the rest transconductance of a replica device. Two
-replicas of one squarer device are driven with the gate waveform of ``g_p``
-offset by 1 mV either way, with their drains on the squarer drain node
-``sd``, and their current difference over the window against its value at
-rest gives the ratio. The lower pair's own noise is the sum of the shares
+replicas of one squarer device, on nodes of their own, have their gates
+driven by controlled sources with the waveform of ``g_p`` offset by 1 mV
+either way and their drains held at the voltage of the squarer drain node
+``sd``, so they draw nothing from the circuit. Their current difference
+over the window against its value at rest gives the ratio. The lower pair's own noise is the sum of the shares
 of its two devices and its two source resistors at its drains, divided by
 the squared transfer at the same frequency, so the interstage noise that
 reaches the drains through the lower pair is not counted twice.
@@ -96,7 +101,8 @@ reaches the drains through the lower pair is not counted twice.
    * - ``im3_ua``
      - amplitude of the 2140 MHz output current
    * - ``im3_comp_db``
-     - magnitude of the peak IM3's deviation from the low run times 30 dB
+     - ``-20 log10(1 - d)``, d being the magnitude of the complex deviation
+       of the peak IM3 phasor from the low run's phasor times 30 dB
    * - ``idd_ma``
      - mean current into ``vdd`` plus the mean currents entering
        ``im3_p`` and ``im3_n``, later window
@@ -120,11 +126,16 @@ reaches the drains through the lower pair is not counted twice.
      - shares of the TX-carried interstage noise, the lower pair noise and
        the output noise in the channel
 
-The compression error of the ``ier`` row takes the IM3 gain as falling in
-proportion to the instantaneous TX power, with the fall at peak given by
-``im3_comp_db``. For a WCDMA-modulated TX leakage with a normalised envelope
-power variance of 0.1 and 60% of the regrowth in the channel, the error
-power is 0.06 times the square of that fall, relative to the IM3 power.
+The compression deviation d equals the fall of the IM3 magnitude for a pure
+compression and grows with any rotation of the phasor, so ``im3_comp_db``
+reads a pure compression of x dB as x dB. The compression error of the
+``ier`` row takes the IM3 gain as falling in proportion to the
+instantaneous TX power, with the fall at peak given by d. For a
+WCDMA-modulated TX leakage with a normalised envelope power variance of 0.1
+and 60% of the regrowth in the channel (finding R6 of the plan's review),
+the error power is 0.06 d2 relative to the IM3 power. A two-tone run of the
+SG13G2 design report shows that this formula reads the error 6 to 9 dB
+low.
 
 cmrr
 ----
@@ -134,7 +145,11 @@ in antiphase, and once in common mode, each pin carrying the full level.
 Each run lasts 200 ns, and the 80 MHz beat at ``if_p``, ``if_n`` is read
 from 150 to 200 ns. The plan's 80 ns runs read from 30 ns, while the
 squarer's gate bias is still settling, and on the worst mismatch sample they
-read 2.5 dB high. ``cmrr_db`` is the differential beat over the
+read 2.5 dB high. Both beats are also read from 100 to 150 ns: the
+differential beat must move by less than 1% of itself and the common-mode
+beat by less than 0.3% of the differential beat, which bounds the error of
+a 20 dB reading to about 0.3 dB. Otherwise the script prints
+``settle_error`` and no figure. ``cmrr_db`` is the differential beat over the
 common-mode beat. Both runs of one mismatch sample share the sample's
 draws.
 

@@ -258,7 +258,7 @@ def test_settled_limit_is_one_percent_of_the_later_phasor(direction):
 
 BLOCKING = {
     "gain": 0.01, "a1": 1.0, "a3": 0.0, "beat": 0.2, "beat_phase": 0.4,
-    "residue": 0.0, "low_residue": 0.0, "low_db": 30.0,
+    "residue": 0.0, "low_residue": 0.0, "low_db": 30.0, "low_degrees": 0.0,
     "vdd_ma": 9.0, "output_ma": (1.0, 1.0),
     "replica_rest": 1e-3, "gm_ratio": 1.5, "gate": (0.0652, 0.0073), "balun_rest": 0.2e-3, "balun_shift": -0.3e-3,
     "inr_db": 40.0, "shares": {"out": 0.25, "cw": 0.125, "tx": 0.5, "lower": 0.125},
@@ -362,7 +362,7 @@ def write_blocking_transients(folder, case):
         "v(xdut.if_n)": 0.55 - intermediate / 2, "v(xdut.if_p)": 0.55 + intermediate / 2,
         "v(xdut.xbal.bg_n)": 0.45 - balun / 2, "v(xdut.xbal.bg_p)": 0.45 + balun / 2, "v(xdut.xsq.g_p)": gate})
 
-    low_im3 = im3_phasor(case) * 10 ** (-case["low_db"] / 20)
+    low_im3 = im3_phasor(case) * 10 ** (-case["low_db"] / 20) * np.exp(1j * math.radians(case["low_degrees"]))
     output = tone(time, low_im3, IM3_HZ) + tone(time, 3 * low_im3, IMAGE_HZ) + tone(time, 1e-4, TX_HZ)
     output += early * tone(time, case["low_residue"] * low_im3, IM3_HZ)
     intermediate = 0.1 * intermediate
@@ -400,11 +400,22 @@ def test_blocking_prints_the_figures_below_one_percent(tmp_path, direction):
     assert values["inr_db"] == pytest.approx(40, abs=1e-6)
 
 
-def test_blocking_refuses_an_unsettled_low_run(tmp_path):
-    blocking_folder(tmp_path, low_residue=0.02)
+@pytest.mark.parametrize("direction", [1, 1j], ids=["in_phase", "quadrature"])
+def test_blocking_withholds_compression_of_an_unsettled_low_run(tmp_path, direction):
+    blocking_folder(tmp_path, low_residue=0.0101 * direction)
     values = blocking.figures(tmp_path)
-    assert "settle_error" in values
-    assert "im3_comp_db" not in values
+    assert values["settle_low_error"] == pytest.approx(0.0101, rel=1e-6)
+    assert "im3_comp_db" not in values and "ier_db" not in values
+    assert values["inr_db"] == pytest.approx(40, abs=1e-6)
+    assert values["idd_ma"] == pytest.approx(11, abs=1e-9)
+
+
+def test_blocking_gives_compression_of_a_low_run_just_settled(tmp_path):
+    blocking_folder(tmp_path, low_residue=0.0099)
+    values = blocking.figures(tmp_path)
+    assert "settle_low_error" not in values
+    assert values["settle_low_pct"] == pytest.approx(0.99, rel=1e-6)
+    assert values["im3_comp_db"] == pytest.approx(0, abs=1e-6)
 
 
 def test_blocking_supply_current_counts_the_output_current(tmp_path):
@@ -432,12 +443,22 @@ def test_blocking_tx_conversion_equals_the_scaled_one_without_a_cubic_term(tmp_p
     assert values["tx_conv_ms"] == pytest.approx(case["gain"] / 2 * TX_V * 1e3, rel=1e-6)
 
 
-@pytest.mark.parametrize("low_db,compression", [(30.0, 0.0), (30.5, 0.5), (29.5, 0.5)],
-                         ids=["exact", "low_run_low", "low_run_high"])
+@pytest.mark.parametrize("low_db,compression", [(30.0, 0.0), (29.5, 0.5), (30.5, -20 * math.log10(2 - 10 ** (0.5 / 20)))],
+                         ids=["exact", "peak_compressed", "peak_expanded"])
 def test_blocking_im3_compression_is_unsigned(tmp_path, low_db, compression):
     blocking_folder(tmp_path, low_db=low_db)
     values = blocking.figures(tmp_path)
     assert values["im3_comp_db"] == pytest.approx(compression, abs=1e-6)
+    assert values["im3_comp_db"] >= 0
+
+
+@pytest.mark.parametrize("degrees", [8.0, -8.0], ids=["ahead", "behind"])
+def test_blocking_im3_compression_counts_a_rotation(tmp_path, degrees):
+    blocking_folder(tmp_path, low_db=30.0 + 0.5, low_degrees=degrees)
+    values = blocking.figures(tmp_path)
+    deviation = abs(1 - 10 ** (0.5 / 20) * np.exp(-1j * math.radians(degrees)))
+    assert values["im3_comp_db"] == pytest.approx(-20 * math.log10(1 - deviation), abs=1e-6)
+    assert values["im3_comp_db"] > 1
 
 
 def test_blocking_inr_of_a_hand_case(tmp_path):
@@ -457,7 +478,7 @@ def test_blocking_inr_of_a_hand_case(tmp_path):
 
 
 def test_blocking_ier_adds_the_compression_error(tmp_path):
-    blocking_folder(tmp_path, inr_db=34.0, low_db=31.0)
+    blocking_folder(tmp_path, inr_db=34.0, low_db=29.0)
     values = blocking.figures(tmp_path)
     error = 0.1 * 0.6 * (1 - 10 ** (-1 / 20)) ** 2
     assert values["im3_comp_db"] == pytest.approx(1, abs=1e-6)
@@ -665,9 +686,10 @@ def test_ifresp_refuses_an_undriven_sweep(tmp_path):
 
 # common-mode rejection
 
-def write_beat(path, beat):
+def write_beat(path, beat, early=0.0):
+    """A settled beat, plus a residue that only the earlier window holds."""
     time = record(200e-9)
-    difference = tone(time, beat * np.exp(-0.8j), BEAT_HZ)
+    difference = tone(time, beat * np.exp(-0.8j), BEAT_HZ) + (time < 150e-9) * tone(time, early, BEAT_HZ)
     common = 0.55 + 0.02 * np.cos(2 * np.pi * TX_HZ * time) + 0.003 * np.cos(2 * np.pi * CW_HZ * time)
     write_raw(path, "Transient Analysis (linearized)", {
         "time": time, "v(xdut.if_n)": common - difference / 2, "v(xdut.if_p)": common + difference / 2})
@@ -682,6 +704,21 @@ def test_cmrr_is_the_ratio_of_dm_to_cm_beat(tmp_path, differential, common, expe
     assert values["cmrr_db"] == pytest.approx(expected, abs=1e-6)
     assert values["beat_dm_mv"] == pytest.approx(differential * 1e3, rel=1e-9)
     assert values["beat_cm_mv"] == pytest.approx(common * 1e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("dm_early,cm_early,settled", [
+    (0.0101 * 0.1, 0.0, False), (0.0099 * 0.1, 0.0, True),
+    (0.0, 0.00301 * 0.1, False), (0.0, 0.00299 * 0.1, True), (0.0, 0.00299j * 0.1, True)],
+    ids=["dm_over", "dm_under", "cm_over", "cm_under", "cm_under_quadrature"])
+def test_cmrr_refuses_beats_that_have_not_settled(tmp_path, dm_early, cm_early, settled):
+    write_beat(tmp_path / "tran_dm.raw", 0.1, early=dm_early * np.exp(-0.8j))
+    write_beat(tmp_path / "tran_cm.raw", 0.005, early=cm_early)
+    values = cmrr.figures(tmp_path)
+    if settled:
+        assert values["cmrr_db"] == pytest.approx(20 * math.log10(0.1 / 0.005), abs=1e-6)
+    else:
+        assert list(values) == ["settle_error"]
+        assert values["settle_error"] > 1
 
 
 def test_cmrr_refuses_a_zero_cm_beat(tmp_path):

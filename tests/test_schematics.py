@@ -35,32 +35,41 @@ def microns(text):
 
 
 def units(body, prefix):
-    return {name: size for name, size in devices(body).items() if re.fullmatch(rf"{prefix}\d+", name)}
+    return {name: size for name, size in devices(body).items() if re.fullmatch(rf"{prefix}\d*", name)}
 
 
-def test_squarer_units_agree_across_schematics_and_bench_replica():
+def total(found):
+    """One device's model, total width, length and fingers from its instances in parallel."""
+    sizes = set((model, length) for model, _, length, _ in found.values())
+    assert len(sizes) == 1, found
+    model, length = sizes.pop()
+    return model, sum(microns(width) for _, width, _, _ in found.values()), length, sum(
+        fingers for *_, fingers in found.values())
+
+
+def test_squarer_devices_agree_across_schematics_and_bench_replica():
     generator = subcircuits(CTG)
     quad = subcircuits(SQR)["sqr"]
     replica = subcircuits(BENCH_KIT)["squarer_unit"]
-    expected = set(units(quad, "XMA").values())
-    assert len(expected) == 1
+    expected = total(devices(replica))
     for body, prefix in ((generator["ctg_squarer"], "XMA"), (generator["ctg_squarer"], "XMB"),
-                         (generator["ctg_dummy"], "XMC"), (generator["ctg_dummy"], "XMD"),
-                         (quad, "XMA"), (quad, "XMB"), (quad, "XMC"), (quad, "XMD")):
+                         (generator["ctg_dummy"], "XMC"), (generator["ctg_dummy"], "XMD")):
         found = units(body, prefix)
-        assert len(found) == 2, f"{prefix} is not drawn as two units"
-        assert set(found.values()) == expected
-    assert set(devices(replica).values()) == expected
-    assert len(devices(replica)) == 2
+        assert len(found) == 1, f"{prefix} is not one instance in the generator"
+        assert total(found) == expected
+    for prefix in ("XMA", "XMB", "XMC", "XMD"):
+        found = units(quad, prefix)
+        assert len(found) == 2, f"{prefix} is not drawn as two units in the quad"
+        assert total(found) == expected
 
 
 def test_squarer_replica_is_one_eighth_of_a_device():
     bias = devices(subcircuits(CTG)["ctg_bias"])
     model, width, length, fingers = bias["XMRS"]
-    unit = next(iter(units(subcircuits(CTG)["ctg_squarer"], "XMA").values()))
-    assert (model, length) == (unit[0], unit[2])
-    assert microns(width) * 8 == pytest.approx(2 * microns(unit[1]))
-    assert fingers * 8 == 2 * unit[3]
+    device = total(units(subcircuits(CTG)["ctg_squarer"], "XMA"))
+    assert (model, length) == (device[0], device[2])
+    assert microns(width) * 8 == pytest.approx(device[1])
+    assert fingers * 8 == device[3]
 
 
 def test_named_nets_stay_in_the_top_cell():

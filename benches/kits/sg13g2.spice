@@ -1,5 +1,4 @@
-* bench replica of one squarer device, its two units as in schematics/sg13g2/ctg.spice
+* bench replica of one squarer device, the size of XMA in schematics/sg13g2/ctg.spice
 .subckt squarer_unit d g s b
-XM1 d g s b sg13_lv_nmos w=48u l=0.13u ng=16
-XM2 d g s b sg13_lv_nmos w=48u l=0.13u ng=16
+XM d g s b sg13_lv_nmos w=96u l=0.13u ng=32
 .ends

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""One-off checks of the bench windows: the cmrr beat read from 30, 150 and 350 ns of one 400 ns
-run, and the blocking windows read with and without the Hann weighting.
+"""One-off checks of the benches: the cmrr beat read from 30, 150 and 350 ns of one 400 ns run,
+the blocking windows read with and without the Hann weighting, and the blocking IM3 with and
+without the replica squarer devices.
 
 usage: studies/bench_checks/run.py [--seeds 20,7] [--folder build/bench_checks]
 """
@@ -21,6 +22,7 @@ import raw  # noqa: E402
 import tones  # noqa: E402
 
 LONG = (("tran 10p 200n 0 10p", "tran 10p 400n 0 10p"),)
+WITHOUT_REPLICAS = (("xrp rep_dp rep_gp 0 0 squarer_unit\nxrn rep_dn rep_gn 0 0 squarer_unit", "rrp rep_dp 0 1k\nrrn rep_dn 0 1k"),)
 WINDOWS = {"plan_80ns": (30e-9, 80e-9), "bench_200ns": (150e-9, 200e-9), "long_400ns": (350e-9, 400e-9)}
 
 
@@ -55,6 +57,15 @@ def main():
                        for span in (blocking.EARLY, blocking.LATE))
         print(f"settle_{name}_pct = {abs(late - early) / abs(late) * 100:.3f}")
         print(f"im3_{name}_ua = {abs(late) * 1e6:.4f}")
+
+    # the replicas copy node voltages through controlled sources, so taking them out must not move the IM3
+    bare = args.folder / "blocking_ss_hot_without_replicas"
+    kit.run(ROOT / "benches" / "blocking.sp", bare, "ss_hot", replace=WITHOUT_REPLICAS)
+    plot, vectors = raw.read(bare / "tran_peak.raw")
+    alone = tones.phasor(vectors["time"], vectors["i(vop)"] - vectors["i(von)"], blocking.IM3_HZ, *blocking.LATE,
+                         driven=blocking.DRIVEN)
+    print(f"im3_without_replicas_ua = {abs(alone) * 1e6:.4f}")
+    print(f"replica_effect_pct = {abs(alone - late) / abs(late) * 100:.4f}")
 
 
 if __name__ == "__main__":
