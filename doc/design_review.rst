@@ -297,8 +297,8 @@ Later findings of the plan
      - Merging by nets widened the squarer's mismatch spread.
      - serious
      - Fingers merged only within one schematic device.
-     - Merge pytest. Not built yet. Each squarer device is written as its
-       two layout units, so the merge keeps two instances a device.
+     - Merge pytest. Not built yet. Each squarer device is one instance
+       of the schematic, so the merge will keep one instance a device.
 
 Cases found while building the benches
 --------------------------------------
@@ -345,6 +345,118 @@ then reviewed with the other changes below.
        a 0.13 um device, so with each squarer device as one instance at
        about 0.35 mA, 5 of 16 mismatch samples read under 20 dB of CMRR.
      - serious
-     - Each squarer device written as the two units that the quad places
-       apart, and the squarer current lowered to about 0.26 mA.
-     - ``cmrr_mismatch`` in ``signoff run``: 28.6 dB, worst of 20 samples.
+     - The squarer current lowered to about 0.26 mA, each device kept as
+       one instance.
+     - ``cmrr_mismatch`` in ``signoff run``: 24.0 dB, worst of 20 samples.
+
+Review of the generator benches
+-------------------------------
+
+One reviewer who had no part in the work read the requirements, the plan,
+the bench methods page and a summary of the changes to the plan's methods
+(the Hann window, the longer cmrr runs and halved gate bias lines, the
+reference current outside ``idd_ma``, the differential IM3 current, the
+settling of both blocking runs, the ier formula, the squarer cascode and
+resistor tails, the squarer devices as layout units, the referral of the
+lower pair's noise and the balun corner). The reviewer ran no simulation.
+The figures in the failing cases are the reviewer's arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Counting two transients in every cmrr run at the plan's 35 s a
+       200 ns run, cmrr takes 30 core-minutes a kit and CI ends near
+       77 minutes.
+     - serious
+     - None. The measured cmrr run, both transients, takes 23 to 25 s on
+       the schematic, so cmrr takes 10.1 and all benches 15.4
+       core-minutes. The extracted netlist will cost more, and the budget
+       is measured again when it exists.
+     - ``studies/bench_cost/run.py`` and the two-core timing of
+       ``.ci/run``.
+   * - V2
+     - The bench methods page still described 80 ns cmrr runs, and cmrr had
+       no settling test, so a sample at 18.5 dB could read above 20 dB.
+     - serious
+     - Page corrected. Both beats are read from 100 ns as well: the
+       differential beat must move by less than 1% and the common-mode beat
+       by less than 0.3% of the differential beat.
+     - ``test_cmrr_refuses_beats_that_have_not_settled`` and
+       ``studies/bench_checks/run.py``.
+   * - V3
+     - The three-tone windows hold a driven tone one bin from the IM3, which
+       the Hann rule refuses, so the three-tone rows could never be read.
+     - serious
+     - The three-tone bench reads with the plain window, which its
+       whole-period windows allow (bench methods).
+     - ``test_phasor_separates_tones_4_mhz_apart_in_250_ns`` (plain window,
+       within 0.01 dB). The three-tone bench is not built yet.
+   * - V4
+     - Writing each squarer device as its two layout units narrows the
+       modelled mismatch by about 2.5 dB of CMRR, while the plan judges the
+       mismatch rows on one instance a device.
+     - serious
+     - Each squarer device is one instance again. ``cmrr_mismatch`` reads
+       24.0 dB, worst of 20 samples.
+     - ``test_squarer_devices_agree_across_schematics_and_bench_replica``
+       and ``signoff run``.
+   * - V5
+     - ``im3_comp_db`` compared magnitudes only, so a peak IM3 0.5 dB low and
+       rotated by 8 degrees read 0.5 dB where its deviation is 1.38 dB.
+     - serious
+     - The deviation is the magnitude of the complex difference from the
+       extrapolated phasor, given as ``-20 log10(1 - d)``.
+     - ``test_blocking_im3_compression_counts_a_rotation`` and
+       ``test_blocking_im3_compression_is_unsigned``.
+   * - V6
+     - The ier formula is optimistic, and its 60% in-channel share is not in
+       the plan's specification.
+     - minor
+     - The share is finding R6 of the plan's review. The complex deviation
+       of V5 is used, but it moves the error by under 1% in this design, so
+       the shortfall stays open as G1.
+     - ``studies/ier_two_tone/run.py``.
+   * - V7
+     - If the replica squarer devices hung on ``sd`` they would double the
+       current there and the beat.
+     - serious if so built
+     - None needed: the replicas sit on nodes of their own, driven by
+       controlled sources. The page now says so.
+     - ``studies/bench_checks/run.py`` (IM3 with and without the
+       replicas).
+   * - V8
+     - The differential-current convention must hold for the mixer noise of
+       the plan and for the feedthrough denominator.
+     - minor
+     - ``feedthrough`` takes the same difference, as the page states. The
+       mixer noise of the plan's 2 uA floor is read as a density of the same
+       difference.
+     - ``test_feedthrough_rejection_is_referred_to_1_mv``.
+   * - V9
+     - Halving the gate bias lines raises their noise, by about 0.4 dB of
+       INR by the reviewer's estimate.
+     - minor
+     - None. The INR at ss_hot fell by 0.08 dB (36.73 to 36.65 dB, two
+       ``signoff sim`` runs of 2026-12-20).
+     - The bias lines' share of the interstage noise in the SG13G2 design
+       report.
+   * - V10
+     - A settling failure of the low run withheld every blocking figure,
+       where it concerns only the compression.
+     - minor
+     - Only ``im3_comp_db`` and ``ier_db`` are withheld.
+     - ``test_blocking_withholds_compression_of_an_unsettled_low_run``.
+
+The reviewer also found the page's statement that the blockers' products
+lie on the 80 MHz grid wrong (they lie on a 20 MHz grid, with only products
+of an order above 40 next to the bins read). The page is corrected. The
+reviewer asked that the guard ring rule be checked against the new cascode.
+The cascode is not part of ``sqr``, and the rule passes on the quad and
+catches the removed-ring fault in ``signoff run``.

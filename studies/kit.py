@@ -9,6 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "schematics" / "sg13g2" / "ctg.spice"
 BENCH_KIT = ROOT / "benches" / "kits" / "sg13g2.spice"
 
+# the simulator options of the sign-off configuration
+OPTIONS = "reltol=1e-4"
+
 # process, supply, temperature, resistor and capacitor corner, as in the locked specification
 CORNERS = {
     "tt": ("tt", 1.20, 27.0, "typ", "typ"),
@@ -38,7 +41,7 @@ def header(corner, seed=None):
     folder = models() / "models"
     tail = "_mismatch" if seed else ""
     lines = [f".lib {folder}/cornerMOSlv.lib mos_{process}{tail}", f".lib {folder}/cornerRES.lib res_{res}{tail}",
-             f".lib {folder}/cornerCAP.lib cap_{cap}{tail}", f".option seed={seed or 1}", f".temp {temp}",
+             f".lib {folder}/cornerCAP.lib cap_{cap}{tail}", f".option seed={seed or 1} {OPTIONS}", f".temp {temp}",
              f".param vdd={vdd}", f".include {SCHEMATIC}", f".include {BENCH_KIT}"]
     return "\n".join(lines) + "\n"
 

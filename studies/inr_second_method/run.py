@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Interference to noise by transient noise, against the blocking bench's method, at one corner.
 
-usage: studies/inr_second_method/run.py [--corner tt] [--folder build/inr_second_method]
+usage: studies/inr_second_method/run.py [--corner tt] [--folder build/inr_second_method] [--reuse]
 """
 
 import argparse
@@ -21,7 +21,7 @@ import tones  # noqa: E402
 
 STEP = 20e-12
 WINDOW = (0.2e-6, 4.2e-6)
-BAND_HZ = 10e6
+BAND_HZ = 19e6
 GUARD_BINS = 3
 
 
@@ -54,10 +54,10 @@ def band_density(frequency, power, centre):
     return float(np.mean(power[chosen])), int(np.count_nonzero(chosen))
 
 
-def calibrate(folder):
+def calibrate(folder, run):
     """Check the trnoise density formula on a one-ohm load."""
     na = 1e-3
-    kit.run(HERE / "calibrate.sp", folder / "calibrate", "tt", replace=(("na=1m", f"na={na}"),))
+    run(HERE / "calibrate.sp", folder / "calibrate", "tt", replace=(("na=1m", f"na={na}"),))
     plot, vectors = raw.read(folder / "calibrate" / "calibrate.raw")
     frequency, power = spectrum(vectors["time"], vectors["v(load)"], 0.2e-6, 2e-6)
     chosen = (frequency > 100e6) & (frequency < 3e9)
@@ -68,12 +68,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path, default=HERE.parents[1] / "build" / "inr_second_method")
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in the folder")
     args = parser.parse_args()
     folder = args.folder / args.corner
+    run = (lambda *arguments, **options: None) if args.reuse else kit.run
 
     # the bench's own figures at this corner
     bench = folder / "bench"
-    kit.run(HERE.parents[1] / "benches" / "blocking.sp", bench, args.corner)
+    run(HERE.parents[1] / "benches" / "blocking.sp", bench, args.corner)
     figures = blocking.figures(bench)
     if "inr_db" not in figures:
         raise kit.StudyError(f"the blocking bench did not settle: {figures}")
@@ -89,7 +91,7 @@ def main():
     inr_carried = abs(tone["im3"]) ** 2 / 2 / (blocking.BANDWIDTH_HZ * carried)
 
     # transfers from the test currents to if_p, if_n
-    kit.run(HERE / "transfer.sp", folder / "transfer", args.corner)
+    run(HERE / "transfer.sp", folder / "transfer", args.corner)
     plot, squarer = raw.read(folder / "transfer" / "transfer_squarer.raw")
     plot, intermediate = raw.read(folder / "transfer" / "transfer_if.raw")
     squarer_z = np.abs(squarer["v(xdut.if_p)"] - squarer["v(xdut.if_n)"])
@@ -98,16 +100,19 @@ def main():
     if_density = noise["lower_160"] / if_z[0] ** 2
 
     # transient noise under peak blocking
-    gain = calibrate(folder)
+    gain = calibrate(folder, run)
     values = (("squarer_na=1p", f"squarer_na={amplitude(squarer_density):.6g}"),
               ("if_na=1p", f"if_na={amplitude(if_density):.6g}"))
-    kit.run(HERE / "noise.sp", folder / "noise", args.corner, replace=values)
+    run(HERE / "noise.sp", folder / "noise", args.corner, replace=values)
     plot, vectors = raw.read(folder / "noise" / "noise_tran.raw")
     time = vectors["time"]
     output = vectors["i(vop)"] - vectors["i(von)"]
     im3 = abs(tones.phasor(time, output, blocking.IM3_HZ, *WINDOW, driven=blocking.DRIVEN))
     frequency, power = spectrum(time, output, *WINDOW)
     measured, bins = band_density(frequency, power, blocking.IM3_HZ)
+    offset = np.abs(frequency - blocking.IM3_HZ)
+    inner = float(np.mean(power[(offset <= BAND_HZ / 2) & (offset > GUARD_BINS * 0.25e6 * 1.01)]))
+    outer = float(np.mean(power[(offset > BAND_HZ / 2) & (offset <= BAND_HZ)]))
     inr_transient = im3**2 / 2 / (measured * blocking.BANDWIDTH_HZ)
 
     print(f"corner = {args.corner}")
@@ -125,6 +130,7 @@ def main():
     print(f"lower_density_4120_nv = {math.sqrt(noise['lower_4120']) * 1e9:.3f}")
     print(f"injected_lower_4120_nv = {math.sqrt(if_density) * if_z[2] * 1e9:.3f}")
     print(f"noise_bins = {bins}")
+    print(f"inner_over_outer_db = {10 * math.log10(inner / outer):.3f}")
     print(f"output_density_pa = {math.sqrt(measured) * 1e12:.4f}")
 
 
