@@ -18,9 +18,11 @@ DRIVEN = (1980e6, 2060e6)
 EARLY = (100e-9, 150e-9)
 WINDOW = (150e-9, 200e-9)
 # the differential beat must settle within 1%, and the common-mode beat within 0.3% of the
-# differential one, which bounds the error of a 20 dB reading to about 0.3 dB
+# differential one or 3% of itself, whichever is larger, which bounds the error of a reading
+# at or below 20 dB to about 0.3 dB
 DIFFERENTIAL_LIMIT = 0.01
 COMMON_LIMIT = 0.003
+COMMON_OWN_LIMIT = 0.03
 
 
 class CmrrError(ValueError):
@@ -46,8 +48,9 @@ def figures(folder):
         raise CmrrError("the differential drive gives no beat at if_p, if_n")
     if abs(common) == 0:
         raise CmrrError("the common-mode beat is exactly zero, which no circuit gives")
-    moved = max(abs(differential - differential_early) / DIFFERENTIAL_LIMIT,
-                abs(common - common_early) / COMMON_LIMIT) / abs(differential)
+    allowed = max(COMMON_LIMIT * abs(differential), COMMON_OWN_LIMIT * abs(common))
+    moved = max(abs(differential - differential_early) / (DIFFERENTIAL_LIMIT * abs(differential)),
+                abs(common - common_early) / allowed)
     if moved >= 1:
         return {"settle_error": moved}
     return {"cmrr_db": 20 * math.log10(abs(differential) / abs(common)), "beat_dm_mv": abs(differential) * 1e3,

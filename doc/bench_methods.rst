@@ -27,6 +27,11 @@ Common set-up
    * - ``im3_p``, ``im3_n``
      - ideal sources at half the supply, standing in for the switching pair
 
+Every simulation runs with a relative tolerance of 1e-4, set in the
+configuration's spice options. The IM3 is about 1% of each output's DC
+current, and at ngspice's default of 1e-3 an unrelated change to a deck
+moved it by 0.85%.
+
 Peak blocking is the TX leakage at 1980 MHz with 178 mV and the CW blocker
 at 2060 MHz with 20 mV, both differential peak. The IM3 current is the
 differential output current ``i(im3_p) - i(im3_n)``, as the switching pair
@@ -134,7 +139,7 @@ instantaneous TX power, with the fall at peak given by d. For a
 WCDMA-modulated TX leakage with a normalised envelope power variance of 0.1
 and 60% of the regrowth in the channel (finding R6 of the plan's review),
 the error power is 0.06 d2 relative to the IM3 power. A two-tone run of the
-SG13G2 design report shows that this formula reads the error 6 to 9 dB
+SG13G2 design report shows that this formula reads the error 4 to 9 dB
 low.
 
 cmrr
@@ -144,11 +149,12 @@ The two tones are applied once differentially, half the level on each pin
 in antiphase, and once in common mode, each pin carrying the full level.
 Each run lasts 200 ns, and the 80 MHz beat at ``if_p``, ``if_n`` is read
 from 150 to 200 ns. The plan's 80 ns runs read from 30 ns, while the
-squarer's gate bias is still settling, and on the worst mismatch sample they
-read 2.5 dB high. Both beats are also read from 100 to 150 ns: the
+squarer's gate bias is still settling, and on mismatch samples they read up
+to 3.3 dB high. Both beats are also read from 100 to 150 ns: the
 differential beat must move by less than 1% of itself and the common-mode
-beat by less than 0.3% of the differential beat, which bounds the error of
-a 20 dB reading to about 0.3 dB. Otherwise the script prints
+beat by less than 0.3% of the differential beat or 3% of itself, whichever
+is larger, which bounds the error of a reading at or below 20 dB to about
+0.3 dB. Otherwise the script prints
 ``settle_error`` and no figure. ``cmrr_db`` is the differential beat over the
 common-mode beat. Both runs of one mismatch sample share the sample's
 draws.

@@ -58,7 +58,7 @@ First review
        near 12.5 MHz, biased from a replica.
      - `blocking` at ss_hot and ff_cold (``im3_comp_db`` at most 0.19 dB,
        ``balun_gate_dc_mv`` at most 0.19 mV). The squarer's DC rise is
-       4.65 times the beat against 4.51 by hand
+       4.64 times the beat against 4.51 by hand
        (``studies/squarer_checks/run.py``).
    * - R4
      - A rule that only asks every gate to lie in some ring passes when the
@@ -86,7 +86,7 @@ First review
      - serious
      - `ier` stretch row, and a design target of 36 dB INR at ss_hot.
      - `blocking` prints ``ier_db``. The two-tone TX study
-       (``studies/ier_two_tone/run.py``) finds the formula 6 to 9 dB low,
+       (``studies/ier_two_tone/run.py``) finds the formula 4 to 9 dB low,
        entered below as G1.
    * - R7
      - An interstage that meets every `ifresp` row has 1.21 ns of delay at
@@ -274,7 +274,8 @@ Later findings of the plan
        to 123 of the 120 core-minutes.
      - serious
      - Shares set from counted runs.
-     - ``studies/bench_cost/run.py``: about 19 core-minutes for SG13G2.
+     - ``studies/bench_cost/run.py``: 15.4 to 16.4 core-minutes for the
+       SG13G2 schematic.
    * - B2
      - The 30 s ceiling of a 200 ns run was below its measured cost.
      - serious
@@ -317,8 +318,8 @@ then reviewed with the other changes below.
      - Covered by
    * - G1
      - With the TX leakage as two tones 2 MHz apart the IM3 sidebands stand
-       6 to 9 dB above what the `ier` formula predicts from
-       ``im3_comp_db``, so ``ier_db`` reads high: about 33.4 dB at ss_hot
+       4 to 9 dB above what the `ier` formula predicts from
+       ``im3_comp_db``, so ``ier_db`` reads high: about 33.3 dB at ss_hot
        against 36.1 dB printed.
      - minor (stretch row)
      - None yet. The formula is the plan's. A measurement of the error
@@ -327,7 +328,7 @@ then reviewed with the other changes below.
    * - G2
      - The plan's 80 ns `cmrr` runs read the beat while the squarer's gate
        bias is still settling (a 3 mV step relaxing in about 100 ns), so
-       a mismatch sample read 2.5 dB high.
+       mismatch samples read up to 3.3 dB high.
      - serious
      - Gate bias lines of 100 kohm, and 200 ns runs read from 150 ns.
      - ``studies/bench_checks/run.py``.
@@ -347,7 +348,18 @@ then reviewed with the other changes below.
      - serious
      - The squarer current lowered to about 0.26 mA, each device kept as
        one instance.
-     - ``cmrr_mismatch`` in ``signoff run``: 24.0 dB, worst of 20 samples.
+     - ``cmrr_mismatch`` in ``signoff run``: 24.1 dB, worst of 20 samples.
+   * - G5
+     - The IM3 current is about 1% of each output's DC current, and with
+       ngspice's default reltol of 1e-3 an unrelated change to the deck
+       (taking out the replica devices) moved the IM3 by 0.85% and the
+       compression from +0.19 to -0.20 dB at ss_hot.
+     - serious
+     - Every simulation of the configuration runs with reltol 1e-4, at
+       about 6% more CPU time. The same change then moves the IM3 phasor by
+       0.19%.
+     - ``studies/bench_checks/run.py`` (IM3 with and without the
+       replicas).
 
 Review of the generator benches
 -------------------------------
@@ -375,9 +387,9 @@ The figures in the failing cases are the reviewer's arithmetic.
        200 ns run, cmrr takes 30 core-minutes a kit and CI ends near
        77 minutes.
      - serious
-     - None. The measured cmrr run, both transients, takes 23 to 25 s on
-       the schematic, so cmrr takes 10.1 and all benches 15.4
-       core-minutes. The extracted netlist will cost more, and the budget
+     - None. The measured cmrr run, both transients, takes 23 to 26 s on
+       the schematic, so cmrr takes 10.1 to 11.1 and all benches 15.4 to
+       16.4 core-minutes in two runs. The extracted netlist will cost more, and the budget
        is measured again when it exists.
      - ``studies/bench_cost/run.py`` and the two-core timing of
        ``.ci/run``.
@@ -387,7 +399,7 @@ The figures in the failing cases are the reviewer's arithmetic.
      - serious
      - Page corrected. Both beats are read from 100 ns as well: the
        differential beat must move by less than 1% and the common-mode beat
-       by less than 0.3% of the differential beat.
+       by less than 0.3% of the differential beat or 3% of itself.
      - ``test_cmrr_refuses_beats_that_have_not_settled`` and
        ``studies/bench_checks/run.py``.
    * - V3
@@ -404,7 +416,7 @@ The figures in the failing cases are the reviewer's arithmetic.
        mismatch rows on one instance a device.
      - serious
      - Each squarer device is one instance again. ``cmrr_mismatch`` reads
-       24.0 dB, worst of 20 samples.
+       24.1 dB, worst of 20 samples.
      - ``test_squarer_devices_agree_across_schematics_and_bench_replica``
        and ``signoff run``.
    * - V5

@@ -721,6 +721,18 @@ def test_cmrr_refuses_beats_that_have_not_settled(tmp_path, dm_early, cm_early, 
         assert values["settle_error"] > 1
 
 
+@pytest.mark.parametrize("cm_early,settled", [(0.0301 * 0.05, False), (0.0299 * 0.05, True)],
+                         ids=["over", "under"])
+def test_cmrr_lets_a_large_common_mode_beat_settle_within_3_percent_of_itself(tmp_path, cm_early, settled):
+    write_beat(tmp_path / "tran_dm.raw", 0.1)
+    write_beat(tmp_path / "tran_cm.raw", 0.05, early=cm_early)
+    values = cmrr.figures(tmp_path)
+    if settled:
+        assert values["cmrr_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+    else:
+        assert list(values) == ["settle_error"]
+
+
 def test_cmrr_refuses_a_zero_cm_beat(tmp_path):
     write_beat(tmp_path / "tran_dm.raw", 0.1)
     write_beat(tmp_path / "tran_cm.raw", 0.0)
