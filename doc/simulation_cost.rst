@@ -177,6 +177,11 @@ cores (``taskset -c 0,1``), took 1 min 22 s on 2026-12-19. Its DRC took
 so this is the time of the build, the tests, DRC, LVS, extraction and the
 planted fault alone.
 
+With the generator's schematic benches in place, the same run took
+10 min 18 s on 2026-12-20: 506 s for the specification rows, 87 s for the
+two planted faults and 33 s for DRC, by the signoff log. The benches ran on
+the schematic only, so the extracted runs still add to this.
+
 Not run
 -------
 
