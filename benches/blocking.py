@@ -5,7 +5,6 @@ usage: benches/blocking.py [FOLDER]   (default $SIGNOFF_DIR)
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post  # noqa: E402
 import raw  # noqa: E402
 import tones  # noqa: E402
 
@@ -36,7 +36,7 @@ LOWER_PAIR = (r"\.xgil\.xml1\.", r"\.xgil\.xml2\.", r"\.xgil\.xrs1\.", r"\.xgil\
 DRIVEN = (TX_HZ, CW_HZ)
 
 
-class BenchError(ValueError):
+class BenchError(post.PostError):
     pass
 
 
@@ -201,19 +201,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("blocking.py: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        values = figures(folder)
-    except (raw.RawError, tones.ToneError, BenchError) as error:
-        print(f"blocking.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("blocking.py", figures, argv)
 
 
 if __name__ == "__main__":

@@ -5,11 +5,11 @@ usage: benches/cmrr.py [FOLDER]   (default $SIGNOFF_DIR)
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post  # noqa: E402
 import raw  # noqa: E402
 import tones  # noqa: E402
 
@@ -25,7 +25,7 @@ COMMON_LIMIT = 0.003
 COMMON_OWN_LIMIT = 0.03
 
 
-class CmrrError(ValueError):
+class CmrrError(post.PostError):
     pass
 
 
@@ -58,19 +58,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("cmrr.py: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        values = figures(folder)
-    except (raw.RawError, tones.ToneError, CmrrError) as error:
-        print(f"cmrr.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("cmrr.py", figures, argv)
 
 
 if __name__ == "__main__":

@@ -5,13 +5,13 @@ usage: benches/feedthrough.py [FOLDER]   (default $SIGNOFF_DIR)
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post  # noqa: E402
 import raw  # noqa: E402
 import tones  # noqa: E402
 
@@ -24,7 +24,7 @@ LATE = (150e-9, 200e-9)
 SETTLE_LIMIT = 0.01
 
 
-class FeedthroughError(ValueError):
+class FeedthroughError(post.PostError):
     pass
 
 
@@ -72,19 +72,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("feedthrough.py: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        values = figures(folder)
-    except (raw.RawError, tones.ToneError, FeedthroughError) as error:
-        print(f"feedthrough.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("feedthrough.py", figures, argv)
 
 
 if __name__ == "__main__":

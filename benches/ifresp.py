@@ -5,13 +5,13 @@ usage: benches/ifresp.py [FOLDER]   (default $SIGNOFF_DIR)
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post  # noqa: E402
 import raw  # noqa: E402
 
 MIDBAND_HZ = 157.5e6
@@ -22,7 +22,7 @@ BAND_HZ = (65e6, 250e6)
 POINTS = {"ac_4.raw": DC_IM2_HZ, "ac_80.raw": BEAT_HZ, "ac_157.raw": MIDBAND_HZ, "ac_4040.raw": SUM_HZ}
 
 
-class ResponseError(ValueError):
+class ResponseError(post.PostError):
     pass
 
 
@@ -112,19 +112,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("ifresp.py: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        values = figures(folder)
-    except (raw.RawError, ResponseError) as error:
-        print(f"ifresp.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("ifresp.py", figures, argv)
 
 
 if __name__ == "__main__":

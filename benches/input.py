@@ -5,19 +5,19 @@ usage: benches/input.py [FOLDER]   (default $SIGNOFF_DIR)
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post  # noqa: E402
 import raw  # noqa: E402
 
 FREQUENCY_HZ = 2140e6
 
 
-class InputError(ValueError):
+class InputError(post.PostError):
     pass
 
 
@@ -58,19 +58,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("input.py: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        values = figures(folder)
-    except (raw.RawError, InputError) as error:
-        print(f"input.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("input.py", figures, argv)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
+import post
 
-class RawError(ValueError):
+
+class RawError(post.PostError):
     pass
 
 

@@ -2,8 +2,10 @@
 
 import numpy as np
 
+import post
 
-class ToneError(ValueError):
+
+class ToneError(post.PostError):
     pass
 
 

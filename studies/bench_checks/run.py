@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocking  # noqa: E402
 import cmrr  # noqa: E402
 import kit  # noqa: E402
+import post  # noqa: E402
 import raw  # noqa: E402
 import tones  # noqa: E402
 
@@ -71,5 +72,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (kit.StudyError, raw.RawError, tones.ToneError) as error:
+    except (kit.StudyError, post.PostError) as error:
         sys.exit(f"run.py: {error}")

@@ -16,6 +16,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE.parents[1] / "benches"))
 import blocking  # noqa: E402
 import kit  # noqa: E402
+import post  # noqa: E402
 import raw  # noqa: E402
 import tones  # noqa: E402
 
@@ -137,5 +138,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (kit.StudyError, raw.RawError, tones.ToneError, blocking.BenchError) as error:
+    except (kit.StudyError, post.PostError) as error:
         sys.exit(f"run.py: {error}")

@@ -14,6 +14,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE.parents[1] / "benches"))
 import kit  # noqa: E402
+import post  # noqa: E402
 import raw  # noqa: E402
 import tones  # noqa: E402
 
@@ -77,5 +78,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (kit.StudyError, raw.RawError, tones.ToneError) as error:
+    except (kit.StudyError, post.PostError) as error:
         sys.exit(f"run.py: {error}")
