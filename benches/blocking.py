@@ -53,25 +53,11 @@ def contribution(vectors, pattern, path):
     return sum(np.abs(vectors[name]) ** 2 for name in chosen)
 
 
-def at(vectors, frequency, path):
-    """Index of a frequency point of a noise or AC plot."""
-    points = np.real(raw.vector(vectors, "frequency", path))
-    found = np.flatnonzero(np.isclose(points, frequency, rtol=1e-9))
-    if len(found) != 1:
-        raise BenchError(f"{path}: no point at {frequency / 1e6:g} MHz")
-    return found[0]
-
-
 PLOTS = {"noise": "Noise Spectral Density Curves", "ac": "AC Analysis", "tran": "Transient Analysis", "op": "Operating Point"}
 
 
 def load(folder, name):
-    path = Path(folder) / name
-    plot, vectors = raw.read(path)
-    expected = PLOTS[re.match(r"[a-z]+", name)[0]]
-    if not plot.startswith(expected):
-        raise BenchError(f"{path}: holds the plot '{plot}', not '{expected}'")
-    return path, vectors
+    return raw.load(folder, name, PLOTS[re.match(r"[a-z]+", name)[0]])
 
 
 def conversion(folder):
@@ -111,18 +97,14 @@ def conversion(folder):
     return found
 
 
-def settling(earlier, later):
-    return abs(later - earlier) / abs(later) if abs(later) > 0 else math.inf
-
-
 def noise(folder):
     path, vectors = load(folder, "noise_if.raw")
     total = np.abs(raw.vector(vectors, "onoise_spectrum", path)) ** 2
     squarer = sum(contribution(vectors, pattern, path) for pattern in SQUARER_DEVICES)
-    found = {f"if_{hz}": (total[at(vectors, hz * 1e6, path)], squarer[at(vectors, hz * 1e6, path)]) for hz in (80, 160)}
+    found = {f"if_{hz}": (total[raw.index(vectors, hz * 1e6, path)], squarer[raw.index(vectors, hz * 1e6, path)]) for hz in (80, 160)}
 
     path, vectors = load(folder, "noise_out.raw")
-    found["out"] = np.abs(raw.vector(vectors, "onoise_spectrum", path))[at(vectors, IM3_HZ, path)] ** 2
+    found["out"] = np.abs(raw.vector(vectors, "onoise_spectrum", path))[raw.index(vectors, IM3_HZ, path)] ** 2
 
     path, vectors = load(folder, "noise_lower.raw")
     lower = sum(contribution(vectors, pattern, path) for pattern in LOWER_PAIR)
@@ -130,7 +112,7 @@ def noise(folder):
     gain = (raw.vector(transfer, "v(xdut.xgil.d_p)", transfer_path) - raw.vector(transfer, "v(xdut.xgil.d_n)", transfer_path)) / (
         raw.vector(transfer, "v(xdut.if_p)", transfer_path) - raw.vector(transfer, "v(xdut.if_n)", transfer_path))
     for hz in (160, 4120):
-        found[f"lower_{hz}"] = lower[at(vectors, hz * 1e6, path)] / abs(gain[at(transfer, hz * 1e6, transfer_path)]) ** 2
+        found[f"lower_{hz}"] = lower[raw.index(vectors, hz * 1e6, path)] / abs(gain[raw.index(transfer, hz * 1e6, transfer_path)]) ** 2
     return found
 
 
@@ -146,11 +128,10 @@ def figures(folder):
     compression figure when the low run has not."""
     tone = conversion(folder)
     rest = operating_point(folder)
-    settle = settling(tone["early"], tone["im3"])
-    settle_low = settling(tone["early_low"], tone["im3_low"])
-    if not tones.settled(tone["early"], tone["im3"], SETTLE_LIMIT):
+    settle = tones.settling(tone["early"], tone["im3"])
+    settle_low = tones.settling(tone["early_low"], tone["im3_low"])
+    if settle >= SETTLE_LIMIT:
         return {"settle_error": settle}
-    low_settled = tones.settled(tone["early_low"], tone["im3_low"], SETTLE_LIMIT)
 
     density = noise(folder)
     im3 = abs(tone["im3"])
@@ -189,7 +170,7 @@ def figures(folder):
         "noise_share_lower_pct": 100 * tx_gain**2 * (density["lower_160"] + density["lower_4120"]) * BANDWIDTH_HZ / noise_power,
         "noise_share_out_pct": 100 * density["out"] * BANDWIDTH_HZ / noise_power,
     }
-    if not low_settled:
+    if settle_low >= SETTLE_LIMIT:
         return {**values, "settle_low_error": settle_low}
 
     # complex deviation from the cubic extrapolation, so that a rotation of the IM3 counts too

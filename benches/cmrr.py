@@ -31,10 +31,7 @@ class CmrrError(post.PostError):
 
 def beat(folder, name):
     """Beat phasors at if_p, if_n of the earlier and the later window."""
-    path = Path(folder) / name
-    plot, vectors = raw.read(path)
-    if not plot.startswith("Transient Analysis"):
-        raise CmrrError(f"{path}: holds the plot '{plot}', not a transient")
+    path, vectors = raw.load(folder, name, "Transient Analysis")
     time = raw.vector(vectors, "time", path)
     intermediate = raw.vector(vectors, "v(xdut.if_p)", path) - raw.vector(vectors, "v(xdut.if_n)", path)
     return [tones.phasor(time, intermediate, BEAT_HZ, *span, driven=DRIVEN) for span in (EARLY, WINDOW)]

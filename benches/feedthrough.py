@@ -8,8 +8,6 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import post  # noqa: E402
 import raw  # noqa: E402
@@ -28,17 +26,9 @@ class FeedthroughError(post.PostError):
     pass
 
 
-def load(folder, name, kind):
-    path = Path(folder) / name
-    plot, vectors = raw.read(path)
-    if not plot.startswith(kind):
-        raise FeedthroughError(f"{path}: holds the plot '{plot}', not '{kind}'")
-    return path, vectors
-
-
 def im3(folder):
     """IM3 phasors of the earlier and the later window."""
-    path, vectors = load(folder, "tran_peak.raw", "Transient Analysis")
+    path, vectors = raw.load(folder, "tran_peak.raw", "Transient Analysis")
     time = raw.vector(vectors, "time", path)
     output = raw.vector(vectors, "i(vop)", path) - raw.vector(vectors, "i(von)", path)
     return [tones.phasor(time, output, IM3_HZ, *span, driven=DRIVEN) for span in (EARLY, LATE)]
@@ -46,12 +36,8 @@ def im3(folder):
 
 def feedthrough(folder):
     """Output current for the lone input, scaled to exactly 1 mV differential."""
-    path, vectors = load(folder, "ac_feedthrough.raw", "AC Analysis")
-    frequency = np.real(raw.vector(vectors, "frequency", path))
-    found = np.flatnonzero(np.isclose(frequency, INPUT_HZ, rtol=1e-9))
-    if len(found) != 1:
-        raise FeedthroughError(f"{path}: no point at {INPUT_HZ / 1e6:g} MHz")
-    index = found[0]
+    path, vectors = raw.load(folder, "ac_feedthrough.raw", "AC Analysis")
+    index = raw.index(vectors, INPUT_HZ, path)
     drive = raw.vector(vectors, "v(rf_p)", path)[index] - raw.vector(vectors, "v(rf_n)", path)[index]
     if abs(drive) == 0:
         raise FeedthroughError(f"{path}: the input is not driven")
@@ -61,8 +47,8 @@ def feedthrough(folder):
 
 def figures(folder):
     early, late = im3(folder)
-    settle = abs(late - early) / abs(late) if abs(late) > 0 else math.inf
-    if not tones.settled(early, late, SETTLE_LIMIT):
+    settle = tones.settling(early, late)
+    if settle >= SETTLE_LIMIT:
         return {"settle_error": settle}
     leak = feedthrough(folder)
     if leak == 0:

@@ -32,10 +32,7 @@ def difference(vectors, first, second, path):
 
 def response(folder, name, output=("v(xdut.if_p)", "v(xdut.if_n)")):
     """Frequencies and the complex ratio of an output pair to sq_main minus sq_dummy."""
-    path = Path(folder) / name
-    plot, vectors = raw.read(path)
-    if not plot.startswith("AC Analysis"):
-        raise ResponseError(f"{path}: holds the plot '{plot}', not an AC analysis")
+    path, vectors = raw.load(folder, name, "AC Analysis")
     frequency = np.real(raw.vector(vectors, "frequency", path))
     drive = difference(vectors, "v(xdut.sq_main)", "v(xdut.sq_dummy)", path)
     if np.any(np.abs(drive) == 0):

@@ -8,8 +8,6 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import post  # noqa: E402
 import raw  # noqa: E402
@@ -23,15 +21,8 @@ class InputError(post.PostError):
 
 def admittances(folder):
     """Admittance of each input, the current into the pin over the pin voltage."""
-    path = Path(folder) / "ac_input.raw"
-    plot, vectors = raw.read(path)
-    if not plot.startswith("AC Analysis"):
-        raise InputError(f"{path}: holds the plot '{plot}', not an AC analysis")
-    frequency = np.real(raw.vector(vectors, "frequency", path))
-    found = np.flatnonzero(np.isclose(frequency, FREQUENCY_HZ, rtol=1e-9))
-    if len(found) != 1:
-        raise InputError(f"{path}: no point at {FREQUENCY_HZ / 1e6:g} MHz")
-    index = found[0]
+    path, vectors = raw.load(folder, "ac_input.raw", "AC Analysis")
+    index = raw.index(vectors, FREQUENCY_HZ, path)
     result = {}
     for pin in ("p", "n"):
         voltage = raw.vector(vectors, f"v(rf_{pin})", path)[index]

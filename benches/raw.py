@@ -1,6 +1,5 @@
 """Reader for the raw files that ngspice writes, binary or ASCII."""
 
-import re
 from pathlib import Path
 
 import numpy as np
@@ -112,6 +111,24 @@ def _number(path, word, complex_values):
         return float(word)
     except ValueError:
         raise RawError(f"{path}: '{word}' is not a number") from None
+
+
+def load(folder, name, plot):
+    """(path, vectors) of a raw file in the folder, refused unless its plot name starts with the given one."""
+    path = Path(folder) / name
+    found, vectors = read(path)
+    if not found.startswith(plot):
+        raise RawError(f"{path}: holds the plot '{found}', not '{plot}'")
+    return path, vectors
+
+
+def index(vectors, frequency, path="raw file"):
+    """Index of the one point of a noise or AC plot at the frequency."""
+    points = np.real(vector(vectors, "frequency", path))
+    found = np.flatnonzero(np.isclose(points, frequency, rtol=1e-9))
+    if len(found) != 1:
+        raise RawError(f"{path}: no point at {frequency / 1e6:g} MHz")
+    return found[0]
 
 
 def vector(vectors, name, path="raw file"):

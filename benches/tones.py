@@ -69,8 +69,6 @@ def mean(time, signal, start, stop):
     return float(np.mean(np.asarray(signal)[indices]))
 
 
-def settled(earlier, later, limit=0.01):
-    """True when two windows' phasors differ by less than the limit, as a fraction of the later one."""
-    if later == 0:
-        return False
-    return abs(later - earlier) < limit * abs(later)
+def settling(earlier, later):
+    """How far two windows' phasors differ, as a fraction of the later one; infinite when the later is zero."""
+    return abs(later - earlier) / abs(later) if later != 0 else float("inf")

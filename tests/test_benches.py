@@ -248,10 +248,14 @@ def test_phasor_refuses_a_window_outside_the_record(span):
 
 @pytest.mark.parametrize("direction", [1, -1, 1j, -1j], ids=["earlier_larger", "earlier_smaller",
                                                             "ahead", "behind"])
-def test_settled_limit_is_one_percent_of_the_later_phasor(direction):
+def test_settling_is_a_fraction_of_the_later_phasor(direction):
     later = 4e-6 * np.exp(0.6j)
-    assert tones.settled(later * (1 + 0.0099 * direction), later)
-    assert not tones.settled(later * (1 + 0.0101 * direction), later)
+    assert tones.settling(later * (1 + 0.0099 * direction), later) == pytest.approx(0.0099, rel=1e-9)
+    assert tones.settling(later * (1 + 0.0101 * direction), later) == pytest.approx(0.0101, rel=1e-9)
+
+
+def test_settling_of_a_zero_later_phasor_is_infinite():
+    assert tones.settling(1e-6, 0) == math.inf
 
 
 # blocking bench
@@ -529,7 +533,7 @@ def test_blocking_fails_on_a_plot_of_another_analysis(tmp_path, capsys):
     blocking_folder(tmp_path)
     path = tmp_path / "op.raw"
     path.write_bytes(path.read_bytes().replace(b"Plotname: Operating Point", b"Plotname: AC Analysis"))
-    with pytest.raises(blocking.BenchError, match="Operating Point"):
+    with pytest.raises(raw.RawError, match="Operating Point"):
         blocking.figures(tmp_path)
     assert blocking.main([str(tmp_path)]) != 0
     assert capsys.readouterr().out == ""
@@ -778,7 +782,7 @@ def test_input_pin_draws_the_negative_source_current(tmp_path):
 
 def test_input_refuses_a_sweep_without_2140_mhz(tmp_path):
     write_input(tmp_path, {"p": 400e-15, "n": 420e-15}, {"p": 1e-4, "n": 1e-4}, frequency=(2139e6, 2139.5e6, 2141e6))
-    with pytest.raises(bench_input.InputError, match="2140 MHz"):
+    with pytest.raises(raw.RawError, match="2140 MHz"):
         bench_input.figures(tmp_path)
 
 
