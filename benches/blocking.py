@@ -123,6 +123,28 @@ def operating_point(folder):
     return {"replica_rest": float(np.real(replica[0])), "balun_dc_rest": float(np.real(balun[0]))}
 
 
+def gm_ratio(tone, rest):
+    """Mean transconductance of the replica squarer device over the TX swing, against its value at rest."""
+    if rest["replica_rest"] <= 0:
+        raise BenchError("the replica squarer device has no transconductance at rest")
+    return tone["replica_mean"] / rest["replica_rest"]
+
+
+def carried_noise(tone, density, ratio):
+    """Interstage densities at 80 and 160 MHz, and the density that the two conversions carry to 2140 MHz.
+
+    The squarer devices' share of the interstage noise rises with their mean transconductance. The CW blocker
+    carries the 80 MHz noise to 2140 MHz, and the TX leakage carries the 160 MHz noise and the lower pair's own
+    noise at 160 and 4120 MHz.
+    """
+    if_80 = density["if_80"][0] + (ratio - 1) * density["if_80"][1]
+    if_160 = density["if_160"][0] + (ratio - 1) * density["if_160"][1]
+    beat = abs(tone["beat"])
+    cw_gain = abs(tone["im3"]) / beat
+    tx_gain = abs(tone["tx_image"]) / beat
+    return if_80, if_160, cw_gain**2 * if_80 + tx_gain**2 * (if_160 + density["lower_160"] + density["lower_4120"])
+
+
 def figures(folder):
     """name: value of every figure; only settle_error when the peak run has not settled, and no
     compression figure when the low run has not."""
@@ -138,14 +160,8 @@ def figures(folder):
     beat = abs(tone["beat"])
     cw_gain = im3 / beat
     tx_gain = abs(tone["tx_image"]) / beat
-    if rest["replica_rest"] <= 0:
-        raise BenchError("the replica squarer device has no transconductance at rest")
-    ratio = tone["replica_mean"] / rest["replica_rest"]
-
-    # the squarer devices' share of the interstage noise rises with their mean transconductance
-    if_80 = density["if_80"][0] + (ratio - 1) * density["if_80"][1]
-    if_160 = density["if_160"][0] + (ratio - 1) * density["if_160"][1]
-    carried = cw_gain**2 * if_80 + tx_gain**2 * (if_160 + density["lower_160"] + density["lower_4120"])
+    ratio = gm_ratio(tone, rest)
+    if_80, if_160, carried = carried_noise(tone, density, ratio)
     noise_power = BANDWIDTH_HZ * (carried + density["out"])
     inr = im3**2 / 2 / noise_power
 

@@ -58,7 +58,8 @@ First review
        near 12.5 MHz, biased from a replica.
      - `blocking` at ss_hot and ff_cold (``im3_comp_db`` at most 0.19 dB,
        ``balun_gate_dc_mv`` at most 0.19 mV). The squarer's DC rise is
-       4.64 times the beat against 4.51 by hand
+       4.64 times the beat against 4.51 from the square law,
+       (A^2 + B^2) / 2AB for the two tone levels
        (``studies/squarer_checks/run.py``).
    * - R4
      - A rule that only asks every gate to lie in some ring passes when the

@@ -82,13 +82,8 @@ def main():
         raise kit.StudyError(f"the blocking bench did not settle: {figures}")
     tone = blocking.conversion(bench)
     noise = blocking.noise(bench)
-    rest = blocking.operating_point(bench)
-    ratio = tone["replica_mean"] / rest["replica_rest"]
-    if_80 = noise["if_80"][0] + (ratio - 1) * noise["if_80"][1]
-    if_160 = noise["if_160"][0] + (ratio - 1) * noise["if_160"][1]
-    cw_gain = abs(tone["im3"]) / abs(tone["beat"])
-    tx_gain = abs(tone["tx_image"]) / abs(tone["beat"])
-    carried = cw_gain**2 * if_80 + tx_gain**2 * (if_160 + noise["lower_160"] + noise["lower_4120"])
+    ratio = blocking.gm_ratio(tone, blocking.operating_point(bench))
+    if_80, if_160, carried = blocking.carried_noise(tone, noise, ratio)
     inr_carried = abs(tone["im3"]) ** 2 / 2 / (blocking.BANDWIDTH_HZ * carried)
 
     # transfers from the test currents to if_p, if_n
