@@ -29,12 +29,12 @@ class CmrrError(post.PostError):
     pass
 
 
-def beat(folder, name):
-    """Beat phasors at if_p, if_n of the earlier and the later window."""
+def beat(folder, name, spans=(EARLY, WINDOW)):
+    """Beat phasors at if_p, if_n over each window, by default the earlier and the later one."""
     path, vectors = raw.load(folder, name, "Transient Analysis")
     time = raw.vector(vectors, "time", path)
     intermediate = raw.vector(vectors, "v(xdut.if_p)", path) - raw.vector(vectors, "v(xdut.if_n)", path)
-    return [tones.phasor(time, intermediate, BEAT_HZ, *span, driven=DRIVEN) for span in (EARLY, WINDOW)]
+    return [tones.phasor(time, intermediate, BEAT_HZ, *span, driven=DRIVEN) for span in spans]
 
 
 def figures(folder):

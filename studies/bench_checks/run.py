@@ -3,7 +3,7 @@
 the blocking windows read with and without the Hann weighting, and the blocking IM3 with and
 without the replica squarer devices.
 
-usage: studies/bench_checks/run.py [--seeds 20,7] [--folder build/bench_checks]
+usage: studies/bench_checks/run.py [--seeds 13,3] [--folder build/bench_checks]
 """
 
 import argparse
@@ -27,15 +27,9 @@ WITHOUT_REPLICAS = (("xrp rep_dp rep_gp 0 0 squarer_unit\nxrn rep_dn rep_gn 0 0 
 WINDOWS = {"plan_80ns": (30e-9, 80e-9), "bench_200ns": (150e-9, 200e-9), "long_400ns": (350e-9, 400e-9)}
 
 
-def beat(folder, name, window):
-    plot, vectors = raw.read(Path(folder) / name)
-    difference = vectors["v(xdut.if_p)"] - vectors["v(xdut.if_n)"]
-    return abs(tones.phasor(vectors["time"], difference, cmrr.BEAT_HZ, *window, driven=cmrr.DRIVEN))
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--seeds", default="20,7", help="mismatch samples of the cmrr check")
+    parser.add_argument("--seeds", default="13,3", help="mismatch samples (seeds) of the cmrr check")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "bench_checks")
     args = parser.parse_args()
 
@@ -44,7 +38,9 @@ def main():
         folder = args.folder / f"cmrr_{seed}"
         kit.run(ROOT / "benches" / "cmrr.sp", folder, "tt", seed=seed, replace=LONG)
         for name, window in WINDOWS.items():
-            value = 20 * math.log10(beat(folder, "tran_dm.raw", window) / beat(folder, "tran_cm.raw", window))
+            differential, = cmrr.beat(folder, "tran_dm.raw", (window,))
+            common, = cmrr.beat(folder, "tran_cm.raw", (window,))
+            value = 20 * math.log10(abs(differential) / abs(common))
             print(f"cmrr_sample_{seed}_{name}_db = {value:.3f}")
 
     # blocking at ss_hot: the settling test with and without the Hann weighting
@@ -56,7 +52,7 @@ def main():
     for name, hann in (("hann", True), ("plain", False)):
         early, late = (tones.phasor(time, output, blocking.IM3_HZ, *span, driven=blocking.DRIVEN, hann=hann)
                        for span in (blocking.EARLY, blocking.LATE))
-        print(f"settle_{name}_pct = {abs(late - early) / abs(late) * 100:.3f}")
+        print(f"settle_{name}_pct = {tones.settling(early, late) * 100:.3f}")
         print(f"im3_{name}_ua = {abs(late) * 1e6:.4f}")
 
     # the replicas copy node voltages through controlled sources, so taking them out must not move the IM3
