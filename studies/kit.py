@@ -47,23 +47,39 @@ def header(corner, seed=None):
 
 
 def run(deck, folder, corner, seed=None, replace=()):
-    """Run a deck (its title line kept, the corner's header put after it) in its own folder; return the log."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = sorted((models() / "osdi").glob("*.osdi"))
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    """Run a deck file, each (old, new) of replace made in its text, at the corner; return the log."""
     text = Path(deck).read_text()
     for old, new in replace:
         if old not in text:
             raise StudyError(f"{deck}: no '{old}' to replace")
         text = text.replace(old, new)
+    return simulate(text, folder, corner, seed)
+
+
+def simulate(text, folder, corner, seed=None, name="run"):
+    """Run a deck's text, its title line kept and the corner's header put after it, as NAME.sp in its own folder.
+
+    Returns the log, which is also written to NAME.log.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = sorted((models() / "osdi").glob("*.osdi"))
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     title, _, body = text.partition("\n")
-    (folder / "run.sp").write_text(title + "\n" + header(corner, seed) + body)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+    (folder / f"{name}.sp").write_text(title + "\n" + header(corner, seed) + body)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|fatal|aborted|timestep too small", log):
-        raise StudyError(f"ngspice failed in {folder}, see run.log")
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|fatal|aborted|timestep too small|no convergence", log):
+        raise StudyError(f"ngspice failed in {folder}, see {name}.log")
     return log
+
+
+def printed(log, name):
+    """The value of the one 'name = value' line of a log."""
+    found = re.findall(rf"(?m)^{name} = (\S+)$", log)
+    if len(found) != 1:
+        raise StudyError(f"{name} printed {len(found)} times")
+    return float(found[0])

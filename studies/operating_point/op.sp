@@ -11,10 +11,10 @@ xdut vdd 0 ibias rf_p rf_n im3_p im3_n ctg
 set num_threads=1
 set width=1000
 op
-let idd = -i(vsup)
-let iout = -(i(vop) + i(von))
-echo "idd = $&idd"
-echo "iout = $&iout"
+let supply = -i(vsup)
+let outputs = -(i(vop) + i(von))
+echo "idd = $&supply"
+echo "iout = $&outputs"
 show n : ids vgs vds vth vdss gm gds
 print all
 .endc

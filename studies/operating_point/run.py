@@ -41,7 +41,7 @@ def main():
         if not table:
             raise kit.StudyError(f"no device operating points at {corner}")
         for name in ("idd", "iout"):
-            value = float(re.search(rf"(?m)^{name} = (\S+)$", log)[1])
+            value = kit.printed(log, name)
             print(f"{corner}.{name}_ma = {value * 1e3:.4f}")
         for name, values in sorted(table.items()):
             device = re.sub(r"^n\.xdut\.|\.n(sg13\w*)?$", "", name)

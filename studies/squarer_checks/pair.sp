@@ -1,6 +1,6 @@
 squarer main pair of the generator on its own, ideal drain, coupled gates
 .param atx=0.178 acw=0.020 scale=1 drain=0.3
-vbias vsq 0 0.48
+vbias vsq 0 0.4615
 vd sd 0 {drain}
 
 * pins as in the blocking bench
@@ -20,16 +20,13 @@ XRN1 g_n bn1 0 rppd w=0.5u l=48u
 XRN2 bn1 bn2 0 rppd w=0.5u l=48u
 XRN3 bn2 bn3 0 rppd w=0.5u l=48u
 XRN4 bn3 vsq 0 rppd w=0.5u l=48u
-XMA1 sd g_p 0 0 sg13_lv_nmos w=48u l=0.13u ng=16
-XMA2 sd g_p 0 0 sg13_lv_nmos w=48u l=0.13u ng=16
-XMB1 sd g_n 0 0 sg13_lv_nmos w=48u l=0.13u ng=16
-XMB2 sd g_n 0 0 sg13_lv_nmos w=48u l=0.13u ng=16
+XMA sd g_p 0 0 sg13_lv_nmos w=96u l=0.13u ng=32
+XMB sd g_n 0 0 sg13_lv_nmos w=96u l=0.13u ng=32
 
 * one more main device on its own, gate driven at the bias, for the gate capacitance
-vgm gm 0 dc 0.48 ac 1
+vgm gm 0 dc 0.4615 ac 1
 vdm dm 0 {drain}
-XME1 dm gm 0 0 sg13_lv_nmos w=48u l=0.13u ng=16
-XME2 dm gm 0 0 sg13_lv_nmos w=48u l=0.13u ng=16
+XME dm gm 0 0 sg13_lv_nmos w=96u l=0.13u ng=32
 
 .control
 set num_threads=1

@@ -1,6 +1,4 @@
 squarer device transfer curve
-{models}
-.temp {temp}
 
 vd d 0 {vds}
 vg g 0 0.5

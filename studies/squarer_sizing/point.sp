@@ -1,6 +1,4 @@
 squarer device small-signal figures at one bias point
-{models}
-.temp {temp}
 
 vd d 0 {vds}
 vg g 0 dc {vgs} ac 1

@@ -8,8 +8,6 @@ import argparse
 import itertools
 import math
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -18,13 +16,11 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE.parent))
+import kit  # noqa: E402
+
 RUNS = ROOT / "build" / "squarer_sizing"
 
-CORNERS = {
-    "tt": ("tt", 27.0),
-    "ss_hot": ("ss", 85.0),
-    "ff_cold": ("ff", -40.0),
-}
 WIDTHS = [48, 72, 96, 144]
 LENGTHS = [0.13, 0.18, 0.25]
 CURRENTS_MA = [0.2, 0.25, 0.35, 0.5, 0.75, 1.0]
@@ -39,48 +35,14 @@ CW_V = 0.020
 BANDWIDTH_HZ = 3.84e6
 
 
-def models(process):
-    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
-    return f".lib {folder}/cornerMOSlv.lib mos_{process}"
-
-
-def spiceinit(folder):
-    osdi = sorted((Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def ngspice(folder, deck, text):
-    (folder / deck).write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    log = result.stdout + result.stderr
-    (folder / (deck + ".log")).write_text(log)
-    if result.returncode != 0 or re.search(r"(?im)^error|fatal|aborted|no convergence", log):
-        raise RuntimeError(f"ngspice failed in {folder / deck}")
-    return log
-
-
-def figure(log, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)$", log)
-    if len(found) != 1:
-        raise RuntimeError(f"{name} printed {len(found)} times")
-    return float(found[0])
-
-
 def device(task):
     corner, width, length = task
-    process, temp = CORNERS[corner]
     folder = RUNS / f"{corner}_w{width}_l{length}"
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    values = dict(models=models(process), temp=temp, vds=DRAIN_V, width=width, length=length,
-                  fingers=int(round(width / FINGER_WIDTH)))
-    ngspice(folder, "curve.sp", (HERE / "curve.sp").read_text().format(**values))
+    values = dict(vds=DRAIN_V, width=width, length=length, fingers=int(round(width / FINGER_WIDTH)))
+    kit.simulate((HERE / "curve.sp").read_text().format(**values), folder, corner, name="curve")
     data = np.loadtxt(folder / "transfer.txt")
     if data.ndim != 2 or data.shape[1] != 2 or len(data) < 700:
-        raise RuntimeError(f"transfer curve in {folder} is garbled")
+        raise kit.StudyError(f"transfer curve in {folder} is garbled")
     vgs, current = data[:, 0], data[:, 1]
 
     rows = []
@@ -89,8 +51,9 @@ def device(task):
         if not current[0] < target < current[-1]:
             continue
         bias = float(np.interp(target, current, vgs))
-        log = ngspice(folder, "point.sp", (HERE / "point.sp").read_text().format(vgs=f"{bias:.6f}", **values))
-        cgg, sid = figure(log, "cgg"), figure(log, "sid")
+        text = (HERE / "point.sp").read_text().format(vgs=f"{bias:.6f}", **values)
+        log = kit.simulate(text, folder, corner, name="point")
+        cgg, sid = kit.printed(log, "cgg"), kit.printed(log, "sid")
         rows.append(dict(corner=corner, width=width, length=length, current_ma=current_ma, vgs=bias,
                          cgg=cgg, sid=sid, curve=(vgs, current)))
     return rows
@@ -151,12 +114,10 @@ def main():
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--out", type=Path, default=RUNS / "sweep.txt")
     args = parser.parse_args()
-    if "PDK_ROOT" not in os.environ:
-        sys.exit("sweep.py: PDK_ROOT is not set")
     corners = args.corners.split(",")
     for corner in corners:
-        if corner not in CORNERS:
-            sys.exit(f"sweep.py: unknown corner {corner} (known: {', '.join(CORNERS)})")
+        if corner not in kit.CORNERS:
+            sys.exit(f"sweep.py: unknown corner {corner} (known: {', '.join(kit.CORNERS)})")
 
     tasks = list(itertools.product(corners, WIDTHS, LENGTHS))
     with ProcessPoolExecutor(args.jobs) as pool:
@@ -176,4 +137,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except kit.StudyError as error:
+        sys.exit(f"sweep.py: {error}")
