@@ -1,6 +1,7 @@
 * squarer and dummy squarer quad
 
-* every device is written as the two units that the row places apart, as in the generator
+* every device is written as the two units that the row places apart; the generator
+* writes each as one instance of the same total width and fingers
 .subckt sqr rf_p rf_n rf_cm sq_main sq_dummy vss
 XMA1 sq_main rf_p vss vss sg13_lv_nmos w=48u l=0.13u ng=16
 XMA2 sq_main rf_p vss vss sg13_lv_nmos w=48u l=0.13u ng=16
