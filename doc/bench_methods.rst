@@ -42,15 +42,15 @@ choice. The ``feedthrough`` bench takes the same difference.
 A tone is read as the complex amplitude of one frequency over a window of
 the linearized record, with the samples weighted by a Hann window. The
 script refuses a window that does not hold a whole number of periods of the
-tone and of every driven tone. The products of the two blockers lie on a
-20 MHz grid, and the bins next to 2140, 1900 and 80 MHz hold only products
-of an order above 40, so the Hann window reads each tone exactly. It keeps the slowly settling residue of the
-squarer's mean-current step out of the bin (0.30% between the two blocking
-windows at ss_hot, against 0.86% with a plain window, in the one-off check
-of the SG13G2 design report). A tone one bin away would be read at half
-its amplitude, so the script refuses such a window. The three-tone bench of
-the plan has its tones one bin apart and must read with the plain window,
-which its whole-period windows allow.
+tone and of every driven tone. The products of the two blockers lie on a 20
+MHz grid, and the bins next to 2140, 1900 and 80 MHz hold only products of
+an order above 40, so the Hann window reads each tone exactly. It keeps the
+slowly settling residue of the squarer's mean-current step out of the bin
+(0.30% between the two blocking windows at ss_hot, against 0.86% with a
+plain window, in the one-off check of the SG13G2 design report). A tone one
+bin away would be read at half its amplitude, so the script refuses such a
+window. The three-tone bench of the plan has its tones one bin apart and
+must read with the plain window, which its whole-period windows allow.
 
 blocking
 --------
@@ -91,10 +91,11 @@ replicas of one squarer device, on nodes of their own, have their gates
 driven by controlled sources with the waveform of ``g_p`` offset by 1 mV
 either way and their drains held at the voltage of the squarer drain node
 ``sd``, so they draw nothing from the circuit. Their current difference
-over the window against its value at rest gives the ratio. The lower pair's own noise is the sum of the shares
-of its two devices and its two source resistors at its drains, divided by
-the squared transfer at the same frequency, so the interstage noise that
-reaches the drains through the lower pair is not counted twice.
+over the window against its value at rest gives the ratio. The lower pair's
+own noise is the sum of the shares of its two devices and its two source
+resistors at its drains, divided by the squared transfer at the same
+frequency, so the interstage noise that reaches the drains through the
+lower pair is not counted twice.
 
 .. list-table:: Figures of blocking
    :header-rows: 1

@@ -141,18 +141,17 @@ page and their rows of ``signoff/pending`` name the case.
        balun coupling. Through the TX leakage this is about 23% of the IM3.
      - serious
      - The blocking window opens after settling, checked on the phasors of
-       two successive windows (bench methods, blocking window after
-       settling).
+       two successive windows (bench methods, blocking).
      - ``test_blocking_prints_only_settle_error_above_one_percent``,
-       ``test_blocking_refuses_an_unsettled_low_run`` and the settling of
-       every blocking run (0.30% at ss_hot).
+       ``test_blocking_withholds_compression_of_an_unsettled_low_run`` and
+       the settling of every blocking run (0.30% at ss_hot).
    * - S2
      - A reference that filters both beats by the measured response hides
        the leakage of the rejected beat, so the three-tone rows cannot show
        that one beat is enough.
      - serious
-     - The reference keeps the in-band beat only (bench methods, three-tone
-       reference from the in-band beat).
+     - The reference keeps the in-band beat only (the plan, Measurement
+       methods, Three-tone reference).
      - Pending rows ``ctg_sg13g2:spec:three_tone_*``. Not built yet.
    * - S3
      - The rule expected a ring only where the description named one, so
@@ -177,7 +176,7 @@ page and their rows of ``signoff/pending`` name the case.
        bypasses ``vdd``, so ``idd_ma`` can read 9 mA for an 11 mA block.
      - serious
      - ``idd_ma`` counts the currents entering ``im3_p`` and ``im3_n``, and
-       the output DC current is printed (bench methods, supply current).
+       the output DC current is printed (bench methods, blocking).
      - ``test_blocking_supply_current_counts_the_output_current``.
 
 Review of the changes
@@ -231,8 +230,9 @@ figures below are the reviewer's arithmetic.
      - minor
      - Complex phasors of two windows must agree within 1%, the bench
        prints no blocking figure otherwise, and the window opens at 100 ns.
-     - ``test_settled_limit_is_one_percent_of_the_later_phasor`` (in phase
-       and in quadrature) and the two settling tests of the blocking script.
+     - ``test_settling_is_a_fraction_of_the_later_phasor`` (in phase and in
+       quadrature) and the settling tests of the blocking script on either
+       side of 1%, in phase and in quadrature.
    * - C5
      - The longer settled runs push the simulations of one kit past their
        30 core-minutes, and the three-tone bench past its 3 minutes.
@@ -388,10 +388,10 @@ The figures in the failing cases are the reviewer's arithmetic.
        200 ns run, cmrr takes 30 core-minutes a kit and CI ends near
        77 minutes.
      - serious
-     - None. The measured cmrr run, both transients, takes 23 to 26 s on
-       the schematic, so cmrr takes 10.1 to 11.1 and all benches 15.4 to
-       16.4 core-minutes in two runs. The extracted netlist will cost more, and the budget
-       is measured again when it exists.
+     - None. The measured cmrr run, both transients, takes 23 to 26 s on the
+       schematic, so cmrr takes 10.1 to 11.1 and all benches 15.4 to 16.4
+       core-minutes in two runs. The extracted netlist will cost more, and
+       the budget is measured again when it exists.
      - ``studies/bench_cost/run.py`` and the two-core timing of
        ``.ci/run``.
    * - V2
