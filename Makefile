@@ -1,12 +1,12 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
-KITS := sg13g2
+KITS := sg13g2 sky130
 CELLS := sqr
 
 LAYOUTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/$(cell).gds))
 
-.PHONY: all layouts test guard-ring clean
+.PHONY: all layouts pictures test guard-ring clean
 
 all: layouts
 
@@ -18,9 +18,15 @@ $(VENV)/ready: pyproject.toml
 
 layouts: $(LAYOUTS)
 
-build/%.gds: $(VENV)/ready $(wildcard holquad/*.py holquad/*/*.py) descriptions/*.toml sizes/*.toml
+build/%.gds: $(VENV)/ready $(filter-out holquad/picture.py,$(wildcard holquad/*.py holquad/*/*.py)) descriptions/*.toml sizes/*.toml
 	$(RUN) -m holquad build descriptions/$(notdir $*).toml --kit $(patsubst %/,%,$(dir $*)) \
 	    --sizes sizes/$(patsubst %/,%,$(dir $*)).toml --out $@
+
+# needs PDK_ROOT for the kit's layer properties
+pictures: $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/$(cell).png))
+
+build/%.png: build/%.gds holquad/picture.py $(wildcard holquad/kits/*.py)
+	$(RUN) -m holquad.picture $< --kit $(patsubst %/,%,$(dir $*)) --cell $(notdir $*) --out $@
 
 guard-ring: layouts
 	$(foreach kit,$(KITS),$(foreach cell,$(CELLS),$(RUN) rules/guard_ring.py --kit $(kit) \

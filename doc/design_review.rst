@@ -69,8 +69,8 @@ First review
      - Each configured group must have its own closed ring whose innermost
        contents are exactly its gates. The rule fails on no gates and on a
        gate count that differs from the schematic.
-     - ``tests/test_guard_ring.py`` on SG13G2 and the fault
-       ``removed_guard_ring`` of ``ctg_sg13g2``. SKY130 not built yet.
+     - ``tests/test_guard_ring.py`` on both kits, and the fault
+       ``removed_guard_ring`` of ``ctg_sg13g2`` and ``ctg_sky130``.
    * - R5
      - About 55 bench runs a kit at two minutes each took 110 minutes on two
        cores.

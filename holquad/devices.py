@@ -61,6 +61,10 @@ def strap_width(kit):
     return rule(kit, "via1.size") + 2 * (rule(kit, "metal1.via1_enclosure") + 5)
 
 
+def plan(kit, key):
+    return nm(kit.plan[key][0])
+
+
 def mos_geometry(kit, width, length, fingers):
     """Coordinates shared by the drawing, the templates and the structures (nm)."""
     contact = rule(kit, "contact.size")
@@ -72,6 +76,8 @@ def mos_geometry(kit, width, length, fingers):
                                   + 40)
     poly_contact_bottom = poly_bar_bottom + rule(kit, "contact.poly_enclosure")
     poly_bar_top = poly_contact_bottom + contact + rule(kit, "contact.poly_enclosure")
+    gate_middle = poly_contact_bottom + contact // 2
+    gate_half = plan(kit, "gate_bar.width") // 2
     return {
         "pitch": pitch,
         "half_column": half_column,
@@ -81,9 +87,38 @@ def mos_geometry(kit, width, length, fingers):
         "cell_width": fingers * pitch,
         "poly_bar": (poly_bar_bottom, poly_bar_top),
         "poly_contact": (poly_contact_bottom, poly_contact_bottom + contact),
-        "gate_metal": (poly_contact_bottom - 20, poly_contact_bottom + contact + 20),
+        "gate_metal": (gate_middle - gate_half, gate_middle + gate_half),
         "poly_bottom": -rule(kit, "poly.endcap"),
     }
+
+
+def draw_stack(canvas, cell, middle, start, stop, enclosure, vertical, top_width):
+    """Every contact level of the kit on a line at `middle` from start to stop, each
+    level's cuts inside the landing of the level below; the first cuts keep
+    `enclosure` from the ends. The metal1 landing is top_width wide. Returns the
+    span of that landing along the line."""
+    kit = canvas.kit
+    levels = kit.contact_levels
+    for k, (cut, land) in enumerate(levels):
+        size = rule(kit, f"{cut}.size")
+        positions = cut_positions(start, stop, size, rule(kit, f"{cut}.space"), enclosure)
+        if not positions:
+            raise ValueError(f"no {cut} fits between {start} and {stop} nm on kit {kit.name}")
+        end = rule(kit, f"{land}.{cut}_endcap")
+        if k == len(levels) - 1:
+            half = top_width // 2
+        else:
+            half = max(size // 2 + rule(kit, f"{land}.{cut}_enclosure"), rule(kit, f"{land}.width") // 2)
+        low, high = positions[0] - size // 2 - end, positions[-1] + size // 2 + end
+        for position in positions:
+            box = (position - size // 2, middle - size // 2, position + size // 2, middle + size // 2)
+            canvas.box(cell, cut, *(box if not vertical else (box[1], box[0], box[3], box[2])))
+        landing = (low, middle - half, high, middle + half)
+        canvas.box(cell, land, *(landing if not vertical else (landing[1], landing[0], landing[3], landing[2])))
+        if k + 1 < len(levels):
+            start, stop = low, high
+            enclosure = rule(kit, f"{land}.{levels[k + 1][0]}_endcap")
+    return low, high
 
 
 def draw_mos(canvas, name, width, length, fingers, strap_width):
@@ -95,13 +130,12 @@ def draw_mos(canvas, name, width, length, fingers, strap_width):
     cell = canvas.cell(name)
     pitch = geometry["pitch"]
     half = geometry["half_column"]
-    contact = rule(kit, "contact.size")
-    space = rule(kit, "contact.space")
 
     # diffusion, shared half columns at both ends
     canvas.box(cell, "active", -half, 0, fingers * pitch + half, width)
     if kit.nmos_implant:
-        canvas.box(cell, kit.nmos_implant, -half, 0, fingers * pitch + half, width)
+        grow = rule(kit, "nmos.implant_enclosure")
+        canvas.box(cell, kit.nmos_implant, -half - grow, -grow, fingers * pitch + half + grow, width + grow)
 
     # gates and the poly bar
     bar_bottom, bar_top = geometry["poly_bar"]
@@ -112,24 +146,19 @@ def draw_mos(canvas, name, width, length, fingers, strap_width):
     right = (fingers - 1) * pitch + half + length
     canvas.box(cell, "poly", left, bar_bottom, right, bar_top)
     contact_bottom, contact_top = geometry["poly_contact"]
-    xs = cut_positions(left, right, contact, space, rule(kit, "contact.poly_enclosure"))
-    for x in xs:
-        canvas.box(cell, "contact", x - contact // 2, contact_bottom, x + contact // 2, contact_top)
-    metal_bottom, metal_top = geometry["gate_metal"]
-    endcap = rule(kit, "metal1.contact_endcap")
-    canvas.box(cell, "metal1", xs[0] - contact // 2 - endcap, metal_bottom,
-               xs[-1] + contact // 2 + endcap, metal_top)
+    draw_stack(canvas, cell, (contact_bottom + contact_top) // 2, left, right,
+               rule(kit, "contact.poly_enclosure"), False, plan(kit, "gate_bar.width"))
+    if kit.poly_contact_implant:
+        # one band across the whole unit, so that the bands of abutting units merge
+        grow = rule(kit, "poly_contact.implant_enclosure")
+        canvas.box(cell, kit.poly_contact_implant, -half, contact_bottom - grow,
+                   fingers * pitch + half, contact_top + grow)
 
     # contact columns
-    ys = cut_positions(0, width, contact, space, rule(kit, "contact.active_enclosure"))
     for column in range(fingers + 1):
-        x = column * pitch
-        for y in ys:
-            canvas.box(cell, "contact", x - contact // 2, y - contact // 2,
-                       x + contact // 2, y + contact // 2)
-        canvas.box(cell, "metal1", x - strap_width // 2, ys[0] - contact // 2 - endcap,
-                   x + strap_width // 2, ys[-1] + contact // 2 + endcap)
-    geometry["strap"] = (ys[0] - contact // 2 - endcap, ys[-1] + contact // 2 + endcap)
+        strap = draw_stack(canvas, cell, column * pitch, 0, width,
+                           rule(kit, "contact.active_enclosure"), True, strap_width)
+    geometry["strap"] = strap
     return cell, geometry
 
 
@@ -150,38 +179,43 @@ def draw_via1(canvas, name):
     return cell
 
 
-def draw_tap(canvas, cell, box, end_space=None):
-    """Substrate tap: diffusion under the tap implant with a row of contacts along its
-    long side and metal1 over it. end_space keeps the first and last contact that far
-    from the short ends, where a tap abuts another one."""
+def draw_tap(canvas, cell, box, abutting=False):
+    """Substrate tap: diffusion under the tap implant, covered by every landing layer
+    of the kit, with a row of cuts of each contact level along its long side. The
+    cuts of a tap that abuts others at its short ends keep their own spacing from those ends."""
     kit = canvas.kit
     x1, y1, x2, y2 = box
-    canvas.box(cell, "active", x1, y1, x2, y2)
+    canvas.box(cell, "tap", x1, y1, x2, y2)
     grow = rule(kit, "tap.implant_enclosure")
     canvas.box(cell, kit.tap_implant, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
-    canvas.box(cell, "metal1", x1, y1, x2, y2)
 
-    contact = rule(kit, "contact.size")
-    space = rule(kit, "contact.space")
-    if end_space is None:
-        end_space = rule(kit, "contact.active_enclosure")
     horizontal = x2 - x1 >= y2 - y1
     middle = (y1 + y2) // 2 if horizontal else (x1 + x2) // 2
     start, stop = (x1, x2) if horizontal else (y1, y2)
-    for position in cut_positions(start, stop, contact, space, end_space):
-        x, y = (position, middle) if horizontal else (middle, position)
-        canvas.box(cell, "contact", x - contact // 2, y - contact // 2,
-                   x + contact // 2, y + contact // 2)
+    below = "tap"
+    for cut, land in kit.contact_levels:
+        canvas.box(cell, land, x1, y1, x2, y2)
+        size = rule(kit, f"{cut}.size")
+        space = rule(kit, f"{cut}.space")
+        if abutting:
+            end_space = space
+        elif below == "tap":
+            end_space = rule(kit, f"{cut}.tap_enclosure")
+        else:
+            end_space = max(rule(kit, f"{below}.{cut}_endcap"), rule(kit, f"{land}.{cut}_endcap"))
+        for position in cut_positions(start, stop, size, space, end_space):
+            x, y = (position, middle) if horizontal else (middle, position)
+            canvas.box(cell, cut, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+        below = land
 
 
 def draw_tap_ring(canvas, cell, outer, side_width):
     """Closed substrate-tap ring of four taps; outer is (x1, y1, x2, y2) of the diffusion.
     The bottom and top taps run the full width and the side taps fill between them."""
     x1, y1, x2, y2 = outer
-    space = rule(canvas.kit, "contact.space")
     draw_tap(canvas, cell, (x1, y1, x2, y1 + side_width))
     draw_tap(canvas, cell, (x1, y2 - side_width, x2, y2))
     for left in (x1, x2 - side_width):
         draw_tap(canvas, cell, (left, y1 + side_width, left + side_width, y2 - side_width),
-                 end_space=space)
+                 abutting=True)
     return (x1 + side_width, y1 + side_width, x2 - side_width, y2 - side_width)

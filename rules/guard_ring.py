@@ -148,8 +148,9 @@ def parse_schematic(text, cell, where="schematic"):
         if len(positional) < 2:
             raise RuleError(f"guard ring: schematic {where}: garbled instance line '{line}'")
         name = words[0]
-        fingers = params.get("ng", params.get("nf", "1"))
-        gates = _count(fingers, "ng", name, where) * _count(params.get("m", "1"), "m", name, where)
+        finger_key = "ng" if "ng" in params else "nf"
+        fingers = params.get(finger_key, "1")
+        gates = _count(fingers, finger_key, name, where) * _count(params.get("m", "1"), "m", name, where)
         if name.upper() in instances:
             raise RuleError(f"guard ring: schematic {where}: instance {name} defined twice")
         instances[name.upper()] = Instance(name, positional[-1].lower(), gates)
@@ -247,9 +248,9 @@ class Ring:
 
 
 def find_rings(layout, cell, kit):
-    """Every hole of the merged substrate-tap region (active AND tap implant, outside
-    nwell, where the same layers make p-channel diffusion) as a Ring."""
-    taps = ((layer_region(layout, cell, kit, "active")
+    """Every hole of the merged substrate-tap region (tap diffusion AND tap implant,
+    outside nwell, where the same layers make p-channel diffusion) as a Ring."""
+    taps = ((layer_region(layout, cell, kit, "tap")
              & layer_region(layout, cell, kit, kit.tap_implant))
             - layer_region(layout, cell, kit, "nwell")).merged()
     rings = []
@@ -270,18 +271,20 @@ def _encloses(region, hole):
 
 
 def open_stretches(layout, cell, kit, ring, group):
-    """Faults where the tap diffusion of a ring is closed but its metal1 is not, or where
-    it runs longer than MAX_CONTACT_GAP_UM without a contact."""
+    """Faults where the tap diffusion of a ring is closed but a landing layer of one of
+    the kit's contact levels is not, or where the ring runs longer than
+    MAX_CONTACT_GAP_UM without a cut of one of those levels."""
     band = kdb.Region(ring.band)
-    metal = layer_region(layout, cell, kit, "metal1") & band
     half_gap = int(round(MAX_CONTACT_GAP_UM / layout.dbu / 2))
-    contacted = (layer_region(layout, cell, kit, "contact") & band).sized(half_gap) & band
     faults = []
-    if not _encloses(metal, ring.hole):
-        faults.append(f"guard ring: group '{group}': its ring is open in metal1")
-    if not _encloses(contacted, ring.hole):
-        faults.append(f"guard ring: group '{group}': its ring runs more than "
-                      f"{MAX_CONTACT_GAP_UM} um without a contact")
+    for cut, land in kit.contact_levels:
+        landing = layer_region(layout, cell, kit, land) & band
+        cuts = (layer_region(layout, cell, kit, cut) & band).sized(half_gap) & band
+        if not _encloses(landing, ring.hole):
+            faults.append(f"guard ring: group '{group}': its ring is open in {land}")
+        if not _encloses(cuts, ring.hole):
+            faults.append(f"guard ring: group '{group}': its ring runs more than "
+                          f"{MAX_CONTACT_GAP_UM} um without a contact ({cut})")
     return faults
 
 

@@ -3,6 +3,7 @@ import os
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
@@ -18,20 +19,117 @@ RULE_PATH = ROOT / "rules" / "guard_ring.py"
 CONFIG = ROOT / "rules" / "guard_ring.toml"
 DESCRIPTION = ROOT / "descriptions" / "sqr.toml"
 NO_RING = CASES / "sqr_no_ring.toml"
-SCHEMATIC = ROOT / "schematics" / "sg13g2" / "sqr.spice"
-SIZES = ROOT / "sizes" / "sg13g2.toml"
-KIT = kits.load("sg13g2")
-RING_WIDTH = nm(0.36)
+KIT_NAMES = ["sg13g2", "sky130"]
+
+# schematic cases, the same devices under each kit's model names
+SCHEMATIC_CASES = {
+    "sg13g2": {
+        "block": "guard_ring_sqr_block.spice",
+        "one_fewer": "guard_ring_sqr_one_fewer.spice",
+        "pairs": "guard_ring_sqr_pairs.spice",
+        "pmos": "guard_ring_sqr_pmos.spice",
+        "bad_fingers": "guard_ring_bad_ng.spice",
+    },
+    "sky130": {
+        "block": "guard_ring_sky130_sqr_block.spice",
+        "one_fewer": "guard_ring_sky130_sqr_one_fewer.spice",
+        "pairs": "guard_ring_sky130_sqr_pairs.spice",
+        "pmos": "guard_ring_sky130_sqr_pmos.spice",
+        "bad_fingers": "guard_ring_sky130_bad_nf.spice",
+    },
+}
+
+# the p-channel implant and the finger count parameter of each kit
+PMOS_IMPLANT = {"sg13g2": "pplus", "sky130": "psdm"}
+FINGER_KEY = {"sg13g2": "ng", "sky130": "nf"}
 
 _spec = importlib.util.spec_from_file_location("guard_ring_rule", RULE_PATH)
 guard_ring = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(guard_ring)
 
 
+@dataclass
+class Kit:
+    name: str
+    module: object
+    sizes: Path
+    schematic: Path
+    ring_width: int
+    finger_key: str
+
+    def case(self, role):
+        return CASES / SCHEMATIC_CASES[self.name][role]
+
+
+def setup_kit(name):
+    module = kits.load(name)
+    return Kit(name, module, ROOT / "sizes" / f"{name}.toml",
+               ROOT / "schematics" / name / "sqr.spice",
+               nm(module.plan["ring.width"][0]), FINGER_KEY[name])
+
+
+def other_kit(kit):
+    return setup_kit(next(name for name in KIT_NAMES if name != kit.name))
+
+
+class Builds:
+    """Every description is drawn once per kit and session; cases copy, never edit, the GDS."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.done = {}
+
+    def get(self, kit, description=DESCRIPTION):
+        key = (kit.name, str(description))
+        if key not in self.done:
+            out = self.folder / kit.name / f"{Path(description).stem}.gds"
+            build(description, kit.name, kit.sizes, out)
+            self.done[key] = out
+        return self.done[key]
+
+    def pair(self, kit, first, second, ring):
+        """A 64-gate row of two devices of the pairs schematic, with or without its own ring."""
+        gates = {"A": "rf_p", "B": "rf_n", "C": "rf_cm", "D": "rf_cm"}
+        drains = {"A": "sq_main", "B": "sq_main", "C": "sq_dummy", "D": "sq_dummy"}
+        text = (f'name = "sqr"\npattern = "{first}{second}{second}{first}"\n'
+                'dummies = 0\nbody = "vss"\n')
+        for device in (first, second):
+            text += (f'\n[device.{device}]\nkind = "nmos"\ngate = "{gates[device]}"\n'
+                     f'drain = "{drains[device]}"\nsource = "vss"\nfingers = 16\n'
+                     'size = "squarer"\n')
+        if ring:
+            text += '\n[ring]\nnet = "vss"\n'
+        path = self.folder / f"pair_{first}{second}{'_ring' if ring else ''}.toml"
+        if not path.exists():
+            path.write_text(text)
+        return self.get(kit, path)
+
+
+@pytest.fixture(params=KIT_NAMES)
+def kit(request):
+    return setup_kit(request.param)
+
+
+@pytest.fixture(scope="session")
+def builds(tmp_path_factory):
+    return Builds(tmp_path_factory.mktemp("builds"))
+
+
+@pytest.fixture
+def quad(kit, builds):
+    return builds.get(kit)
+
+
+@pytest.fixture
+def no_ring(kit, builds):
+    return builds.get(kit, NO_RING)
+
+
 # helpers
 
-def run(gds, schematic=SCHEMATIC, config=CONFIG, kit="sg13g2", cell="sqr"):
-    return guard_ring.check(kit, str(gds), str(schematic), cell, str(config))
+def run(gds, kit, schematic=None, config=CONFIG, cell="sqr", kit_name=None):
+    return guard_ring.check(kit_name or kit.name, str(gds), str(schematic or kit.schematic),
+                            cell, str(config))
 
 
 def assert_clean(result):
@@ -55,15 +153,9 @@ def cli(*args):
                           capture_output=True, text=True)
 
 
-def cli_args(gds, kit="sg13g2", schematic=SCHEMATIC, config=CONFIG):
-    return ["--kit", kit, "--gds", gds, "--schematic", schematic, "--cell", "sqr",
-            "--config", config]
-
-
-def built(tmp_path, description=DESCRIPTION, name="quad"):
-    out = tmp_path / f"{name}.gds"
-    build(description, "sg13g2", SIZES, out)
-    return out
+def cli_args(gds, kit, kit_name=None, schematic=None, config=CONFIG):
+    return ["--kit", kit_name or kit.name, "--gds", gds, "--schematic", schematic or kit.schematic,
+            "--cell", "sqr", "--config", config]
 
 
 def read_flat(path):
@@ -78,27 +170,32 @@ def paste(canvas, cell, gds, dx=0, dy=0):
     """Copy the flattened shapes of a built GDS into cell, moved by (dx, dy); return the box."""
     layout, top = read_flat(gds)
     move = kdb.Trans(dx, dy)
-    for key, (layer, datatype) in KIT.layers.items():
+    for key, (layer, datatype) in canvas.kit.layers.items():
         index = layout.find_layer(kdb.LayerInfo(layer, datatype))
         if index is not None:
             cell.shapes(canvas.index[key]).insert(top.shapes(index), move)
     return top.bbox().transformed(move)
 
 
-def block_ring(canvas, cell, box, margin=nm(1.0)):
+def block_ring(canvas, cell, box, ring_width, margin=nm(1.0)):
     """A larger substrate-tap ring around box (the block ring)."""
-    draw_tap_ring(canvas, cell, (box.left - margin - RING_WIDTH, box.bottom - margin - RING_WIDTH,
-                                 box.right + margin + RING_WIDTH, box.top + margin + RING_WIDTH),
-                  RING_WIDTH)
+    draw_tap_ring(canvas, cell, (box.left - margin - ring_width, box.bottom - margin - ring_width,
+                                 box.right + margin + ring_width, box.top + margin + ring_width),
+                  ring_width)
 
 
-def add_unit(canvas, cell, name, x, y, fingers=2, pmos=False):
+def add_unit(canvas, cell, kit, name, x, y, fingers=2, pmos=False):
     """A draw_mos unit (another device group) at (x, y); a p-channel one sits in nwell
-    under the p implant. Returns its box."""
-    unit, geometry = draw_mos(canvas, name, nm(3.0), nm(0.18), fingers, strap_width(KIT))
+    under the kit's p implant. Returns its box."""
+    unit, geometry = draw_mos(canvas, name, nm(3.0), nm(0.18), fingers, strap_width(kit.module))
     if pmos:
-        canvas.box(unit, "pplus", -geometry["half_column"] - 30, -30,
-                   geometry["cell_width"] + geometry["half_column"] + 30, geometry["width"] + 30)
+        # draw_mos puts an n-channel implant on its diffusion where the kit has one
+        if kit.module.nmos_implant:
+            unit.shapes(canvas.index[kit.module.nmos_implant]).clear()
+        grow = kit_rule(kit.module, "tap.implant_enclosure")
+        canvas.box(unit, PMOS_IMPLANT[kit.name], -geometry["half_column"] - grow, -grow,
+                   geometry["cell_width"] + geometry["half_column"] + grow,
+                   geometry["width"] + grow)
         canvas.box(unit, "nwell", -geometry["half_column"] - 400, -600,
                    geometry["cell_width"] + geometry["half_column"] + 400,
                    geometry["poly_bar"][1] + 400)
@@ -111,119 +208,110 @@ def write(canvas, path):
     return path
 
 
-def pair_description(tmp_path, first, second, ring):
-    """A 64-gate row of two devices of guard_ring_sqr_pairs.spice, with or without its own ring."""
-    gates = {"A": "rf_p", "B": "rf_n", "C": "rf_cm", "D": "rf_cm"}
-    drains = {"A": "sq_main", "B": "sq_main", "C": "sq_dummy", "D": "sq_dummy"}
-    text = f'name = "sqr"\npattern = "{first}{second}{second}{first}"\ndummies = 0\nbody = "vss"\n'
-    for device in (first, second):
-        text += (f'\n[device.{device}]\nkind = "nmos"\ngate = "{gates[device]}"\n'
-                 f'drain = "{drains[device]}"\nsource = "vss"\nfingers = 16\nsize = "squarer"\n')
-    if ring:
-        text += '\n[ring]\nnet = "vss"\n'
-    path = tmp_path / f"pair_{first}{second}{'_ring' if ring else ''}.toml"
-    path.write_text(text)
-    return built(tmp_path, path, path.stem)
-
-
-def two_rows(tmp_path, first, second):
+def two_rows(tmp_path, kit, first, second):
     """Two pair rows side by side in one top cell sqr."""
-    canvas = Canvas(KIT)
+    canvas = Canvas(kit.module)
     top = canvas.cell("sqr")
     box = paste(canvas, top, first)
     paste(canvas, top, second, dx=box.right + nm(3.0))
     return write(canvas, tmp_path / "pairs.gds")
 
 
-PAIRS = dict(schematic=CASES / "guard_ring_sqr_pairs.spice", config=CASES / "guard_ring_pairs.toml")
+def pairs(kit):
+    return dict(schematic=kit.case("pairs"), config=CASES / "guard_ring_pairs.toml")
+
+
+def open_across(layout, top, module, area, keys=None):
+    """Clear the tap ring layers (or only keys) over area: cuts that touch it are removed
+    whole, the other layers are clipped."""
+    cuts = [cut for cut, _ in module.contact_levels]
+    if keys is None:
+        keys = ["tap", module.tap_implant, *cuts, *(land for _, land in module.contact_levels)]
+    for key in keys:
+        shapes = top.shapes(layout.find_layer(kdb.LayerInfo(*module.layers[key])))
+        region = kdb.Region(shapes)
+        kept = region.not_interacting(area) if key in cuts else region - area
+        shapes.clear()
+        shapes.insert(kept)
 
 
 # the quad
 
-def test_quad_with_its_own_ring_passes(tmp_path):
-    values = assert_clean(run(built(tmp_path)))
+def test_quad_with_its_own_ring_passes(kit, quad):
+    values = assert_clean(run(quad, kit))
     assert values["guard_ring.sqr.gates"] == 132
     assert values["guard_ring.sqr.quad.gates"] == 132
     assert values["guard_ring.sqr.quad"] == "pass"
 
 
-def test_command_line_passes_and_prints_values(tmp_path):
-    done = cli(*cli_args(built(tmp_path)))
+def test_command_line_passes_and_prints_values(kit, quad):
+    done = cli(*cli_args(quad, kit))
     assert done.returncode == 0, done.stderr
     assert "guard_ring.sqr.gates = 132" in done.stdout.splitlines()
     assert "guard_ring.sqr.quad = pass" in done.stdout.splitlines()
 
 
-def test_command_line_fails_with_one_line_per_fault(tmp_path):
-    done = cli(*cli_args(built(tmp_path, NO_RING)))
+def test_command_line_fails_with_one_line_per_fault(kit, no_ring):
+    done = cli(*cli_args(no_ring, kit))
     assert done.returncode != 0
     lines = done.stderr.splitlines()
     assert lines and all("guard ring" in line for line in lines)
     assert "pass" not in done.stdout
 
 
-def test_quad_without_ring_inside_a_block_ring_with_another_group_fails(tmp_path):
-    quad = built(tmp_path, NO_RING)
-    canvas = Canvas(KIT)
+def test_quad_without_ring_inside_a_block_ring_with_another_group_fails(tmp_path, kit, no_ring):
+    canvas = Canvas(kit.module)
     top = canvas.cell("sqr")
-    box = paste(canvas, top, quad)
-    box += add_unit(canvas, top, "other_nf2", box.right + nm(2.0), box.bottom + nm(1.5))
-    block_ring(canvas, top, box)
+    box = paste(canvas, top, no_ring)
+    box += add_unit(canvas, top, kit, "other_nf2", box.right + nm(2.0), box.bottom + nm(1.5))
+    block_ring(canvas, top, box, kit.ring_width)
     gds = write(canvas, tmp_path / "block.gds")
     # the schematic holds the other group's device too, so only the ring can fail
-    faults = assert_fault(run(gds, schematic=CASES / "guard_ring_sqr_block.spice"),
+    faults = assert_fault(run(gds, kit, schematic=kit.case("block")),
                           "'quad'", "no guard ring of its own", "rings hold: 134")
     assert len(faults) == 1
 
 
-def test_quad_without_ring_entry_alone_fails(tmp_path):
+def test_quad_without_ring_entry_alone_fails(kit, no_ring):
     # the description lost its [ring]; the rule's configuration still names the group
-    faults = assert_fault(run(built(tmp_path, NO_RING)), "'quad'", "no closed ring")
+    faults = assert_fault(run(no_ring, kit), "'quad'", "no closed ring")
     assert len(faults) == 1
 
 
-def test_one_pitch_gap_in_the_ring_fails(tmp_path):
-    layout, top = read_flat(built(tmp_path))
-    hole = guard_ring.find_rings(layout, top, KIT)[0].hole.bbox()
-    pitch = kit_rule(KIT, "contact.size") + kit_rule(KIT, "contact.space")
+def test_one_pitch_gap_in_the_ring_fails(tmp_path, kit, quad):
+    module = kit.module
+    layout, top = read_flat(quad)
+    hole = guard_ring.find_rings(layout, top, module)[0].hole.bbox()
+    pitch = kit_rule(module, "contact.size") + kit_rule(module, "contact.space")
     middle = hole.center().y
-    # across the left side, implant enclosure included, over one contact pitch
-    cut = kdb.Region(kdb.Box(hole.left - RING_WIDTH - nm(0.1), middle - pitch // 2,
-                             hole.left + nm(0.1), middle + pitch // 2))
-    for key in ("active", KIT.tap_implant, "metal1"):
-        shapes = top.shapes(layout.find_layer(kdb.LayerInfo(*KIT.layers[key])))
-        kept = kdb.Region(shapes) - cut
-        shapes.clear()
-        shapes.insert(kept)
-    contacts = top.shapes(layout.find_layer(kdb.LayerInfo(*KIT.layers["contact"])))
-    region = kdb.Region(contacts)
-    assert region.interacting(cut).count() >= 1
-    kept = region.not_interacting(cut)
-    contacts.clear()
-    contacts.insert(kept)
+    # across the left side and its implant enclosure, over one contact pitch
+    margin = max(nm(0.1), kit_rule(module, "tap.implant_enclosure") + nm(0.05))
+    area = kdb.Region(kdb.Box(hole.left - kit.ring_width - margin, middle - pitch // 2,
+                              hole.left + margin, middle + pitch // 2))
+    contacts = kdb.Region(top.shapes(layout.find_layer(kdb.LayerInfo(*module.layers["contact"]))))
+    assert contacts.interacting(area).count() >= 1
+    open_across(layout, top, module, area)
     gds = tmp_path / "gap.gds"
     layout.write(str(gds))
-    assert_fault(run(gds), "'quad'", "no closed ring")
+    assert_fault(run(gds, kit), "'quad'", "no closed ring")
 
 
-def test_nested_rings_pass_in_both_orders(tmp_path):
-    quad = built(tmp_path)
+def test_nested_rings_pass_in_both_orders(tmp_path, kit, quad):
+    layout, top = read_flat(quad)
+    box = top.bbox()
     for order in ("ring_first", "quad_first"):
-        canvas = Canvas(KIT)
+        canvas = Canvas(kit.module)
         top = canvas.cell("sqr")
-        box = kdb.Layout()
-        box.read(str(quad))
-        box = box.top_cell().bbox()
         if order == "ring_first":
-            block_ring(canvas, top, box)
+            block_ring(canvas, top, box, kit.ring_width)
             paste(canvas, top, quad)
         else:
             paste(canvas, top, quad)
-            block_ring(canvas, top, box)
+            block_ring(canvas, top, box, kit.ring_width)
         gds = write(canvas, tmp_path / f"nested_{order}.gds")
         layout, cell = guard_ring.read_layout(gds, "sqr")
-        assert len(guard_ring.find_rings(layout, cell, KIT)) == 2
-        values = assert_clean(run(gds))
+        assert len(guard_ring.find_rings(layout, cell, kit.module)) == 2
+        values = assert_clean(run(gds, kit))
         assert values["guard_ring.sqr.rings"] == 2
         assert values["guard_ring.sqr.quad"] == "pass"
 
@@ -241,40 +329,42 @@ def test_rings_are_filled_innermost_first_whatever_their_order():
         assert [(r.area, r.gates) for r in filled] == [(inner.area(), 4), (outer.area(), 0)]
 
 
-def quad_and_pmos_in_block_ring(tmp_path, description, name):
-    canvas = Canvas(KIT)
+def quad_and_pmos_in_block_ring(tmp_path, kit, quad_gds, name):
+    canvas = Canvas(kit.module)
     top = canvas.cell("sqr")
-    box = paste(canvas, top, built(tmp_path, description))
-    box += add_unit(canvas, top, "pmos_nf2", box.right + nm(2.0), box.bottom + nm(1.5), pmos=True)
-    block_ring(canvas, top, box)
+    box = paste(canvas, top, quad_gds)
+    box += add_unit(canvas, top, kit, "pmos_nf2", box.right + nm(2.0), box.bottom + nm(1.5),
+                    pmos=True)
+    block_ring(canvas, top, box, kit.ring_width)
     return write(canvas, tmp_path / f"{name}.gds")
 
 
-def test_block_ring_with_quad_ring_and_other_group_between_passes(tmp_path):
+def test_block_ring_with_quad_ring_and_other_group_between_passes(tmp_path, kit, quad):
     # the p-channel unit sits in the block ring, outside the quad ring
-    gds = quad_and_pmos_in_block_ring(tmp_path, DESCRIPTION, "block_pmos")
-    assert_clean(run(gds, schematic=CASES / "guard_ring_sqr_pmos.spice"))
+    gds = quad_and_pmos_in_block_ring(tmp_path, kit, quad, "block_pmos")
+    values = assert_clean(run(gds, kit, schematic=kit.case("pmos")))
+    assert values["guard_ring.sqr.rings"] == 2
 
 
-def test_p_channel_device_in_the_quad_innermost_ring_fails(tmp_path):
+def test_p_channel_device_in_the_quad_innermost_ring_fails(tmp_path, kit, no_ring):
     # the block ring holds exactly the quad's 132 n-channel gates, plus a p-channel unit
-    gds = quad_and_pmos_in_block_ring(tmp_path, NO_RING, "quad_pmos")
-    assert_fault(run(gds, schematic=CASES / "guard_ring_sqr_pmos.spice"), "'quad'", "nwell")
+    gds = quad_and_pmos_in_block_ring(tmp_path, kit, no_ring, "quad_pmos")
+    assert_fault(run(gds, kit, schematic=kit.case("pmos")), "'quad'", "nwell")
 
 
 # two groups
 
-def test_two_groups_each_in_its_own_ring_pass(tmp_path):
-    gds = two_rows(tmp_path, pair_description(tmp_path, "A", "B", ring=True),
-                   pair_description(tmp_path, "C", "D", ring=True))
-    values = assert_clean(run(gds, **PAIRS))
+def test_two_groups_each_in_its_own_ring_pass(tmp_path, kit, builds):
+    gds = two_rows(tmp_path, kit, builds.pair(kit, "A", "B", ring=True),
+                   builds.pair(kit, "C", "D", ring=True))
+    values = assert_clean(run(gds, kit, **pairs(kit)))
     assert values["guard_ring.sqr.main"] == values["guard_ring.sqr.dummy"] == "pass"
 
 
-def test_two_groups_claiming_one_ring_fail(tmp_path):
-    gds = two_rows(tmp_path, pair_description(tmp_path, "A", "B", ring=True),
-                   pair_description(tmp_path, "C", "D", ring=False))
-    assert_fault(run(gds, **PAIRS), "'main'", "'dummy'", "claim one guard ring")
+def test_two_groups_claiming_one_ring_fail(tmp_path, kit, builds):
+    gds = two_rows(tmp_path, kit, builds.pair(kit, "A", "B", ring=True),
+                   builds.pair(kit, "C", "D", ring=False))
+    assert_fault(run(gds, kit, **pairs(kit)), "'main'", "'dummy'", "claim one guard ring")
 
 
 def test_two_groups_claiming_one_ring_fail_in_assign():
@@ -289,33 +379,30 @@ def test_two_groups_claiming_one_ring_fail_in_assign():
 @pytest.mark.xfail(strict=False, reason="listed miss: the layout carries no instance names, so "
                    "two groups of equal gate count, each ringed, but with their devices swapped "
                    "between the rings (A with C, B with D) pass on counts")
-def test_two_groups_swapped_between_equal_rings_fail(tmp_path):
-    gds = two_rows(tmp_path, pair_description(tmp_path, "A", "C", ring=True),
-                   pair_description(tmp_path, "B", "D", ring=True))
-    assert_fault(run(gds, **PAIRS), "guard ring")
+def test_two_groups_swapped_between_equal_rings_fail(tmp_path, kit, builds):
+    gds = two_rows(tmp_path, kit, builds.pair(kit, "A", "C", ring=True),
+                   builds.pair(kit, "B", "D", ring=True))
+    assert_fault(run(gds, kit, **pairs(kit)), "guard ring")
 
 
-def cut_ring(tmp_path, keys, contacts_removed, name):
-    """Remove keys over the left side of the ring around its middle, and the given
-    number of contacts of that side nearest the middle."""
-    layout, top = read_flat(built(tmp_path))
-    hole = guard_ring.find_rings(layout, top, KIT)[0].hole.bbox()
+def cut_ring(tmp_path, kit, quad_gds, keys, removed, name, cut="contact"):
+    """Clip keys over the left side of the ring around its middle, and remove the given
+    number of that side's cuts (of level cut) nearest the middle."""
+    module = kit.module
+    layout, top = read_flat(quad_gds)
+    hole = guard_ring.find_rings(layout, top, module)[0].hole.bbox()
     middle = hole.center().y
-    cut = kdb.Region(kdb.Box(hole.left - RING_WIDTH - nm(0.1), middle - nm(0.1),
-                             hole.left + nm(0.1), middle + nm(0.1)))
-    for key in keys:
-        shapes = top.shapes(layout.find_layer(kdb.LayerInfo(*KIT.layers[key])))
-        kept = kdb.Region(shapes) - cut
-        shapes.clear()
-        shapes.insert(kept)
-    shapes = top.shapes(layout.find_layer(kdb.LayerInfo(*KIT.layers["contact"])))
+    open_across(layout, top, module, kdb.Region(kdb.Box(
+        hole.left - kit.ring_width - nm(0.1), middle - nm(0.1), hole.left + nm(0.1),
+        middle + nm(0.1))), keys)
+    shapes = top.shapes(layout.find_layer(kdb.LayerInfo(*module.layers[cut])))
     side = kdb.Region(shapes).interacting(kdb.Region(kdb.Box(
-        hole.left - RING_WIDTH, hole.bottom, hole.left, hole.top)))
+        hole.left - kit.ring_width, hole.bottom, hole.left, hole.top)))
     nearest = sorted(side.each(), key=lambda p: abs(p.bbox().center().y - middle))
-    removed = kdb.Region()
-    for polygon in nearest[:contacts_removed]:
-        removed.insert(polygon)
-    kept = kdb.Region(shapes) - removed
+    gone = kdb.Region()
+    for polygon in nearest[:removed]:
+        gone.insert(polygon)
+    kept = kdb.Region(shapes) - gone
     shapes.clear()
     shapes.insert(kept)
     gds = tmp_path / f"{name}.gds"
@@ -323,34 +410,40 @@ def cut_ring(tmp_path, keys, contacts_removed, name):
     return gds
 
 
-def test_ring_with_metal1_cut_fails(tmp_path):
-    gds = cut_ring(tmp_path, ["metal1"], 1, "metal_cut")
-    assert_fault(run(gds), "'quad'", "open in metal1")
+def test_ring_with_metal1_cut_fails(tmp_path, kit, quad):
+    gds = cut_ring(tmp_path, kit, quad, ["metal1"], 1, "metal_cut")
+    assert_fault(run(gds, kit), "'quad'", "open in metal1")
 
 
-def test_ring_with_one_contact_missing_passes(tmp_path):
-    gds = cut_ring(tmp_path, [], 1, "one_contact")
-    assert_clean(run(gds))
+def test_ring_with_one_contact_missing_passes(tmp_path, kit, quad):
+    gds = cut_ring(tmp_path, kit, quad, [], 1, "one_contact")
+    assert_clean(run(gds, kit))
 
 
-def test_ring_with_two_contacts_missing_fails(tmp_path):
-    gds = cut_ring(tmp_path, [], 2, "two_contacts")
-    assert_fault(run(gds), "'quad'", "without a contact")
+def test_ring_with_two_contacts_missing_fails(tmp_path, kit, quad):
+    gds = cut_ring(tmp_path, kit, quad, [], 2, "two_contacts")
+    assert_fault(run(gds, kit), "'quad'", "without a contact")
+
+
+def test_ring_with_two_mcons_missing_fails(tmp_path, builds):
+    kit = setup_kit("sky130")
+    gds = cut_ring(tmp_path, kit, builds.get(kit), [], 2, "two_mcons", cut="mcon")
+    assert_fault(run(gds, kit), "'quad'", "without a contact (mcon)")
 
 
 # GDS faults
 
-def test_empty_gds_fails(tmp_path):
+def test_empty_gds_fails(tmp_path, kit):
     layout = kdb.Layout()
-    layout.dbu = KIT.dbu_um
+    layout.dbu = kit.module.dbu_um
     layout.create_cell("sqr")
     gds = tmp_path / "empty.gds"
     layout.write(str(gds))
-    assert_fault(run(gds), "no gates", "another kit")
+    assert_fault(run(gds, kit), "no gates", "another kit")
 
 
-def test_gds_on_another_layer_table_fails(tmp_path):
-    layout, top = read_flat(built(tmp_path))
+def test_gds_on_another_layer_table_fails(tmp_path, kit, quad, builds):
+    layout, top = read_flat(quad)
     moved = kdb.Layout()
     moved.dbu = layout.dbu
     cell = moved.create_cell("sqr")
@@ -359,64 +452,76 @@ def test_gds_on_another_layer_table_fails(tmp_path):
         cell.shapes(moved.layer(info.layer + 100, info.datatype)).insert(top.shapes(index))
     gds = tmp_path / "other_layers.gds"
     moved.write(str(gds))
-    assert_fault(run(gds), "no gates", "wrong layer table")
+    assert_fault(run(gds, kit), "no gates", "wrong layer table")
+
+    # the other kit's quad, with this kit's schematic, so that only the GDS is wrong
+    faults = assert_fault(run(builds.get(other_kit(kit)), kit), "no gates", "another kit",
+                          f"kit {kit.name}")
+    assert len(faults) == 1
 
 
-def test_missing_top_cell_fails(tmp_path):
-    layout, top = read_flat(built(tmp_path))
+def test_missing_top_cell_fails(tmp_path, kit, quad):
+    layout, top = read_flat(quad)
     top.name = "amp"
     gds = tmp_path / "amp.gds"
     layout.write(str(gds))
-    assert_fault(run(gds), "no cell 'sqr'", "amp")
+    assert_fault(run(gds, kit), "no cell 'sqr'", "amp")
 
 
-def test_missing_gds_fails(tmp_path):
-    assert_fault(run(tmp_path / "absent.gds"), "absent.gds")
+def test_missing_gds_fails(tmp_path, kit):
+    assert_fault(run(tmp_path / "absent.gds", kit), "absent.gds")
 
 
-def test_text_file_renamed_gds_fails(tmp_path):
+def test_text_file_renamed_gds_fails(tmp_path, kit):
     text = tmp_path / "notes.txt"
     text.write_text("this is a text file, not a layout\n")
     gds = text.rename(tmp_path / "notes.gds")
-    assert_fault(run(gds), "garbled")
+    assert_fault(run(gds, kit), "garbled")
 
 
-def test_truncated_gds_fails(tmp_path):
-    data = built(tmp_path).read_bytes()
+def test_truncated_gds_fails(tmp_path, kit, quad):
+    data = quad.read_bytes()
     for length in (len(data) // 2, len(data) - 4):
         gds = tmp_path / f"truncated_{length}.gds"
         gds.write_bytes(data[:length])
-        assert_fault(run(gds), "truncated")
+        assert_fault(run(gds, kit), "truncated")
 
 
 # schematic faults
 
-def test_missing_schematic_fails(tmp_path):
-    assert_fault(run(built(tmp_path), schematic=tmp_path / "absent.spice"), "schematic",
-                 "absent.spice")
+def test_missing_schematic_fails(tmp_path, kit, quad):
+    assert_fault(run(quad, kit, schematic=tmp_path / "absent.spice"), "schematic", "absent.spice")
 
 
-@pytest.mark.parametrize("case,words", [
-    ("guard_ring_garbled.spice", ("no sg13_lv_nmos instance",)),
-    ("guard_ring_bad_ng.spice", ("ng=eight", "not a number")),
-])
-def test_garbled_schematic_fails(tmp_path, case, words):
-    assert_fault(run(built(tmp_path), schematic=CASES / case), *words)
+@pytest.mark.parametrize("case", ["garbled", "bad_fingers"])
+def test_garbled_schematic_fails(kit, quad, case):
+    if case == "garbled":
+        schematic = CASES / "guard_ring_garbled.spice"
+        words = (f"no {kit.module.models['nmos']} instance",)
+    else:
+        schematic = kit.case(case)
+        words = (f"{kit.finger_key}=eight", "not a number")
+    assert_fault(run(quad, kit, schematic=schematic), *words)
 
 
-def test_binary_schematic_fails(tmp_path):
-    gds = built(tmp_path)
-    assert_fault(run(gds, schematic=gds), "schematic", "garbled")
+def test_schematic_of_the_other_kit_fails(kit, quad):
+    faults = assert_fault(run(quad, kit, schematic=other_kit(kit).schematic),
+                          f"no {kit.module.models['nmos']} instance", "another kit")
+    assert len(faults) == 1
 
 
-def test_schematic_without_the_cell_fails(tmp_path):
+def test_binary_schematic_fails(kit, quad):
+    assert_fault(run(quad, kit, schematic=quad), "schematic", "garbled")
+
+
+def test_schematic_without_the_cell_fails(tmp_path, kit, quad):
     schematic = tmp_path / "amp.spice"
-    schematic.write_text(SCHEMATIC.read_text().replace(".subckt sqr", ".subckt amp"))
-    assert_fault(run(built(tmp_path), schematic=schematic), "no .subckt sqr")
+    schematic.write_text(kit.schematic.read_text().replace(".subckt sqr", ".subckt amp"))
+    assert_fault(run(quad, kit, schematic=schematic), "no .subckt sqr")
 
 
-def test_schematic_with_one_device_fewer_fails(tmp_path):
-    faults = assert_fault(run(built(tmp_path), schematic=CASES / "guard_ring_sqr_one_fewer.spice"),
+def test_schematic_with_one_device_fewer_fails(kit, quad):
+    faults = assert_fault(run(quad, kit, schematic=kit.case("one_fewer")),
                           "132 NMOS gates", "has 128")
     assert any("XME" in line for line in faults)
 
@@ -430,43 +535,55 @@ def test_schematic_parsing_counts_ng_times_m_with_continuations():
         "XM1": ("sg13_lv_nmos", 8), "XM2": ("sg13_lv_nmos", 1), "XP1": ("sg13_lv_pmos", 6)}
 
 
+def test_schematic_parsing_counts_nf_times_m_with_continuations():
+    text = ("* deck\n.subckt sqr a b vss\nXM1 a b vss vss sky130_fd_pr__nfet_01v8 w=1u l=0.15u\n"
+            "+ nf=4 m=2\nxm2 a b vss vss SKY130_FD_PR__NFET_01V8 w = 1u l = 0.15u $ no nf\n"
+            "XP1 a b vss vss sky130_fd_pr__pfet_01v8 nf=6\n.ends\n")
+    instances = guard_ring.parse_schematic(text, "sqr")
+    assert {k: (v.model, v.gates) for k, v in instances.items()} == {
+        "XM1": ("sky130_fd_pr__nfet_01v8", 8), "XM2": ("sky130_fd_pr__nfet_01v8", 1),
+        "XP1": ("sky130_fd_pr__pfet_01v8", 6)}
+
+
 # configuration and kit faults
 
-def test_missing_configuration_fails(tmp_path):
-    assert_fault(run(built(tmp_path), config=tmp_path / "absent.toml"), "configuration",
-                 "absent.toml")
+def test_missing_configuration_fails(tmp_path, kit, quad):
+    assert_fault(run(quad, kit, config=tmp_path / "absent.toml"), "configuration", "absent.toml")
 
 
-def test_garbled_configuration_fails(tmp_path):
-    assert_fault(run(built(tmp_path), config=CASES / "guard_ring_garbled.toml"), "configuration",
+def test_garbled_configuration_fails(kit, quad):
+    assert_fault(run(quad, kit, config=CASES / "guard_ring_garbled.toml"), "configuration",
                  "garbled")
 
 
-def test_cell_absent_from_configuration_fails(tmp_path):
-    assert_fault(run(built(tmp_path), config=CASES / "guard_ring_other_cell.toml"),
+def test_cell_absent_from_configuration_fails(kit, quad):
+    assert_fault(run(quad, kit, config=CASES / "guard_ring_other_cell.toml"),
                  "no entry for cell 'sqr'")
 
 
-def test_configuration_naming_an_unknown_device_fails(tmp_path):
+def test_configuration_naming_an_unknown_device_fails(tmp_path, kit, quad):
     config = tmp_path / "config.toml"
     config.write_text('[sqr]\ngroups = [{name = "quad", devices = ["XMA1", "XMA2", '
                       '"XMB1", "XMB2", "XMC1", "XMC2", "XMD1", "XMD2", "XME", "XMZ"]}]\n')
-    assert_fault(run(built(tmp_path), config=config), "'quad'", "XMZ")
+    assert_fault(run(quad, kit, config=config), "'quad'", "XMZ")
 
 
-def test_configuration_with_a_device_in_two_groups_fails(tmp_path):
+def test_configuration_with_a_device_in_two_groups_fails(tmp_path, kit, quad):
     config = tmp_path / "config.toml"
     config.write_text('[sqr]\ngroups = [{name = "a", devices = ["XMA1", "XMB1"]},\n'
                       '          {name = "b", devices = ["XMB1", "XMC1"]}]\n')
-    assert_fault(run(built(tmp_path), config=config), "XMB1", "'a'", "'b'")
+    assert_fault(run(quad, kit, config=config), "XMB1", "'a'", "'b'")
 
 
-def test_unknown_kit_fails_listing_the_known_kits(tmp_path):
-    gds = built(tmp_path)
-    assert_fault(run(gds, kit="nokit"), "unknown kit 'nokit'", "known kits: sg13g2")
-    done = cli(*cli_args(gds, kit="nokit"))
+def test_unknown_kit_fails_listing_the_known_kits(builds):
+    # the rule stops at the kit name, before it opens the GDS, so one kit's quad will do
+    kit = setup_kit("sg13g2")
+    gds = builds.get(kit)
+    known = f"known kits: {', '.join(KIT_NAMES)}"
+    assert_fault(run(gds, kit, kit_name="nokit"), "unknown kit 'nokit'", known)
+    done = cli(*cli_args(gds, kit, kit_name="nokit"))
     assert done.returncode != 0
-    assert "guard ring" in done.stderr and "known kits: sg13g2" in done.stderr
+    assert "guard ring" in done.stderr and known in done.stderr
 
 
 def test_every_ringed_description_is_configured():

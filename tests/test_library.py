@@ -13,10 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SQR = ROOT / "descriptions" / "sqr.toml"
 SIZES = ROOT / "sizes" / "sg13g2.toml"
+KITS = ("sg13g2", "sky130")
 
 
-def gates_and_labels(path):
-    kit = kits.load("sg13g2")
+def sizes(kit):
+    return ROOT / "sizes" / f"{kit}.toml"
+
+
+def gates_and_labels(path, kit_name):
+    kit = kits.load(kit_name)
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
@@ -35,7 +40,7 @@ def gates_and_labels(path):
 
 
 def test_unknown_kit_lists_known_kits():
-    with pytest.raises(kits.UnknownKitError, match="known kits: sg13g2"):
+    with pytest.raises(kits.UnknownKitError, match="unknown kit 'nokit', known kits: sg13g2, sky130"):
         kits.load("nokit")
 
 
@@ -46,22 +51,35 @@ def test_unknown_kit_writes_nothing(tmp_path):
     assert not out.exists()
 
 
-def test_squarer_quad_agrees_with_description(tmp_path):
+@pytest.mark.parametrize("kit", KITS)
+def test_squarer_quad_agrees_with_description(tmp_path, kit):
     out = tmp_path / "sqr.gds"
-    report = build(SQR, "sg13g2", SIZES, out)
+    build(SQR, kit, sizes(kit), out)
     description = load(SQR)
-    gates, labels = gates_and_labels(out)
+    gates, labels = gates_and_labels(out, kit)
     placed = sum(description.units[name] * device.fingers
                  for name, device in description.devices.items())
     assert gates == placed + 2 * description.dummies
     assert labels == description.nets()
 
 
-def test_squarer_quad_is_common_centroid(tmp_path):
-    report = build(SQR, "sg13g2", SIZES, tmp_path / "sqr.gds")
+@pytest.mark.parametrize("kit", KITS)
+def test_squarer_quad_is_common_centroid(tmp_path, kit):
+    report = build(SQR, kit, sizes(kit), tmp_path / "sqr.gds")
     assert report["groups"]["main"] == report["groups"]["dummy"]
     assert report["devices"]["A"] == report["devices"]["B"]
     assert report["devices"]["C"] == report["devices"]["D"]
+
+
+def test_one_description_gives_the_same_structure_on_both_kits(tmp_path):
+    built = {}
+    for kit in KITS:
+        out = tmp_path / f"{kit}.gds"
+        report = build(SQR, kit, sizes(kit), out)
+        built[kit] = (gates_and_labels(out, kit), report)
+    (first, first_report), (second, second_report) = built.values()
+    assert first == second
+    assert first_report == second_report
 
 
 @pytest.mark.parametrize("case, message", [
@@ -80,20 +98,26 @@ def test_bad_description_is_refused(tmp_path, case, message):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("sizes, message", [
-    ("sizes_short_length.toml", r"length 0.129 um is below the kit minimum 0.13 um \(Gat.a1\)"),
-    ("sizes_narrow_finger.toml", r"finger width 0.149 um is below the kit minimum 0.15 um \(Act.a\)"),
+@pytest.mark.parametrize("kit, case, message", [
+    ("sg13g2", "sizes_short_length.toml", r"length 0.129 um is below the kit minimum 0.13 um \(Gat.a1\)"),
+    ("sg13g2", "sizes_narrow_finger.toml", r"finger width 0.149 um is below the kit minimum 0.15 um \(Act.a\)"),
+    ("sky130", "sizes_sky130_short_length.toml",
+     r"length 0.149 um is below the kit minimum 0.15 um \(poly.1a\)"),
+    ("sky130", "sizes_sky130_narrow_finger.toml",
+     r"finger width 0.419 um is below the kit minimum 0.42 um \(difftap.2\)"),
 ])
-def test_size_below_kit_minimum_is_refused(tmp_path, sizes, message):
+def test_size_below_kit_minimum_is_refused(tmp_path, kit, case, message):
     out = tmp_path / "sqr.gds"
     with pytest.raises(SizeError, match=message):
-        build(SQR, "sg13g2", CASES / sizes, out)
+        build(SQR, kit, CASES / case, out)
     assert not out.exists()
 
 
-def test_size_at_kit_minimum_is_drawn(tmp_path):
+@pytest.mark.parametrize("kit, case", [("sg13g2", "sizes_minimum_length.toml"),
+                                       ("sky130", "sizes_sky130_minimum_length.toml")])
+def test_size_at_kit_minimum_is_drawn(tmp_path, kit, case):
     out = tmp_path / "sqr.gds"
-    build(SQR, "sg13g2", CASES / "sizes_minimum_length.toml", out)
+    build(SQR, kit, CASES / case, out)
     assert out.stat().st_size > 0
 
 

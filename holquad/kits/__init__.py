@@ -1,6 +1,6 @@
 import importlib
 
-KNOWN_KITS = ("sg13g2",)
+KNOWN_KITS = ("sg13g2", "sky130")
 
 
 class UnknownKitError(ValueError):

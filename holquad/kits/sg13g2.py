@@ -1,11 +1,12 @@
 name = "sg13g2"
 pdk = "ihp-sg13g2"
 dbu_um = 0.001
-supply_v = 1.2
+layer_properties = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # gds layer and datatype, from the kit's layer map
 layers = {
     "active": (1, 0),
+    "tap": (1, 0),
     "poly": (5, 0),
     "contact": (6, 0),
     "metal1": (8, 0),
@@ -36,6 +37,7 @@ rules = {
     "contact.size": (0.16, "Cnt.a"),
     "contact.space": (0.18, "Cnt.b"),
     "contact.active_enclosure": (0.07, "Cnt.c"),
+    "contact.tap_enclosure": (0.07, "Cnt.c"),
     "contact.poly_enclosure": (0.07, "Cnt.d"),
     "contact.poly_active_space": (0.14, "Cnt.e"),
     "contact.gate_space": (0.11, "Cnt.f"),
@@ -62,9 +64,20 @@ rules = {
     "nmos.min_width": (0.15, "Act.a"),
 }
 
+# cuts from diffusion or poly up to metal1, each with the layer that lands on it
+contact_levels = (("contact", "metal1"),)
+
 # the substrate tap is active under the p implant, n-channel active carries no implant layer
 tap_implant = "pplus"
 nmos_implant = None
+poly_contact_implant = None
+
+# layout choices in um, each beside the rule that it serves
+plan = {
+    "ring.width": (0.36, "Cnt.c"),
+    "ring.row_space": (0.30, "pSD.j"),
+    "gate_bar.width": (0.20, "M1.a"),
+}
 
 models = {
     "nmos": "sg13_lv_nmos",
@@ -72,9 +85,6 @@ models = {
     "poly_resistor": "rppd",
     "mim_capacitor": "cap_cmim",
 }
-
-# width parameter of the nmos model is the total width, ng counts the fingers
-nmos_line = "{name} {drain} {gate} {source} {body} sg13_lv_nmos w={width:.4g}u l={length:.4g}u ng={fingers}"
 
 # laygo2 grids, in database units
 placement_pitch = 10

@@ -1,5 +1,5 @@
 from holquad import patterns
-from holquad.devices import Canvas, draw_mos, draw_tap_ring, draw_via1, nm, rule, strap_width
+from holquad.devices import Canvas, draw_mos, draw_tap_ring, draw_via1, nm, plan, rule, strap_width
 from holquad.templates import export_objects, new_design, placement_grid, routing_grid, unit_template
 
 DUMMY_UNIT = "end"
@@ -62,13 +62,14 @@ def draw(description, kit, sizes):
           ([DUMMY_UNIT] if description.dummies else [])
 
     # vertical plan: ring, drain tracks over the diffusion, gate bar, gate tracks, ring
-    ring_width = nm(0.36)
+    ring_width = plan(kit, "ring.width")
     drain_nets = sorted({d.drain for d in description.devices.values()})
     gate_nets = sorted({d.gate for d in description.devices.values()})
     origin_x = 2 * pitch
     ring_inside_bottom = nm(1.0)
-    origin_y = ring_inside_bottom + rule(kit, "tap.implant_gate_space") + \
-        rule(kit, "tap.implant_enclosure") + kit.placement_pitch
+    origin_y = ring_inside_bottom + kit.placement_pitch + max(
+        rule(kit, "tap.implant_gate_space") + rule(kit, "tap.implant_enclosure"),
+        rule(kit, "active.space"))
     gate_bar_y = origin_y + sum(geometry["gate_metal"]) // 2
     drain_tracks = {net: origin_y + width * (k + 1) // (len(drain_nets) + 1)
                     for k, net in enumerate(drain_nets)}
@@ -135,8 +136,9 @@ def draw(description, kit, sizes):
         canvas.label(top, "metal2", net, label_x, y)
 
     # the group's own ring
-    left = origin_x - geometry["half_column"] - nm(0.3)
-    right = last_column * pitch + geometry["half_column"] + nm(0.3)
+    row_space = plan(kit, "ring.row_space")
+    left = origin_x - geometry["half_column"] - row_space
+    right = last_column * pitch + geometry["half_column"] + row_space
     if description.ring is not None:
         draw_tap_ring(canvas, top, (left - ring_width, ring_inside_bottom - ring_width,
                                     right + ring_width, ring_inside_top + ring_width),

@@ -2,7 +2,7 @@ squarer device transfer curve
 
 vd d 0 {vds}
 vg g 0 0.5
-xm d g 0 0 sg13_lv_nmos w={width}u l={length}u ng={fingers}
+{device}
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ squarer device small-signal figures at one bias point
 
 vd d 0 {vds}
 vg g 0 dc {vgs} ac 1
-xm d g 0 0 sg13_lv_nmos w={width}u l={length}u ng={fingers}
+{device}
 * noiseless 1 ohm transresistance turns the drain current into a voltage
 hsense sense 0 vd 1
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Squarer sizing sweep on the SG13G2 kit model.
+"""Squarer sizing sweep on the kit model.
 
-usage: studies/squarer_sizing/sweep.py [--corners tt,ss_hot] [--jobs N] [--out FILE]
+usage: studies/squarer_sizing/sweep.py [--kit sg13g2|sky130] [--corners tt,ss_hot] [--jobs N] [--out FILE]
 """
 
 import argparse
@@ -21,13 +21,19 @@ import kit  # noqa: E402
 
 RUNS = ROOT / "build" / "squarer_sizing"
 
-WIDTHS = [48, 72, 96, 144]
-LENGTHS = [0.13, 0.18, 0.25]
 CURRENTS_MA = [0.2, 0.25, 0.35, 0.5, 0.75, 1.0]
 COUPLING_FF = [250, 300, 350, 400]
 FINGER_WIDTH = 3.0
-# the cascode holds the squarer drains near 0.3 V
-DRAIN_V = 0.3
+
+# device line, total widths and lengths (um), and the drain voltage that the cascode holds
+KITS = {
+    "sg13g2": dict(device="xm d g 0 0 sg13_lv_nmos w={width}u l={length}u ng={fingers}",
+                   widths=[48, 72, 96, 144], lengths=[0.13, 0.18, 0.25], drain=0.3),
+    # the sky130 models set scale=1u, so sizes carry no suffix and w is the total width of the nf fingers
+    # 0.4 V keeps the drain 0.2 V above vdsat at 48 um / 0.25 um and 1 mA, and leaves 1.2 V of 1.62 V above it
+    "sky130": dict(device="xm d g 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length} nf={fingers}",
+                   widths=[48, 96, 144], lengths=[0.15, 0.18, 0.25], drain=0.4),
+}
 
 # peak blocking at the pins, differential peak
 TX_V = 0.178
@@ -36,10 +42,12 @@ BANDWIDTH_HZ = 3.84e6
 
 
 def device(task):
-    corner, width, length = task
-    folder = RUNS / f"{corner}_w{width}_l{length}"
-    values = dict(vds=DRAIN_V, width=width, length=length, fingers=int(round(width / FINGER_WIDTH)))
-    kit.simulate((HERE / "curve.sp").read_text().format(**values), folder, corner, name="curve")
+    name, corner, width, length = task
+    setup = KITS[name]
+    folder = RUNS / f"{'' if name == 'sg13g2' else name + '_'}{corner}_w{width}_l{length}"
+    values = dict(vds=setup["drain"], width=width, length=length, fingers=int(round(width / FINGER_WIDTH)))
+    values["device"] = setup["device"].format(**values)
+    kit.simulate((HERE / "curve.sp").read_text().format(**values), folder, corner, name="curve", kit=name)
     data = np.loadtxt(folder / "transfer.txt")
     if data.ndim != 2 or data.shape[1] != 2 or len(data) < 700:
         raise kit.StudyError(f"transfer curve in {folder} is garbled")
@@ -52,7 +60,7 @@ def device(task):
             continue
         bias = float(np.interp(target, current, vgs))
         text = (HERE / "point.sp").read_text().format(vgs=f"{bias:.6f}", **values)
-        log = kit.simulate(text, folder, corner, name="point")
+        log = kit.simulate(text, folder, corner, name="point", kit=name)
         cgg, sid = kit.printed(log, "cgg"), kit.printed(log, "sid")
         rows.append(dict(corner=corner, width=width, length=length, current_ma=current_ma, vgs=bias,
                          cgg=cgg, sid=sid, curve=(vgs, current)))
@@ -110,20 +118,23 @@ def figures(row, coupling):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--kit", choices=list(KITS), default="sg13g2")
     parser.add_argument("--corners", default="tt,ss_hot")
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
-    parser.add_argument("--out", type=Path, default=RUNS / "sweep.txt")
+    parser.add_argument("--out", type=Path)
     args = parser.parse_args()
+    out = args.out or RUNS / ("sweep.txt" if args.kit == "sg13g2" else f"sweep_{args.kit}.txt")
     corners = args.corners.split(",")
     for corner in corners:
-        if corner not in kit.CORNERS:
-            sys.exit(f"sweep.py: unknown corner {corner} (known: {', '.join(kit.CORNERS)})")
+        if corner not in kit.KITS[args.kit]:
+            sys.exit(f"sweep.py: unknown corner {corner} (known: {', '.join(kit.KITS[args.kit])})")
 
-    tasks = list(itertools.product(corners, WIDTHS, LENGTHS))
+    setup = KITS[args.kit]
+    tasks = list(itertools.product([args.kit], corners, setup["widths"], setup["lengths"]))
     with ProcessPoolExecutor(args.jobs) as pool:
         results = [row for rows in pool.map(device, tasks) for row in rows]
 
-    columns = ["corner", "width", "length", "current_ma", "vgs", "gm_ms", "k", "k_eff", "cg_ff", "cc_ff",
+    columns = ["corner", "width", "length", "current_ma", "vgs", "gm_ms", "k", "k_eff", "cg_ff", "sid", "cc_ff",
                "cin_ff", "share", "step_pct", "gm_ratio", "beat_ua", "second_pct", "inr_db"]
     lines = [" ".join(columns)]
     for row in results:
@@ -131,9 +142,9 @@ def main():
             values = {**row, **figures(row, coupling * 1e-15)}
             lines.append(" ".join(f"{values[name]:.4g}" if isinstance(values[name], float) else str(values[name])
                                   for name in columns))
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text("\n".join(lines) + "\n")
-    print(f"sweep = {args.out}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    print(f"sweep = {out}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,101 @@
+name = "sky130"
+pdk = "sky130A"
+dbu_um = 0.001
+layer_properties = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+
+# gds layer and datatype, from the kit's layer map; the structures' metal1 and metal2
+# are met1 and met2, and li1 lies between the contacts and met1
+layers = {
+    "active": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "contact": (66, 44),
+    "li1": (67, 20),
+    "li1.pin": (67, 16),
+    "li1.text": (67, 5),
+    "mcon": (67, 44),
+    "metal1": (68, 20),
+    "metal1.pin": (68, 16),
+    "metal1.text": (68, 5),
+    "via1": (68, 44),
+    "metal2": (69, 20),
+    "metal2.pin": (69, 16),
+    "metal2.text": (69, 5),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "nwell": (64, 20),
+    "boundary": (235, 4),
+}
+
+# drawing values in um, each beside the kit's rule
+rules = {
+    "active.width": (0.15, "difftap.1"),
+    "active.space": (0.27, "difftap.3"),
+    "poly.width": (0.15, "poly.1a"),
+    "poly.space": (0.21, "poly.2"),
+    "poly.endcap": (0.13, "poly.8"),
+    "poly.active_space": (0.075, "poly.4"),
+    "contact.size": (0.17, "licon.1"),
+    "contact.space": (0.17, "licon.2"),
+    "contact.active_enclosure": (0.06, "licon.5c"),
+    "contact.tap_enclosure": (0.12, "licon.7"),
+    "contact.poly_enclosure": (0.08, "licon.8a"),
+    "contact.poly_active_space": (0.19, "licon.14"),
+    "contact.gate_space": (0.055, "licon.11"),
+    "li1.width": (0.17, "li.1"),
+    "li1.space": (0.17, "li.3"),
+    "li1.contact_enclosure": (0.0, "li.5"),
+    "li1.contact_endcap": (0.08, "li.5"),
+    "mcon.size": (0.17, "ct.1"),
+    "mcon.space": (0.19, "ct.2"),
+    "li1.mcon_enclosure": (0.0, "ct.4"),
+    "li1.mcon_endcap": (0.0, "ct.4"),
+    "metal1.width": (0.14, "m1.1"),
+    "metal1.space": (0.14, "m1.2"),
+    "metal1.mcon_enclosure": (0.03, "m1.4"),
+    "metal1.mcon_endcap": (0.06, "m1.5"),
+    "via1.size": (0.15, "via.1a"),
+    "via1.space": (0.17, "via.2"),
+    "metal1.via1_enclosure": (0.055, "via.4a"),
+    "metal1.via1_endcap": (0.085, "via.5a"),
+    "metal2.width": (0.14, "m2.1"),
+    "metal2.space": (0.14, "m2.2"),
+    "metal2.via1_enclosure": (0.055, "m2.4"),
+    "metal2.via1_endcap": (0.085, "m2.5"),
+    "tap.implant_enclosure": (0.125, "psd.5b"),
+    "tap.implant_gate_space": (0.125, "nsd.5a"),
+    "nmos.implant_enclosure": (0.125, "nsd.5a"),
+    "poly_contact.implant_enclosure": (0.10, "licon.15"),
+    "latchup.tap_distance": (15.0, "LU.2"),
+    "nmos.min_length": (0.15, "poly.1a"),
+    "nmos.min_width": (0.42, "difftap.2"),
+}
+
+# cuts from diffusion or poly up to metal1, each with the layer that lands on it
+contact_levels = (("contact", "li1"), ("mcon", "metal1"))
+
+# the tap and the n-channel diffusion each carry their own implant, and every poly
+# contact sits in nitride poly cut
+tap_implant = "psdm"
+nmos_implant = "nsdm"
+poly_contact_implant = "npc"
+
+# layout choices in um, each beside the rule that it serves
+plan = {
+    "ring.width": (0.36, "licon.7"),
+    "ring.row_space": (0.30, "difftap.3"),
+    "gate_bar.width": (0.23, "m1.4"),
+}
+
+models = {
+    "nmos": "sky130_fd_pr__nfet_01v8",
+    "pmos": "sky130_fd_pr__pfet_01v8",
+    "poly_resistor": "sky130_fd_pr__res_high_po",
+    "mim_capacitor": "sky130_fd_pr__cap_mim_m3_1",
+}
+
+# laygo2 grids, in database units
+placement_pitch = 10
+track_width = 260
+track_pitch = 560

@@ -1,0 +1,3 @@
+[sqr.squarer]
+finger_width = 3.0
+length = 0.149

@@ -14,9 +14,27 @@ generator is designed at the schematic level (`schematics/sg13g2/ctg.spice`),
 and its benches meet every binding row of the specification on that schematic
 at the three corners and over the mismatch samples, apart from the three-tone
 rows, whose bench is not written. Its layout does not exist yet, so no row is
-met after extraction. The squarer quad (`sqr`) is drawn on SG13G2 and passes
-DRC, LVS and extraction. The SKY130 kit module is not built yet. What is still
-open is listed in `signoff/pending`.
+met after extraction. The squarer quad (`sqr`) is drawn from one description
+(`descriptions/sqr.toml`) on both kits, and passes DRC, LVS and extraction on
+each. The generator is not yet designed on SKY130. What is still open is
+listed in `signoff/pending`.
+
+One description gives both layouts because everything that belongs to a kit
+(layers, design rules with their names, contact levels, implants, grids and
+model names) sits in its module in `holquad/kits/`, and the sizes of each kit
+sit in `sizes/KIT.toml`:
+
+```
+python -m holquad build descriptions/sqr.toml --kit sg13g2 --sizes sizes/sg13g2.toml --out build/sg13g2/sqr.gds
+python -m holquad build descriptions/sqr.toml --kit sky130 --sizes sizes/sky130.toml --out build/sky130/sqr.gds
+```
+
+`make pictures` renders both layouts, which then show here, and the library
+manual (`doc/library.rst`) lists what differs between the kits.
+
+![The squarer quad on SG13G2](build/sg13g2/sqr.png)
+
+![The same description on SKY130](build/sky130/sqr.png)
 
 ## Commands
 
@@ -24,6 +42,8 @@ open is listed in `signoff/pending`.
 make        # sets up .venv, draws every layout into build/
 make test   # runs the tests
 ```
+
+`make pictures` is optional and needs the kits under `PDK_ROOT`.
 
 Both commands do the whole set-up on a fresh machine. They need Python 3.11
 or newer and reach PyPI for laygo2, klayout, numpy, PyYAML and matplotlib
@@ -38,6 +58,7 @@ specification. The project configures it in `signoff/NAME.toml`:
 
 ```
 signoff run signoff/ctg_sg13g2.toml
+signoff run signoff/ctg_sky130.toml
 ```
 
 The last line of its output is the verdict. Only `SIGNOFF PASS` is signed
