@@ -144,8 +144,8 @@ gaps under the 0.27 um that npc.2 asks for.
 Sign-off of the squarer quad
 ----------------------------
 
-The squarer quad is signed off for DRC, LVS and extraction on both kits
-inside the generator configurations (``signoff run signoff/ctg_sg13g2.toml``
+The squarer quad passes DRC, LVS and extraction on both kits in the
+generator configurations (``signoff run signoff/ctg_sg13g2.toml``
 and ``signoff run signoff/ctg_sky130.toml``, run on 2026-12-20 on the change
 that added SKY130). The verdict of both configurations is ``SIGNOFF OPEN``,
 because the generator's own rows are still open.

@@ -425,6 +425,18 @@ def test_ring_with_two_contacts_missing_fails(tmp_path, kit, quad):
     assert_fault(run(gds, kit), "'quad'", "without a contact")
 
 
+def test_ring_with_one_mcon_missing_passes(tmp_path, builds):
+    kit = setup_kit("sky130")
+    gds = cut_ring(tmp_path, kit, builds.get(kit), [], 1, "one_mcon", cut="mcon")
+    assert_clean(run(gds, kit))
+
+
+def test_ring_with_li1_cut_fails(tmp_path, builds):
+    kit = setup_kit("sky130")
+    gds = cut_ring(tmp_path, kit, builds.get(kit), ["li1"], 0, "li1_cut")
+    assert_fault(run(gds, kit), "'quad'", "open in li1")
+
+
 def test_ring_with_two_mcons_missing_fails(tmp_path, builds):
     kit = setup_kit("sky130")
     gds = cut_ring(tmp_path, kit, builds.get(kit), [], 2, "two_mcons", cut="mcon")
