@@ -227,8 +227,10 @@ At ss_hot and 0.15 um, 96 um gives the most INR at every current from
 device leads by 0.3 dB to 0.6 dB only at 0.75 mA and 1 mA. The model
 picks its bin by finger width, and 3.0 um fingers are the device that the
 sweep simulated. The devices-alone INR of SKY130 lies about 3.5 dB below that
-of SG13G2 (35.1 dB against 38.6 dB at tt, 96 um and 0.25 mA), because its
-drain noise at 160 MHz is about 2.2 times higher at the same current.
+of SG13G2 (35.1 dB at 0.15 um against 38.6 dB at 0.13 um, both at tt, 96 um
+and 0.25 mA, the latter from ``sweep.py --corners tt`` on the same day),
+because its drain noise at 160 MHz is about 2.2 times higher at the same
+current.
 
 In the SKY130 models, ``w`` is the total width of the ``nf`` fingers and
 the sizes carry no unit suffix, because the models set ``scale=1u``. At tt,

@@ -92,6 +92,26 @@ def mos_geometry(kit, width, length, fingers):
     }
 
 
+def draw_cuts(canvas, cell, cut, middle, start, stop, enclosure, vertical):
+    """A row of cuts on a line at `middle` from start to stop, keeping `enclosure` from
+    both ends; returns their centres along the line."""
+    kit = canvas.kit
+    size = rule(kit, f"{cut}.size")
+    positions = cut_positions(start, stop, size, rule(kit, f"{cut}.space"), enclosure)
+    if not positions:
+        raise ValueError(f"no {cut} fits between {start} and {stop} nm on kit {kit.name}")
+    for position in positions:
+        canvas.box(cell, cut, *oriented((position - size // 2, middle - size // 2,
+                                         position + size // 2, middle + size // 2), vertical))
+    return positions
+
+
+def oriented(box, vertical):
+    """A box given along a horizontal line, turned onto a vertical one where asked."""
+    x1, y1, x2, y2 = box
+    return (y1, x1, y2, x2) if vertical else box
+
+
 def draw_stack(canvas, cell, middle, start, stop, enclosure, vertical, top_width):
     """Every contact level of the kit on a line at `middle` from start to stop, each
     level's cuts inside the landing of the level below; the first cuts keep
@@ -101,20 +121,16 @@ def draw_stack(canvas, cell, middle, start, stop, enclosure, vertical, top_width
     levels = kit.contact_levels
     for k, (cut, land) in enumerate(levels):
         size = rule(kit, f"{cut}.size")
-        positions = cut_positions(start, stop, size, rule(kit, f"{cut}.space"), enclosure)
-        if not positions:
-            raise ValueError(f"no {cut} fits between {start} and {stop} nm on kit {kit.name}")
-        end = rule(kit, f"{land}.{cut}_endcap")
+        positions = draw_cuts(canvas, cell, cut, middle, start, stop, enclosure, vertical)
+        half = max(size // 2 + rule(kit, f"{land}.{cut}_enclosure"), rule(kit, f"{land}.width") // 2)
         if k == len(levels) - 1:
+            if top_width < 2 * half:
+                raise ValueError(f"metal1 landing of {top_width} nm is narrower than {land} over "
+                                 f"{cut} allows on kit {kit.name} ({2 * half} nm)")
             half = top_width // 2
-        else:
-            half = max(size // 2 + rule(kit, f"{land}.{cut}_enclosure"), rule(kit, f"{land}.width") // 2)
+        end = rule(kit, f"{land}.{cut}_endcap")
         low, high = positions[0] - size // 2 - end, positions[-1] + size // 2 + end
-        for position in positions:
-            box = (position - size // 2, middle - size // 2, position + size // 2, middle + size // 2)
-            canvas.box(cell, cut, *(box if not vertical else (box[1], box[0], box[3], box[2])))
-        landing = (low, middle - half, high, middle + half)
-        canvas.box(cell, land, *(landing if not vertical else (landing[1], landing[0], landing[3], landing[2])))
+        canvas.box(cell, land, *oriented((low, middle - half, high, middle + half), vertical))
         if k + 1 < len(levels):
             start, stop = low, high
             enclosure = rule(kit, f"{land}.{levels[k + 1][0]}_endcap")
@@ -195,17 +211,13 @@ def draw_tap(canvas, cell, box, abutting=False):
     below = "tap"
     for cut, land in kit.contact_levels:
         canvas.box(cell, land, x1, y1, x2, y2)
-        size = rule(kit, f"{cut}.size")
-        space = rule(kit, f"{cut}.space")
         if abutting:
-            end_space = space
+            end_space = rule(kit, f"{cut}.space")
         elif below == "tap":
             end_space = rule(kit, f"{cut}.tap_enclosure")
         else:
             end_space = max(rule(kit, f"{below}.{cut}_endcap"), rule(kit, f"{land}.{cut}_endcap"))
-        for position in cut_positions(start, stop, size, space, end_space):
-            x, y = (position, middle) if horizontal else (middle, position)
-            canvas.box(cell, cut, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+        draw_cuts(canvas, cell, cut, middle, start, stop, end_space, not horizontal)
         below = land
 
 
