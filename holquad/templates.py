@@ -2,7 +2,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
 from laygo2.object.grid import PlacementGrid, RoutingGrid
-from laygo2.object.physical import Instance, Rect
+from laygo2.object.physical import Instance, Pin, Rect
 from laygo2.object.template import NativeInstanceTemplate
 
 import klayout.db as kdb
@@ -11,12 +11,30 @@ from holquad.devices import rule
 
 LIBRARY = "holquad"
 
+# laygo2 MX takes y to -y and MY takes x to -x (laygo2.util.transform.Mt)
+TRANSFORMS = {"R0": (0, False), "MX": (0, True), "MY": (2, True), "R180": (2, False)}
+
 
 def unit_template(cell, geometry):
     """laygo2 template of a drawn unit; its box spans column 0 to the last column,
-    so units placed side by side share their end columns."""
+    so units placed side by side share their end columns. The pins (column0 onwards
+    and gate) are centre lines on the metal1, because the geometry does not carry
+    the strap width."""
     bbox = np.array([[0, 0], [geometry["cell_width"], geometry["width"]]])
-    return NativeInstanceTemplate(libname=LIBRARY, cellname=cell.name, bbox=bbox)
+    pitch = geometry["pitch"]
+    low, high = geometry["strap"]
+    pins = {}
+    for column in range(geometry["fingers"] + 1):
+        name = f"column{column}"
+        pins[name] = Pin(xy=[[column * pitch, low], [column * pitch, high]],
+                         layer=["metal1", "pin"], name=name, netname=name)
+
+    # gate bar at the unit's middle, where a row takes its gate up
+    middle = geometry["cell_width"] // 2
+    bottom, top = geometry["gate_metal"]
+    pins["gate"] = Pin(xy=[[middle, bottom], [middle, top]], layer=["metal1", "pin"],
+                       name="gate", netname="gate")
+    return NativeInstanceTemplate(libname=LIBRARY, cellname=cell.name, bbox=bbox, pins=pins)
 
 
 def placement_grid(kit):
@@ -66,12 +84,12 @@ def _export(item, canvas, top):
         master = canvas.layout.cell(item.cellname)
         if master is None:
             raise ValueError(f"laygo2 instance of unknown cell {item.cellname}")
+        if item.transform not in TRANSFORMS:
+            raise ValueError(f"laygo2 instance {item.name} has transform {item.transform}, "
+                             f"which has no export (exported: {', '.join(TRANSFORMS)})")
+        rotation, mirror = TRANSFORMS[item.transform]
         x, y = (int(v) for v in item.xy)
-        transform = {"R0": kdb.Trans(0, False, x, y),
-                     "MX": kdb.Trans(2, True, x, y),
-                     "MY": kdb.Trans(0, True, x, y),
-                     "R180": kdb.Trans(2, False, x, y)}[item.transform]
-        top.insert(kdb.CellInstArray(master.cell_index(), transform))
+        top.insert(kdb.CellInstArray(master.cell_index(), kdb.Trans(rotation, mirror, x, y)))
     elif isinstance(item, Rect):
         (x1, y1), (x2, y2) = item.bbox
         canvas.box(top, item.layer[0], int(x1 - item.hextension), int(y1 - item.vextension),
