@@ -1,0 +1,204 @@
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from holquad.description import DescriptionError, load
+
+TERMINALS = ("gate", "drain", "source")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+))(e[+-]?\d+)?(meg|[tgkmunpf])?(f)?", re.IGNORECASE)
+
+
+class WiringError(Exception):
+    pass
+
+
+@dataclass
+class Capacitor:
+    first: str
+    second: str
+    farads: float
+
+
+def matched_pairs(description):
+    pairs = []
+    for members in description.match.values():
+        if len(members) != 2:
+            continue
+        first, second = (description.devices[name] for name in members)
+        for terminal in TERMINALS:
+            pair = (getattr(first, terminal), getattr(second, terminal))
+            if pair[0] != pair[1] and set(pair) not in [set(p) for p in pairs]:
+                pairs.append(pair)
+    return pairs
+
+
+def farads(text):
+    found = VALUE.fullmatch(text)
+    if not found:
+        return None
+    mantissa, exponent, scale, _ = found.groups()
+    # refuse 1e-14f: SPICE reads the f as femto, so a value meant in farads would shrink by 1e15
+    if exponent and scale:
+        return None
+    value = float(mantissa + (exponent or "")) * SCALE.get((scale or "").lower(), 1.0)
+    return value if math.isfinite(value) else None
+
+
+def logical_lines(text, where):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = re.split(r"(?:^|\s)\$|;", line, maxsplit=1)[0].rstrip()
+        if line.startswith("+"):
+            if not lines:
+                raise WiringError(f"{where}: continuation before any line: '{raw.strip()}'")
+            lines[-1] += " " + line[1:].strip()
+            continue
+        if line:
+            lines.append(line)
+    return lines
+
+
+def parse_capacitor(line, where):
+    words = re.sub(r"\s*=\s*", "=", line).split()
+    value = None
+    if len(words) == 4:
+        text = words[3]
+        if text.lower().startswith("c="):
+            text = text[2:]
+        if "=" not in text:
+            value = farads(text)
+    if value is None:
+        raise WiringError(f"{where}: cannot read capacitor line '{line}'")
+    return Capacitor(words[1].lower(), words[2].lower(), value)
+
+
+def read_capacitors(path):
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise WiringError(f"{path}: {error.strerror or error}") from None
+    if b"\x00" in data:
+        raise WiringError(f"{path}: binary file, not a SPICE netlist")
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError:
+        raise WiringError(f"{path}: garbled, not a text netlist") from None
+
+    capacitors = []
+    holders = set()
+    subcircuit = None
+    for line in logical_lines(text, path):
+        if not (line[0].isalpha() or line[0] == "."):
+            raise WiringError(f"{path}: garbled line '{line}'")
+        keyword = line.split()[0].lower()
+        if keyword == ".end":
+            break
+        if keyword == ".subckt":
+            subcircuit = line.split()[1] if len(line.split()) > 1 else ""
+        elif keyword == ".ends":
+            subcircuit = None
+        elif keyword[0] == "c":
+            capacitors.append(parse_capacitor(line, path))
+            holders.add(subcircuit)
+
+    if not capacitors:
+        raise WiringError(f"{path}: no capacitor in the netlist")
+    # net names are local to a subcircuit, so wiring spread over several is not one flat cell
+    if len(holders) > 1:
+        names = ", ".join(sorted(name or "top level" for name in holders))
+        raise WiringError(f"{path}: capacitors in more than one subcircuit ({names}), not a flat netlist")
+    return capacitors
+
+
+def on_net(node, net):
+    # an RC extraction names the further pieces of a net NET__n
+    return node == net or node.startswith(net + "__")
+
+
+def wiring(capacitors, net, where):
+    net = net.lower()
+    touching = [c for c in capacitors if on_net(c.first, net) != on_net(c.second, net)]
+    if not touching:
+        raise WiringError(f"{where}: net {net} is in no capacitor")
+    total = sum(c.farads for c in touching)
+    if total <= 0:
+        raise WiringError(f"{where}: wiring of net {net} is {total:.4g} F, not positive")
+    return total
+
+
+def coupling(capacitors, first, second):
+    first, second = first.lower(), second.lower()
+    return sum(c.farads for c in capacitors
+               if (on_net(c.first, first) and on_net(c.second, second))
+               or (on_net(c.first, second) and on_net(c.second, first)))
+
+
+def figure_name(*nets):
+    return "_".join(re.sub(r"\W", "_", net) for net in nets)
+
+
+def measure(description_path, netlist_path):
+    try:
+        description = load(description_path)
+    except DescriptionError as error:
+        raise WiringError(str(error)) from None
+    pairs = matched_pairs(description)
+    if not pairs:
+        raise WiringError(f"{description_path}: no matched pair of two devices "
+                          f"has a terminal on two different nets")
+    capacitors = read_capacitors(netlist_path)
+
+    figures = {}
+    for first, second in pairs:
+        values = [wiring(capacitors, net, netlist_path) for net in (first, second)]
+        figures[figure_name(first, "ff")] = values[0] * 1e15
+        figures[figure_name(second, "ff")] = values[1] * 1e15
+        figures[figure_name(first, second, "ff")] = coupling(capacitors, first, second) * 1e15
+        figures[figure_name(first, second, "pct")] = 100 * abs(values[0] - values[1]) / min(values)
+    return figures
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def main(argv=None):
+    parser = Parser(
+        prog="wiring",
+        description="Wiring capacitance of each matched net pair in an extracted netlist. "
+                    "Each net's figure (NET_ff) sums every capacitor with exactly one terminal "
+                    "on it, so the capacitance between the two nets (A_B_ff) counts in both. "
+                    "The mismatch A_B_pct is 100 |a - b| / min(a, b), relative to the smaller "
+                    "net, which is the stricter of the two references.")
+    parser.add_argument("--description", required=True, help="layout description (TOML)")
+    parser.add_argument("--netlist", help="extracted SPICE netlist (default: $SIGNOFF_NETLIST)")
+    options = parser.parse_args(argv)
+
+    netlist = options.netlist or os.environ.get("SIGNOFF_NETLIST")
+    try:
+        if not netlist:
+            raise WiringError("no netlist given, and SIGNOFF_NETLIST is not set")
+        figures = measure(options.description, netlist)
+    except WiringError as error:
+        print(f"wiring: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        decimals = 2 if name.endswith("_pct") else 3
+        print(f"{name} = {value:.{decimals}f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+# squarer quad with both main gates on rf_p, which leaves no matched pair on differing nets
+name = "sqr"
+pattern = "ACBDDBCA"
+dummies = 2
+body = "vss"
+
+[device.A]
+kind = "nmos"
+gate = "rf_p"
+drain = "sq_main"
+source = "vss"
+fingers = 16
+size = "squarer"
+
+[device.B]
+kind = "nmos"
+gate = "rf_p"
+drain = "sq_main"
+source = "vss"
+fingers = 16
+size = "squarer"
+
+[device.C]
+kind = "nmos"
+gate = "rf_cm"
+drain = "sq_dummy"
+source = "vss"
+fingers = 16
+size = "squarer"
+
+[device.D]
+kind = "nmos"
+gate = "rf_cm"
+drain = "sq_dummy"
+source = "vss"
+fingers = 16
+size = "squarer"
+
+[match]
+main = ["A", "B"]
+dummy = ["C", "D"]
+
+[ring]
+net = "vss"
