@@ -303,9 +303,15 @@ def fill_rings(rings, gates, foreign):
     return rings
 
 
-def assign(groups, rings):
+def missing_ring(name):
+    # the removed_guard_ring fault of signoff expects this phrase, so no other fault may hold it
+    return f"group '{name}' has no guard ring"
+
+
+def assign(groups, rings, outside=0):
     """Give each group an innermost ring holding exactly its gate count and no nwell gate.
-    Returns the faults; sets ring.group on the rings given."""
+    outside is the number of gates in no ring. Returns the faults; sets ring.group on the
+    rings given."""
     faults = []
     counts = sorted({g.gates for g in groups if g.gates > 0})
     for count in counts:
@@ -329,70 +335,100 @@ def assign(groups, rings):
                               f"guard ring also holds {exact[0].foreign} gate(s) inside nwell, "
                               f"devices of another group")
             elif not rings:
+                faults.append(f"guard ring: {missing_ring(group.name)}: the substrate tap has "
+                              f"no closed ring around its {count} gates "
+                              f"({', '.join(group.devices)})")
+            elif not outside:
+                # every gate is in some ring, so the group's ring also holds other devices
                 faults.append(f"guard ring: group '{group.name}' ({count} gates of "
-                              f"{', '.join(group.devices)}) has no guard ring: the substrate "
-                              f"tap has no closed ring")
+                              f"{', '.join(group.devices)}) shares its innermost guard ring "
+                              f"with other devices: no innermost ring holds exactly {count} "
+                              f"gates (rings hold: {held})")
             else:
-                faults.append(f"guard ring: group '{group.name}' ({count} gates of "
-                              f"{', '.join(group.devices)}) has no guard ring of its own: no "
-                              f"innermost ring holds exactly {count} gates (rings hold: {held})")
+                faults.append(f"guard ring: {missing_ring(group.name)} of its own: no "
+                              f"innermost ring holds exactly its {count} gates "
+                              f"({', '.join(group.devices)}; rings hold: {held}; "
+                              f"{outside} gate(s) in no ring)")
     return faults
 
 
 
-def check(kit_name, gds, schematic, cell, config):
-    """Run the rule. Returns (values, faults): values is a dict of printed results,
-    faults a list of lines each containing 'guard ring'; clean when faults is empty."""
-    values, faults = {}, []
+def check_layout(kit, gds, schematic, cell, groups, nmos, values, faults):
+    """Check the GDS, adding to values and faults. Returns {group name: ring box in um}
+    for the groups whose own ring was found closed."""
     prefix = f"{RULE}.{cell}"
-    try:
-        kit = load_kit(kit_name)
-    except RuleError as error:
-        return values, [str(error)]
-
-    groups = nmos = None
-    try:
-        groups = load_config(config, cell)
-    except RuleError as error:
-        faults.append(str(error))
-    try:
-        nmos = read_schematic(schematic, cell, kit)
-    except RuleError as error:
-        faults.append(str(error))
-    if groups is not None and nmos is not None:
-        faults += group_gates(groups, nmos, schematic)
-
     try:
         layout, top = read_layout(gds, cell)
     except RuleError as error:
-        return values, faults + [str(error)]
+        faults.append(str(error))
+        return {}
     gates, foreign = find_gates(layout, top, kit)
     values[f"{prefix}.gates"] = gates.count()
     if gates.is_empty():
         faults.append(f"guard ring: GDS {gds}: no gates (poly AND active outside nwell) in "
                       f"cell {cell}; it may be a GDS of another kit or a wrong layer table "
                       f"(kit {kit.name}: active {kit.layers['active']}, poly {kit.layers['poly']})")
-        return values, faults
-    if nmos is not None:
-        expected = sum(item.gates for item in nmos.values())
-        if gates.count() != expected:
-            faults.append(f"guard ring: cell {cell} has {gates.count()} NMOS gates in the GDS, "
-                          f"the schematic {schematic} has {expected} "
-                          f"({kit.models['nmos']}, ng times m)")
-
+        return {}
     rings = fill_rings(find_rings(layout, top, kit), gates, foreign)
     values[f"{prefix}.rings"] = len(rings)
-    if groups is not None and nmos is not None:
-        faults += assign([g for g in groups if g.gates > 0], rings)
-        for ring in rings:
-            if ring.group:
-                faults += open_stretches(layout, top, kit, ring, ring.group)
-        for group in groups:
-            ring = next((r for r in rings if r.group == group.name), None)
+    if nmos is None:
+        return {}
+
+    # rings are matched to groups by gate count, which means nothing once the counts differ
+    expected = sum(item.gates for item in nmos.values())
+    if gates.count() != expected:
+        faults.append(f"guard ring: cell {cell} has {gates.count()} NMOS gates in the GDS, "
+                      f"the schematic {schematic} has {expected} "
+                      f"({kit.models['nmos']}, ng times m); rings not matched to groups")
+        return {}
+    if groups is None:
+        return {}
+
+    outside = gates.count() - sum(ring.gates for ring in rings)
+    faults += assign([g for g in groups if g.gates > 0], rings, outside)
+    closed = {}
+    for ring in rings:
+        if ring.group:
+            opened = open_stretches(layout, top, kit, ring, ring.group)
+            faults += opened
+            if not opened:
+                closed[ring.group] = ring.box_um(layout.dbu)
+    return closed
+
+
+def check(kit_name, gds, schematic, cell, config):
+    """Run the rule. Returns (values, faults): values is a dict of printed results, with
+    pass or fail for every configured group, faults a list of lines each containing
+    'guard ring'; clean when faults is empty."""
+    values, faults = {}, []
+    prefix = f"{RULE}.{cell}"
+    groups = nmos = None
+    try:
+        groups = load_config(config, cell)
+    except RuleError as error:
+        faults.append(str(error))
+
+    closed = {}
+    try:
+        kit = load_kit(kit_name)
+    except RuleError as error:
+        faults.append(str(error))
+    else:
+        try:
+            nmos = read_schematic(schematic, cell, kit)
+        except RuleError as error:
+            faults.append(str(error))
+        if groups is not None and nmos is not None:
+            faults += group_gates(groups, nmos, schematic)
+        closed = check_layout(kit, gds, schematic, cell, groups, nmos, values, faults)
+
+    # a line for every group, so that a group left unchecked still shows
+    for group in groups or []:
+        if nmos is not None:
             values[f"{prefix}.{group.name}.gates"] = group.gates
-            if ring is not None:
-                values[f"{prefix}.{group.name}.ring_um"] = ring.box_um(layout.dbu)
-            values[f"{prefix}.{group.name}"] = "pass" if ring is not None else "fail"
+        if group.name in closed:
+            values[f"{prefix}.{group.name}.ring_um"] = closed[group.name]
+        values[f"{prefix}.{group.name}"] = "pass" if group.name in closed else "fail"
     return values, faults
 
 
@@ -408,13 +444,12 @@ def main(argv=None):
     options = parser.parse_args(argv)
     values, faults = check(options.kit, options.gds, options.schematic,
                            options.cell, options.config)
-    if faults:
-        for line in faults:
-            print(line, file=sys.stderr)
-        return 1
     for name, value in values.items():
         print(f"{name} = {value}")
-    return 0
+    sys.stdout.flush()
+    for line in faults:
+        print(line, file=sys.stderr)
+    return 1 if faults else 0
 
 
 if __name__ == "__main__":

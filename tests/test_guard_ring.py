@@ -19,6 +19,7 @@ RULE_PATH = ROOT / "rules" / "guard_ring.py"
 CONFIG = ROOT / "rules" / "guard_ring.toml"
 DESCRIPTION = ROOT / "descriptions" / "sqr.toml"
 NO_RING = CASES / "sqr_no_ring.toml"
+SIGNOFF = [ROOT / "signoff" / "ctg_sg13g2.toml", ROOT / "signoff" / "ctg_sky130.toml"]
 KIT_NAMES = ["sg13g2", "sky130"]
 
 # schematic cases, the same devices under each kit's model names
@@ -29,6 +30,7 @@ SCHEMATIC_CASES = {
         "pairs": "guard_ring_sqr_pairs.spice",
         "pmos": "guard_ring_sqr_pmos.spice",
         "bad_fingers": "guard_ring_bad_ng.spice",
+        "short_dummies": "guard_ring_sqr_short_dummies.spice",
     },
     "sky130": {
         "block": "guard_ring_sky130_sqr_block.spice",
@@ -36,6 +38,7 @@ SCHEMATIC_CASES = {
         "pairs": "guard_ring_sky130_sqr_pairs.spice",
         "pmos": "guard_ring_sky130_sqr_pmos.spice",
         "bad_fingers": "guard_ring_sky130_bad_nf.spice",
+        "short_dummies": "guard_ring_sky130_sqr_short_dummies.spice",
     },
 }
 
@@ -256,7 +259,15 @@ def test_command_line_fails_with_one_line_per_fault(kit, no_ring):
     assert done.returncode != 0
     lines = done.stderr.splitlines()
     assert lines and all("guard ring" in line for line in lines)
+    assert "guard_ring.sqr.quad = fail" in done.stdout.splitlines()
     assert "pass" not in done.stdout
+
+
+def test_command_line_prints_a_fail_line_for_a_group_left_unchecked(tmp_path, kit):
+    done = cli(*cli_args(tmp_path / "absent.gds", kit))
+    assert done.returncode != 0
+    assert "absent.gds" in done.stderr
+    assert "guard_ring.sqr.quad = fail" in done.stdout.splitlines()
 
 
 def test_quad_without_ring_inside_a_block_ring_with_another_group_fails(tmp_path, kit, no_ring):
@@ -268,7 +279,21 @@ def test_quad_without_ring_inside_a_block_ring_with_another_group_fails(tmp_path
     gds = write(canvas, tmp_path / "block.gds")
     # the schematic holds the other group's device too, so only the ring can fail
     faults = assert_fault(run(gds, kit, schematic=kit.case("block")),
-                          "'quad'", "no guard ring of its own", "rings hold: 134")
+                          "'quad'", "shares its innermost guard ring", "rings hold: 134")
+    assert len(faults) == 1
+    assert guard_ring.missing_ring("quad") not in faults[0]
+
+
+def test_quad_without_ring_beside_a_ringed_group_fails(tmp_path, kit, no_ring):
+    canvas = Canvas(kit.module)
+    top = canvas.cell("sqr")
+    box = paste(canvas, top, no_ring)
+    unit = add_unit(canvas, top, kit, "other_nf2", box.right + nm(3.0), box.bottom + nm(1.5))
+    block_ring(canvas, top, unit, kit.ring_width)
+    gds = write(canvas, tmp_path / "beside.gds")
+    faults = assert_fault(run(gds, kit, schematic=kit.case("block")),
+                          guard_ring.missing_ring("quad"), "of its own", "rings hold: 2",
+                          "132 gate(s) in no ring")
     assert len(faults) == 1
 
 
@@ -604,3 +629,73 @@ def test_every_ringed_description_is_configured():
         description = tomllib.loads(path.read_text())
         if "ring" in description:
             assert description["name"] in configured, f"{path.name} names a ring"
+
+
+# the missing-ring finding
+
+OTHER_FAILURES = ["garbled_gds", "no_gates", "missing_schematic", "gate_count", "device_missing",
+                  "open_ring", "contact_gap", "pmos_inside", "nmos_inside", "unknown_kit",
+                  "garbled_configuration"]
+
+
+def other_failure(case, tmp_path, kit, builds):
+    """Arguments of the rule for a failure other than a missing ring."""
+    quad = builds.get(kit)
+    if case == "garbled_gds":
+        gds = tmp_path / "notes.gds"
+        gds.write_text("this is a text file, not a layout\n")
+        return cli_args(gds, kit)
+    if case == "no_gates":
+        layout = kdb.Layout()
+        layout.dbu = kit.module.dbu_um
+        layout.create_cell("sqr")
+        gds = tmp_path / "empty.gds"
+        layout.write(str(gds))
+        return cli_args(gds, kit)
+    if case == "missing_schematic":
+        return cli_args(quad, kit, schematic=tmp_path / "absent.spice")
+    if case == "gate_count":
+        return cli_args(quad, kit, schematic=kit.case("short_dummies"))
+    if case == "device_missing":
+        return cli_args(quad, kit, schematic=kit.case("one_fewer"))
+    if case == "open_ring":
+        return cli_args(cut_ring(tmp_path, kit, quad, ["metal1"], 1, "metal_cut"), kit)
+    if case == "contact_gap":
+        return cli_args(cut_ring(tmp_path, kit, quad, [], 2, "two_contacts"), kit)
+    if case == "pmos_inside":
+        gds = quad_and_pmos_in_block_ring(tmp_path, kit, builds.get(kit, NO_RING), "quad_pmos")
+        return cli_args(gds, kit, schematic=kit.case("pmos"))
+    if case == "nmos_inside":
+        canvas = Canvas(kit.module)
+        top = canvas.cell("sqr")
+        box = paste(canvas, top, builds.get(kit, NO_RING))
+        box += add_unit(canvas, top, kit, "other_nf2", box.right + nm(2.0), box.bottom + nm(1.5))
+        block_ring(canvas, top, box, kit.ring_width)
+        return cli_args(write(canvas, tmp_path / "block.gds"), kit, schematic=kit.case("block"))
+    if case == "unknown_kit":
+        return cli_args(quad, kit, kit_name="nokit")
+    if case == "garbled_configuration":
+        return cli_args(quad, kit, config=CASES / "guard_ring_garbled.toml")
+    raise ValueError(case)
+
+
+@pytest.mark.parametrize("case", OTHER_FAILURES)
+def test_other_failures_never_report_a_missing_ring(tmp_path, kit, builds, case):
+    done = cli(*other_failure(case, tmp_path, kit, builds))
+    assert done.returncode != 0, done.stdout
+    assert done.stderr.startswith("guard ring"), done.stderr
+    assert guard_ring.missing_ring("quad") not in done.stdout + done.stderr
+
+
+def test_quad_built_without_its_ring_reports_the_missing_ring(kit, no_ring):
+    done = cli(*cli_args(no_ring, kit))
+    assert done.returncode != 0
+    assert "group 'quad' has no guard ring" in done.stderr
+    assert "guard_ring.sqr.quad = fail" in done.stdout.splitlines()
+
+
+@pytest.mark.parametrize("config", SIGNOFF, ids=lambda path: path.stem)
+def test_removed_ring_fault_expects_the_finding(config):
+    faults = tomllib.loads(config.read_text())["fault"]
+    fault = next(item for item in faults if item["name"] == "removed_guard_ring")
+    assert fault["says"] == guard_ring.missing_ring("quad")
