@@ -5,10 +5,12 @@ KITS := sg13g2 sky130
 CELLS := sqr
 
 LAYOUTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/$(cell).gds))
+LIBRARY := $(foreach kit,$(KITS),build/lib/$(kit)/built)
+SOURCES := $(filter-out holquad/picture.py holquad/wiring.py,$(wildcard holquad/*.py holquad/*/*.py))
 
-.PHONY: all layouts pictures test guard-ring clean
+.PHONY: all layouts library pictures test guard-ring clean
 
-all: layouts
+all: layouts library
 
 $(VENV)/ready: pyproject.toml
 	python3 -m venv $(VENV)
@@ -18,9 +20,16 @@ $(VENV)/ready: pyproject.toml
 
 layouts: $(LAYOUTS)
 
-build/%.gds: $(VENV)/ready $(filter-out holquad/picture.py,$(wildcard holquad/*.py holquad/*/*.py)) descriptions/*.toml sizes/*.toml
+build/%.gds: $(VENV)/ready $(SOURCES) descriptions/*.toml sizes/*.toml
 	$(RUN) -m holquad build descriptions/$(notdir $*).toml --kit $(patsubst %/,%,$(dir $*)) \
 	    --sizes sizes/$(patsubst %/,%,$(dir $*)).toml --out $@
+
+# the library configurations' cells, each with the schematic written from its description
+library: $(LIBRARY)
+
+build/lib/%/built: $(VENV)/ready $(SOURCES) descriptions/*.toml tests/cases/sqr_tail.toml sizes/lib_%.toml
+	$(RUN) -m holquad library sizes/lib_$*.toml --kit $* --out build/lib/$*
+	touch $@
 
 # needs PDK_ROOT for the kit's layer properties
 pictures: $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/$(cell).png))

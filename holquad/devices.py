@@ -11,8 +11,28 @@ def rule(kit, key):
     return nm(kit.rules[key][0])
 
 
+def plan(kit, key):
+    return nm(kit.plan[key][0])
+
+
 def snap(value, pitch):
     return int(math.ceil(value / pitch) * pitch)
+
+
+def snap_down(value, pitch):
+    return int(math.floor(value / pitch) * pitch)
+
+
+def grid(kit):
+    return rule(kit, "grid")
+
+
+def min_length(kit, layer, width):
+    """Length of a `width` wide shape of `layer` that meets the kit's minimum area, if any."""
+    key = f"{layer}.min_area"
+    if key not in kit.rules:
+        return 0
+    return snap(kit.rules[key][0] * 1e6 / width, grid(kit))
 
 
 class Canvas:
@@ -39,14 +59,15 @@ class Canvas:
         cell.shapes(self.index[f"{metal}.pin"]).insert(kdb.Text(text, x, y))
 
 
-def cut_positions(start, stop, size, space, enclosure):
-    """Centres of a row of cuts that fits inside [start, stop] with the given enclosure."""
+def cut_positions(start, stop, size, space, enclosure, step):
+    """Centres of a row of cuts that fits inside [start, stop] with the given enclosure,
+    centred in the room to the grid step."""
     room = stop - start - 2 * enclosure
     if room < size:
         return []
     count = (room - size) // (size + space) + 1
     span = count * size + (count - 1) * space
-    first = start + (stop - start - span) // 20 * 10 + size // 2
+    first = start + (stop - start - span) // (2 * step) * step + size // 2
     return [first + k * (size + space) for k in range(count)]
 
 
@@ -55,41 +76,70 @@ def finger_pitch(kit, length):
     return snap(length + column, 2 * kit.placement_pitch)
 
 
+def half_column(kit, length):
+    """Gap from a column centre to the gate on its right. Where pitch less length is an
+    odd count of grid steps, the gap on the left is one step wider."""
+    step = grid(kit)
+    return (finger_pitch(kit, length) - length) // (2 * step) * step
+
+
 def strap_width(kit):
-    """Metal1 width of a source or drain column; 5 nm more landing than V1.c asks on each
-    side keeps the strap on a 10 nm grid."""
-    return rule(kit, "via1.size") + 2 * (rule(kit, "metal1.via1_enclosure") + 5)
+    """Metal1 width of a source or drain column, the via1 with its V1.c landing."""
+    return snap(rule(kit, "via1.size") + 2 * rule(kit, "metal1.via1_enclosure"), 2 * grid(kit))
 
 
-def plan(kit, key):
-    return nm(kit.plan[key][0])
+def via_reach(kit):
+    """How far the metal1 of a via1 reaches along a column from the via centre."""
+    return rule(kit, "via1.size") // 2 + rule(kit, "metal1.via1_endcap")
 
 
-def mos_geometry(kit, width, length, fingers):
-    """Coordinates shared by the drawing, the templates and the structures (nm)."""
-    contact = rule(kit, "contact.size")
-    pitch = finger_pitch(kit, length)
-    half_column = (pitch - length) // 2
-    poly_bar_bottom = width + max(rule(kit, "poly.active_space"),
-                                  rule(kit, "contact.poly_active_space")
-                                  - rule(kit, "contact.poly_enclosure")
-                                  + 40)
-    poly_contact_bottom = poly_bar_bottom + rule(kit, "contact.poly_enclosure")
-    poly_bar_top = poly_contact_bottom + contact + rule(kit, "contact.poly_enclosure")
-    gate_middle = poly_contact_bottom + contact // 2
-    gate_half = plan(kit, "gate_bar.width") // 2
-    return {
-        "pitch": pitch,
-        "half_column": half_column,
-        "width": width,
-        "length": length,
-        "fingers": fingers,
-        "cell_width": fingers * pitch,
-        "poly_bar": (poly_bar_bottom, poly_bar_top),
-        "poly_contact": (poly_contact_bottom, poly_contact_bottom + contact),
-        "gate_metal": (gate_middle - gate_half, gate_middle + gate_half),
-        "poly_bottom": -rule(kit, "poly.endcap"),
-    }
+def min_drawn_width(kit):
+    """Narrowest finger whose source and drain columns hold one contact."""
+    return rule(kit, "contact.size") + 2 * rule(kit, "contact.active_enclosure")
+
+
+def stack(kit, start, stop, enclosure, top_width):
+    """Cuts and landings of every contact level on a line from start to stop: the first
+    cuts keep `enclosure` from the ends, each level's cuts lie inside the landing of the
+    level below, and a landing short of its kit's minimum area grows at its low end.
+    The top landing is top_width wide. Returns one entry per level."""
+    levels = kit.contact_levels
+    step = grid(kit)
+    result = []
+    for k, (cut, land) in enumerate(levels):
+        size = rule(kit, f"{cut}.size")
+        positions = cut_positions(start, stop, size, rule(kit, f"{cut}.space"), enclosure, step)
+        if not positions:
+            raise ValueError(f"no {cut} fits between {start} and {stop} nm on kit {kit.name}")
+        half = max(size // 2 + rule(kit, f"{land}.{cut}_enclosure"), rule(kit, f"{land}.width") // 2)
+        if k == len(levels) - 1:
+            if top_width < 2 * half:
+                raise ValueError(f"metal1 landing of {top_width} nm is narrower than {land} over "
+                                 f"{cut} allows on kit {kit.name} ({2 * half} nm)")
+            half = top_width // 2
+        end = rule(kit, f"{land}.{cut}_endcap")
+        low, high = positions[0] - size // 2 - end, positions[-1] + size // 2 + end
+        low = min(low, high - min_length(kit, land, 2 * half))
+        result.append({"cut": cut, "land": land, "size": size, "positions": positions,
+                       "span": (low, high), "half": half})
+        if k + 1 < len(levels):
+            start, stop = low, high
+            enclosure = rule(kit, f"{land}.{levels[k + 1][0]}_endcap")
+    return result
+
+
+def draw_stack(canvas, cell, middle, levels, vertical):
+    """Draw the levels of stack() on a line at `middle`; returns the top landing's span."""
+    for level in levels:
+        size = level["size"]
+        for position in level["positions"]:
+            canvas.box(cell, level["cut"], *oriented((position - size // 2, middle - size // 2,
+                                                      position + size // 2, middle + size // 2),
+                                                     vertical))
+        low, high = level["span"]
+        half = level["half"]
+        canvas.box(cell, level["land"], *oriented((low, middle - half, high, middle + half), vertical))
+    return levels[-1]["span"]
 
 
 def draw_cuts(canvas, cell, cut, middle, start, stop, enclosure, vertical):
@@ -97,7 +147,7 @@ def draw_cuts(canvas, cell, cut, middle, start, stop, enclosure, vertical):
     both ends; returns their centres along the line."""
     kit = canvas.kit
     size = rule(kit, f"{cut}.size")
-    positions = cut_positions(start, stop, size, rule(kit, f"{cut}.space"), enclosure)
+    positions = cut_positions(start, stop, size, rule(kit, f"{cut}.space"), enclosure, grid(kit))
     if not positions:
         raise ValueError(f"no {cut} fits between {start} and {stop} nm on kit {kit.name}")
     for position in positions:
@@ -112,46 +162,61 @@ def oriented(box, vertical):
     return (y1, x1, y2, x2) if vertical else box
 
 
-def draw_stack(canvas, cell, middle, start, stop, enclosure, vertical, top_width):
-    """Every contact level of the kit on a line at `middle` from start to stop, each
-    level's cuts inside the landing of the level below; the first cuts keep
-    `enclosure` from the ends. The metal1 landing is top_width wide. Returns the
-    span of that landing along the line."""
-    kit = canvas.kit
-    levels = kit.contact_levels
-    for k, (cut, land) in enumerate(levels):
-        size = rule(kit, f"{cut}.size")
-        positions = draw_cuts(canvas, cell, cut, middle, start, stop, enclosure, vertical)
-        half = max(size // 2 + rule(kit, f"{land}.{cut}_enclosure"), rule(kit, f"{land}.width") // 2)
-        if k == len(levels) - 1:
-            if top_width < 2 * half:
-                raise ValueError(f"metal1 landing of {top_width} nm is narrower than {land} over "
-                                 f"{cut} allows on kit {kit.name} ({2 * half} nm)")
-            half = top_width // 2
-        end = rule(kit, f"{land}.{cut}_endcap")
-        low, high = positions[0] - size // 2 - end, positions[-1] + size // 2 + end
-        canvas.box(cell, land, *oriented((low, middle - half, high, middle + half), vertical))
-        if k + 1 < len(levels):
-            start, stop = low, high
-            enclosure = rule(kit, f"{land}.{levels[k + 1][0]}_endcap")
-    return low, high
+def mos_geometry(kit, width, length, fingers, strap):
+    """Coordinates shared by the drawing, the templates and the structures (nm), with the
+    diffusion from y = 0 to width and column k at x = k * pitch."""
+    pitch = finger_pitch(kit, length)
+    columns = stack(kit, 0, width, rule(kit, "contact.active_enclosure"), strap)
+
+    # gate row: the poly contact clear of the diffusion, and every cut and landing of
+    # the row clear of the column below; the gate route ends a via reach under the bar
+    contact = rule(kit, "contact.size")
+    bar_half = plan(kit, "gate_bar.width") // 2
+    middle = width + contact // 2 + max(
+        rule(kit, "contact.poly_active_space"),
+        rule(kit, "poly.active_space") + rule(kit, "contact.poly_enclosure"))
+    for k, level in enumerate(columns):
+        size = level["size"]
+        row_half = max(bar_half, via_reach(kit)) if k == len(columns) - 1 else level["half"]
+        middle = max(middle,
+                     level["positions"][-1] + size // 2 + rule(kit, f"{level['cut']}.space") + size // 2,
+                     level["span"][1] + rule(kit, f"{level['land']}.space") + row_half)
+    middle = snap(middle, grid(kit))
+    contact_bottom = middle - contact // 2
+    enclosure = rule(kit, "contact.poly_enclosure")
+    return {
+        "pitch": pitch,
+        "half_column": half_column(kit, length),
+        "width": width,
+        "length": length,
+        "fingers": fingers,
+        "cell_width": fingers * pitch,
+        "columns": columns,
+        "strap": columns[-1]["span"],
+        "poly_bar": (contact_bottom - enclosure, contact_bottom + contact + enclosure),
+        "poly_contact": (contact_bottom, contact_bottom + contact),
+        "gate_y": middle,
+        "gate_metal": (middle - bar_half, middle + bar_half),
+        "poly_bottom": -rule(kit, "poly.endcap"),
+    }
 
 
-def draw_mos(canvas, name, width, length, fingers, strap_width):
+def draw_mos(canvas, name, width, length, fingers, strap):
     """One unit of an n-channel row: fingers gates, a contacted poly bar above them,
     and a contact column with a metal1 strap on every source and drain column.
     Column k sits at x = k * pitch, so units of a row abut on a shared column."""
     kit = canvas.kit
-    geometry = mos_geometry(kit, width, length, fingers)
+    geometry = mos_geometry(kit, width, length, fingers, strap)
     cell = canvas.cell(name)
     pitch = geometry["pitch"]
     half = geometry["half_column"]
+    end = fingers * pitch + pitch - length - half
 
     # diffusion, shared half columns at both ends
-    canvas.box(cell, "active", -half, 0, fingers * pitch + half, width)
+    canvas.box(cell, "active", -half, 0, end, width)
     if kit.nmos_implant:
         grow = rule(kit, "nmos.implant_enclosure")
-        canvas.box(cell, kit.nmos_implant, -half - grow, -grow, fingers * pitch + half + grow, width + grow)
+        canvas.box(cell, kit.nmos_implant, -half - grow, -grow, end + grow, width + grow)
 
     # gates and the poly bar
     bar_bottom, bar_top = geometry["poly_bar"]
@@ -161,20 +226,18 @@ def draw_mos(canvas, name, width, length, fingers, strap_width):
     left = half
     right = (fingers - 1) * pitch + half + length
     canvas.box(cell, "poly", left, bar_bottom, right, bar_top)
-    contact_bottom, contact_top = geometry["poly_contact"]
-    draw_stack(canvas, cell, (contact_bottom + contact_top) // 2, left, right,
-               rule(kit, "contact.poly_enclosure"), False, plan(kit, "gate_bar.width"))
+    row = stack(kit, left, right, rule(kit, "contact.poly_enclosure"), plan(kit, "gate_bar.width"))
+    draw_stack(canvas, cell, geometry["gate_y"], row, False)
     if kit.poly_contact_implant:
         # one band across the whole unit, so that the bands of abutting units merge
         grow = rule(kit, "poly_contact.implant_enclosure")
+        contact_bottom, contact_top = geometry["poly_contact"]
         canvas.box(cell, kit.poly_contact_implant, -half, contact_bottom - grow,
-                   fingers * pitch + half, contact_top + grow)
+                   end, contact_top + grow)
 
     # contact columns
     for column in range(fingers + 1):
-        strap = draw_stack(canvas, cell, column * pitch, 0, width,
-                           rule(kit, "contact.active_enclosure"), True, strap_width)
-    geometry["strap"] = strap
+        draw_stack(canvas, cell, column * pitch, geometry["columns"], True)
     return cell, geometry
 
 

@@ -339,11 +339,12 @@ def assign(groups, rings, outside=0):
                               f"no closed ring around its {count} gates "
                               f"({', '.join(group.devices)})")
             elif not outside:
-                # every gate is in some ring, so the group's ring also holds other devices
-                faults.append(f"guard ring: group '{group.name}' ({count} gates of "
-                              f"{', '.join(group.devices)}) shares its innermost guard ring "
-                              f"with other devices: no innermost ring holds exactly {count} "
-                              f"gates (rings hold: {held})")
+                # every gate is in some ring, so the innermost ring around the group also
+                # holds other devices: a block ring, or a ring that another device entered
+                faults.append(f"guard ring: {missing_ring(group.name)} of its own: its "
+                              f"innermost ring also holds other devices ({count} gates of "
+                              f"{', '.join(group.devices)}; no innermost ring holds exactly "
+                              f"{count} gates, rings hold: {held})")
             else:
                 faults.append(f"guard ring: {missing_ring(group.name)} of its own: no "
                               f"innermost ring holds exactly its {count} gates "

@@ -279,9 +279,9 @@ def test_quad_without_ring_inside_a_block_ring_with_another_group_fails(tmp_path
     gds = write(canvas, tmp_path / "block.gds")
     # the schematic holds the other group's device too, so only the ring can fail
     faults = assert_fault(run(gds, kit, schematic=kit.case("block")),
-                          "'quad'", "shares its innermost guard ring", "rings hold: 134")
+                          "has no guard ring of its own", "rings hold: 134")
     assert len(faults) == 1
-    assert guard_ring.missing_ring("quad") not in faults[0]
+    assert guard_ring.missing_ring("quad") in faults[0]
 
 
 def test_quad_without_ring_beside_a_ringed_group_fails(tmp_path, kit, no_ring):
@@ -634,7 +634,7 @@ def test_every_ringed_description_is_configured():
 # the missing-ring finding
 
 OTHER_FAILURES = ["garbled_gds", "no_gates", "missing_schematic", "gate_count", "device_missing",
-                  "open_ring", "contact_gap", "pmos_inside", "nmos_inside", "unknown_kit",
+                  "open_ring", "contact_gap", "pmos_inside", "unknown_kit",
                   "garbled_configuration"]
 
 
@@ -687,8 +687,11 @@ def test_other_failures_never_report_a_missing_ring(tmp_path, kit, builds, case)
     assert guard_ring.missing_ring("quad") not in done.stdout + done.stderr
 
 
-def test_quad_built_without_its_ring_reports_the_missing_ring(kit, no_ring):
-    done = cli(*cli_args(no_ring, kit))
+@pytest.mark.parametrize("case", ["alone", "nmos_inside"])
+def test_quad_built_without_its_ring_reports_the_missing_ring(tmp_path, kit, builds, no_ring, case):
+    arguments = cli_args(no_ring, kit) if case == "alone" else \
+        other_failure(case, tmp_path, kit, builds)
+    done = cli(*arguments)
     assert done.returncode != 0
     assert "group 'quad' has no guard ring" in done.stderr
     assert "guard_ring.sqr.quad = fail" in done.stdout.splitlines()

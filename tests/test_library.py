@@ -4,10 +4,12 @@ import klayout.db as kdb
 import pytest
 
 from holquad import kits
-from holquad.build import SizesError, build
+from holquad.build import SizesError, build, build_library, load_sizes
 from holquad.description import DescriptionError, load
 from holquad.patterns import row_centroids
-from holquad.structures.quad import SizeError
+from holquad.netlist import write as write_netlist
+from holquad.structures.quad import RowError, SizeError, draw, symmetric_order
+from layout_checks import net_names
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -136,3 +138,115 @@ def test_row_centroids_match_a_hand_count():
     assert report["devices"]["A"] == 4
     assert report["devices"]["B"] == 8
     assert report["groups"]["pair"] == 6
+
+
+def sizes_case(tmp_path, width, length):
+    path = tmp_path / "sizes.toml"
+    path.write_text(f"[sqr.squarer]\nfinger_width = {width}\nlength = {length}\n")
+    return path
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("width, length, what", [(1.002, 0.5, "finger width 1.002 um"),
+                                                 (1.0, 0.502, "length 0.502 um")])
+def test_size_off_the_grid_is_refused(tmp_path, kit, width, length, what):
+    grid_rule = kits.load(kit).rules["grid"][1]
+    with pytest.raises(SizeError, match=rf"{what} is off the kit's 0.005 um grid \({grid_rule}\)"):
+        build(SQR, kit, sizes_case(tmp_path, width, length), tmp_path / "sqr.gds")
+
+
+def test_finger_without_room_for_a_contact_is_refused_with_its_rules(tmp_path):
+    with pytest.raises(SizeError, match=r"finger width 0.295 um holds no contact .* draws "
+                                        r"0.300 um and wider \(Cnt.a with Cnt.c on both sides\)"):
+        build(SQR, "sg13g2", sizes_case(tmp_path, 0.295, 0.13), tmp_path / "sqr.gds")
+    build(SQR, "sg13g2", sizes_case(tmp_path, 0.30, 0.13), tmp_path / "sqr.gds")
+
+
+def test_devices_on_different_sources_are_refused(tmp_path):
+    out = tmp_path / "sqr.gds"
+    with pytest.raises(RowError, match="one source net: A has vss, B has tail"):
+        build(CASES / "sqr_mixed_source.toml", "sg13g2", SIZES, out)
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_source_on_its_own_net_is_drawn_on_it(tmp_path, kit):
+    description = load(CASES / "sqr_tail.toml")
+    canvas, top, _ = draw(description, kits.load(kit), {"squarer": {"finger_width": 1.0, "length": 0.5}})
+    assert net_names(canvas.layout, top, kits.load(kit)) == sorted(description.nets())
+    assert "tail" in description.nets()
+
+
+def track_heights(path, kit_name):
+    kit = kits.load(kit_name)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    layer = layout.layer(*kit.layers["metal2.pin"])
+    return {shape.text.string: shape.text.y for shape in layout.top_cell().shapes(layer).each()
+            if shape.is_text()}
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_matched_gates_lie_symmetrically_about_the_dummy_gates(tmp_path, kit):
+    out = tmp_path / "sqr.gds"
+    build(SQR, kit, sizes(kit), out)
+    y = track_heights(out, kit)
+    assert y["rf_p"] < y["rf_cm"] < y["rf_n"]
+    assert y["rf_cm"] - y["rf_p"] == y["rf_n"] - y["rf_cm"]
+
+
+@pytest.mark.parametrize("pairs, order", [
+    ([("rf_p", "rf_n")], ["rf_p", "rf_cm", "rf_n"]),
+    ([("rf_n", "rf_p")], ["rf_n", "rf_cm", "rf_p"]),
+    ([("a", "b"), ("c", "d")], ["a", "c", "e", "d", "b"]),
+    ([("c", "d"), ("a", "b")], ["c", "a", "e", "b", "d"]),
+    ([], ["a", "b", "c", "d", "e"]),
+])
+def test_track_order_places_pairs_symmetrically(pairs, order):
+    assert symmetric_order(set(order), pairs) == order
+
+
+def instances(text):
+    return sorted(line.split()[1:] for line in text.splitlines()
+                  if line.startswith("X"))
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_written_netlist_equals_the_schematic(kit):
+    description = load(SQR)
+    written = write_netlist(description, kits.load(kit), load_sizes(sizes(kit), "sqr"))
+    schematic = (ROOT / "schematics" / kit / "sqr.spice").read_text()
+    assert instances(written) == instances(schematic)
+    assert written.splitlines()[1] == next(line for line in schematic.splitlines()
+                                           if line.startswith(".subckt"))
+
+
+def test_written_netlist_puts_the_end_dummies_on_the_source():
+    text = write_netlist(load(CASES / "sqr_tail.toml"), kits.load("sg13g2"),
+                         {"squarer": {"finger_width": 1.0, "length": 0.13}})
+    assert "XME tail vss tail vss sg13_lv_nmos w=4u l=0.13u ng=4" in text.splitlines()
+
+
+def test_library_list_builds_layouts_and_schematics(tmp_path):
+    cells = tmp_path / "cells.toml"
+    cells.write_text(f'[sqr_a]\ndescription = "{SQR}"\nsquarer = {{finger_width = 0.5, length = 0.13}}\n')
+    assert build_library(cells, "sg13g2", tmp_path / "out") == ["sqr_a"]
+    assert (tmp_path / "out" / "sqr_a.gds").stat().st_size > 0
+    assert ".subckt sqr_a " in (tmp_path / "out" / "sqr_a.spice").read_text()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no cells"),
+    ('[sqr_a]\nsquarer = {finger_width = 0.5, length = 0.13}\n', "needs a 'description'"),
+    ('[sqr_a\n', "cells.toml"),
+])
+def test_garbled_library_list_is_refused(tmp_path, text, message):
+    cells = tmp_path / "cells.toml"
+    cells.write_text(text)
+    with pytest.raises(SizesError, match=message):
+        build_library(cells, "sg13g2", tmp_path / "out")
+
+
+def test_missing_library_list_is_refused(tmp_path):
+    with pytest.raises(SizesError, match="No such file"):
+        build_library(tmp_path / "absent.toml", "sg13g2", tmp_path / "out")

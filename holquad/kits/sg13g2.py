@@ -28,6 +28,7 @@ layers = {
 
 # drawing values in um, each beside the kit's rule
 rules = {
+    "grid": (0.005, "Offgrid"),
     "active.width": (0.15, "Act.a"),
     "active.space": (0.21, "Act.b"),
     "poly.width": (0.13, "Gat.a"),
@@ -44,6 +45,7 @@ rules = {
     "metal1.width": (0.16, "M1.a"),
     "metal1.space": (0.18, "M1.b"),
     "metal1.wide_space": (0.22, "M1.e"),
+    "metal1.min_area": (0.09, "M1.d"),
     "metal1.contact_enclosure": (0.0, "M1.c"),
     "metal1.contact_endcap": (0.05, "M1.c1"),
     "via1.size": (0.19, "V1.a"),
@@ -53,6 +55,7 @@ rules = {
     "metal2.width": (0.20, "M2.a"),
     "metal2.space": (0.21, "M2.b"),
     "metal2.wide_space": (0.24, "M2.e"),
+    "metal2.min_area": (0.144, "M2.d"),
     "metal2.via1_enclosure": (0.005, "M2.c"),
     "metal2.via1_endcap": (0.05, "M2.c1"),
     "tap.implant_enclosure": (0.03, "pSD.c1"),
@@ -77,7 +80,11 @@ plan = {
     "ring.width": (0.36, "Cnt.c"),
     "ring.row_space": (0.30, "pSD.j"),
     "gate_bar.width": (0.20, "M1.a"),
+    "ring.metal1_space": (0.22, "M1.e"),
 }
+
+# instance parameters of the schematic netlists
+netlist = {"fingers": "ng", "unit": "u"}
 
 models = {
     "nmos": "sg13_lv_nmos",

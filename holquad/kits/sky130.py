@@ -30,6 +30,7 @@ layers = {
 
 # drawing values in um, each beside the kit's rule
 rules = {
+    "grid": (0.005, "x.1b"),
     "active.width": (0.15, "difftap.1"),
     "active.space": (0.27, "difftap.3"),
     "poly.width": (0.15, "poly.1a"),
@@ -47,6 +48,7 @@ rules = {
     "li1.space": (0.17, "li.3"),
     "li1.contact_enclosure": (0.0, "li.5"),
     "li1.contact_endcap": (0.08, "li.5"),
+    "li1.min_area": (0.0561, "li.6"),
     "mcon.size": (0.17, "ct.1"),
     "mcon.space": (0.19, "ct.2"),
     "li1.mcon_enclosure": (0.0, "ct.4"),
@@ -55,6 +57,7 @@ rules = {
     "metal1.space": (0.14, "m1.2"),
     "metal1.mcon_enclosure": (0.03, "m1.4"),
     "metal1.mcon_endcap": (0.06, "m1.5"),
+    "metal1.min_area": (0.083, "m1.6"),
     "via1.size": (0.15, "via.1a"),
     "via1.space": (0.17, "via.2"),
     "metal1.via1_enclosure": (0.055, "via.4a"),
@@ -63,6 +66,7 @@ rules = {
     "metal2.space": (0.14, "m2.2"),
     "metal2.via1_enclosure": (0.055, "m2.4"),
     "metal2.via1_endcap": (0.085, "m2.5"),
+    "metal2.min_area": (0.0676, "m2.6"),
     "tap.implant_enclosure": (0.125, "psd.5b"),
     "tap.implant_gate_space": (0.125, "nsd.5a"),
     "nmos.implant_enclosure": (0.125, "nsd.5a"),
@@ -86,7 +90,12 @@ plan = {
     "ring.width": (0.36, "licon.7"),
     "ring.row_space": (0.30, "difftap.3"),
     "gate_bar.width": (0.23, "m1.4"),
+    "ring.metal1_space": (0.14, "m1.2"),
 }
+
+# instance parameters of the schematic netlists; sizes carry no unit, because the
+# models set scale=1u
+netlist = {"fingers": "nf", "unit": ""}
 
 models = {
     "nmos": "sky130_fd_pr__nfet_01v8",
