@@ -473,3 +473,99 @@ of an order above 40 next to the bins read). The page is corrected. The
 reviewer asked that the guard ring rule be checked against the new cascode.
 The cascode is not part of ``sqr``, and the rule passes on the quad and
 catches the removed-ring fault in ``signoff run``.
+
+Findings against the landed library
+-----------------------------------
+
+These cases were found by drawing the squarer quad at sizes and with
+descriptions that its own tests had not used. They are repairs of the
+library and leave the plan unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A finger from 0.15 um to just under 0.30 um on SG13G2 passed the size
+       check and then stopped with an ``IndexError``, because no contact fit.
+     - serious
+     - Such a finger is refused with the contact rules (Cnt.a and Cnt.c),
+       and a size off the 5 nm grid with the grid rule.
+     - ``test_every_finger_width_draws_on_the_grid_or_is_refused`` in
+       ``tests/test_sweep.py``, and
+       ``test_finger_without_room_for_a_contact_is_refused_with_its_rules``.
+   * - L2
+     - Fingers from 0.30 um to 2 um gave metal1 space and area errors
+       (M1.b, M1.d), metal2 and via1 off the grid, and at the narrowest width
+       ``sq_main`` shorted to ``sq_dummy``.
+     - serious
+     - Every coordinate is computed on the kit's grid. The column tracks
+       keep the track pitch and the drain columns reach down past a narrow
+       diffusion to them. The gate bar is placed from the column tops and
+       the route's via reach, and short landings grow to the minimum area.
+     - The width sweep in grid steps from the kit minimum to 3 um and the
+       length sweep on both kits (``tests/test_sweep.py``), and DRC, LVS and
+       extraction of five sizes a kit in ``signoff/lib_sg13g2.toml`` and
+       ``signoff/lib_sky130.toml``.
+   * - L3
+     - ``source = "tail"`` built without error with every source on ``vss``.
+     - serious
+     - A source other than the body gets its own column track, and the end
+       dummies sit on it. Devices of one row on different sources are
+       refused.
+     - ``sqr_tail`` in both library configurations (LVS), and
+       ``test_source_on_its_own_net_is_drawn_on_it`` and
+       ``test_devices_on_different_sources_are_refused``.
+   * - L4
+     - Gate tracks sorted by name put ``rf_n`` between ``rf_cm`` and
+       ``rf_p``, so the two inputs saw 6.81 fF and 8.87 fF of wiring.
+     - serious
+     - Matched pairs are placed symmetrically (``rf_p``, ``rf_cm``,
+       ``rf_n``) between two shields on the body, and every gate route runs
+       to the last gate track.
+     - The ``wiring_CELL`` rows of both library configurations (at most 2%
+       apart, ``holquad/wiring.py`` on the extracted netlist), and
+       ``test_matched_gates_lie_symmetrically_about_the_dummy_gates``.
+   * - L5
+     - Ring width, margins and offsets that assumed a 10 nm grid were
+       numbers in the structure code.
+     - minor
+     - Each is a rule or a layout choice in the kit module, beside the rule
+       that it serves.
+     - The width and length sweeps on both kits.
+   * - L6
+     - laygo2's ``MX`` and ``MY`` were exported as each other's mirror.
+     - serious once a unit is mirrored
+     - The export follows laygo2's own transforms, and a transform without
+       an export is refused.
+     - ``test_unit_pins_land_on_their_columns`` and
+       ``test_exported_unit_box_matches_laygo2_bbox`` in
+       ``tests/test_templates.py``.
+   * - L7
+     - ``make guard-ring`` passed without output when the rule's entry point
+       did not run.
+     - serious
+     - The rule prints a line for each group, and
+       ``rules/expect_results.py`` fails the target when a listed group
+       printed none.
+     - ``test_guard_ring_target_fails_when_the_rule_prints_nothing`` with
+       the patch ``tests/faults/guard_ring_no_entry_point.patch``.
+   * - L8
+     - Figures in the documents named no run, and one of them was stale.
+     - minor
+     - Every figure names its run.
+     - This manual and the design reports.
+   * - L9
+     - The ``removed_guard_ring`` fault expected only "guard ring", which
+       every message of the rule holds, so a crash on the patched copy
+       counted as a catch.
+     - serious
+     - The fault expects ``group 'quad' has no guard ring``, which no other
+       finding of the rule holds.
+     - ``test_other_failures_never_report_a_missing_ring`` and
+       ``test_removed_ring_fault_expects_the_finding``.

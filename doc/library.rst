@@ -40,9 +40,10 @@ The squarer quad of the cubic-term generator is described in
 
 Each letter of the pattern places one unit of ``fingers`` gates of that
 device. Units share their end columns, which are source columns, so a unit
-must have an even number of fingers. ``dummies`` gates tied to the ring net
-are placed at each end of the row. Every device of a ``match`` group must
-have the same number of gates, and the groups must have equal totals.
+must have an even number of fingers and every device of a row must have the
+same source net. ``dummies`` gates tied to the body are placed at each end
+of the row. Every device of a ``match`` group must have the same number of
+gates, and the groups must have equal totals.
 
 .. list-table:: Description keys
    :header-rows: 1
@@ -66,18 +67,74 @@ have the same number of gates, and the groups must have equal totals.
      - the group's own closed substrate-tap ring, on ``net``
 
 A description with a device that the pattern does not place, a pattern
-letter without a device, matched groups of unequal gate counts, or a size
-below the kit minimum is refused with an error, and no layout is written.
-A kit that is not known is refused with an error that lists the known kits.
+letter without a device, matched groups of unequal gate counts, or devices
+on different source nets is refused with an error, and no layout is
+written. A kit that is not known is refused with an error that lists the
+known kits.
+
+Row floorplan
+-------------
+
+A row is drawn from the bottom up as follows:
+
+#. the bottom of the ring, which the source columns reach on metal1 when
+   the source is the body;
+#. the column tracks on metal2, one for each drain net and one for the
+   source when it is not the body, placed over the diffusion and spread
+   evenly across it where the fingers are wide;
+#. the diffusion with a contact column at every source and drain;
+#. the contacted poly bar of each unit with its metal1 gate bar;
+#. a shield track on the body, the gate tracks, and a second shield track;
+#. the top of the ring, which the dummy gates reach on metal1.
+
+The nets of a matched pair are placed symmetrically about the middle of
+their group of tracks, with the first pair outermost and the other nets
+between them. The squarer quad therefore has its gate tracks in the order
+``rf_p``, ``rf_cm``, ``rf_n`` between the two shields. Every gate route
+runs from its gate bar up to the last gate track, and drops a via only on
+its own track, so the routes of ``rf_p`` and ``rf_n`` cross the same tracks
+and each input sees the same neighbours. The shields are tied to the body
+by the dummy gate routes, and a row without dummies is drawn without them.
+
+Where the column tracks do not fit over a narrow diffusion, the drain
+columns reach down past it to their tracks, and the row moves up to keep
+the ring's metal1 space below them. A column is also lengthened at its
+lower end where its landing would be smaller than the kit's minimum area
+(M1.d on SG13G2, li.6 and m1.6 on SKY130). The gate bar is placed from the
+column tops below it: each cut and landing of the gate row keeps its
+kit's space from the column cuts and landings, and the metal1 of a gate
+route, which ends a via reach below the bar, keeps the metal1 space from
+the column straps.
+
+Every coordinate lies on the kit's 5 nm grid. A size that is off that
+grid is refused with the grid rule, and so is a size below the kit minimum
+(Act.a, Gat.a1, difftap.2, poly.1a). A finger too narrow to hold a contact
+with its enclosure on both sides is refused with the contact rules (Cnt.a
+and Cnt.c, below 0.30 um on SG13G2). On SKY130 the kit minimum of 0.42 um
+already holds a contact. Where finger pitch less length is an odd number of
+grid steps, the gate sits one step nearer the column on its left.
 
 Building
 --------
 
-``make`` draws every description on every kit into ``build/KIT/CELL.gds``.
-One cell is drawn with::
+``make`` draws every description on every kit into ``build/KIT/CELL.gds``,
+and the cells of the library configurations into ``build/lib/KIT/``. One
+cell is drawn with::
 
    python -m holquad build descriptions/sqr.toml --kit sky130 \
        --sizes sizes/sky130.toml --out build/sky130/sqr.gds
+
+The cells of a library list (``sizes/lib_KIT.toml``, one table for each
+cell with its description and sizes) are drawn with::
+
+   python -m holquad library sizes/lib_sky130.toml --kit sky130 --out build/lib/sky130
+
+Each of them gets its schematic netlist beside its GDS. The netlist is
+written by ``holquad/netlist.py`` from the description and the sizes alone,
+without the drawing code: every unit as one instance, and the end dummies
+as one device with the gate on the body and both columns on the source. At
+the squarer's own sizes it gives the instances of the hand-written
+``schematics/KIT/sqr.spice`` exactly, which a test holds on both kits.
 
 ``make pictures`` renders each built layout to ``build/KIT/CELL.png`` with
 KLayout and the kit's own layer properties. The pictures are built and never
@@ -96,10 +153,12 @@ Kits
 
 The same description is drawn on SG13G2 and on SKY130. Each kit module in
 ``holquad/kits/`` is data: the GDS layer numbers, every design rule that the
-drawing uses beside the kit's own rule name, the contact levels from
-diffusion and poly up to metal1, the implant layers, the layout choices
-(ring width, space from the row to the ring, gate bar width), each beside
-the rule that it serves, the laygo2 grids and the model names. The
+drawing uses beside the kit's own rule name (the drawing grid and the
+minimum areas among them), the contact levels from diffusion and poly up
+to metal1, the implant layers, the layout choices (ring width, space from
+the row to the ring, gate bar width, metal1 space to the ring), each beside
+the rule that it serves, the laygo2 grids, the model names and the form of
+the netlist parameters. The
 structure code reads these and names no kit. The two kits differ as follows.
 
 .. list-table:: What each kit module carries
@@ -124,9 +183,12 @@ structure code reads these and names no kit. The two kits differ as follows.
    * - tracks
      - ``Metal2`` over ``Via1``
      - ``met2`` over ``via``
-   * - smallest finger
+   * - smallest finger of the kit
      - 0.15 um wide, 0.13 um long
      - 0.42 um wide (difftap.2), 0.15 um long
+   * - smallest finger drawn
+     - 0.30 um wide (Cnt.a and Cnt.c), 0.13 um long
+     - 0.42 um wide, 0.15 um long
    * - finger pitch at the smallest length
      - 0.52 um
      - 0.44 um
@@ -141,39 +203,137 @@ metal1 as they do on SG13G2. The ``npc`` band of a unit runs across the
 whole unit, so that the bands of abutting units merge instead of leaving
 gaps under the 0.27 um that npc.2 asks for.
 
-Sign-off of the squarer quad
-----------------------------
+Sign-off of the library cells
+-----------------------------
 
-The squarer quad passes DRC, LVS and extraction on both kits in the
-generator configurations (``signoff run signoff/ctg_sg13g2.toml``
-and ``signoff run signoff/ctg_sky130.toml``, run on 2026-12-20 on the change
-that added SKY130). The verdict of both configurations is ``SIGNOFF OPEN``,
-because the generator's own rows are still open.
+The library configurations ``signoff/lib_sg13g2.toml`` and
+``signoff/lib_sky130.toml`` hold the squarer quad at its own size and at
+four more sizes on each kit, listed in ``sizes/lib_KIT.toml``: the
+narrowest finger that the library draws, fingers of 0.995 um and 1.995 um
+(an odd number of grid steps, at longer lengths), and ``sqr_tail``, the
+quad with its sources on a net of their own
+(``tests/cases/sqr_tail.toml``), whose LVS checks that the source field is
+drawn. Each cell must pass the kit's DRC, LVS and extraction, and its
+``wiring_CELL`` row holds the extracted wiring of ``rf_p`` and ``rf_n``
+within 2% of each other. That figure is printed by ``holquad/wiring.py``,
+which signoff runs on each cell's extracted netlist: the sum of every
+capacitor on the net, and the difference over the smaller of the two. The
+sum was compared once with ngspice, which drives each net of the SG13G2
+fixture's capacitors in turn with every other net held at 0 V
+(``studies/wiring_check/run.py``): 21.9920 fF and 29.3328 fF against the
+script's 21.992 fF and 29.333 fF.
 
-.. list-table:: ``sqr`` in the sign-off runs
+Both configurations gave ``SIGNOFF PASS`` in the CI run of
+``.ci/run`` on a clean clone at the change that added them (58d1e22). Its
+figures follow. The wiring is Magic's extraction, capacitance only.
+
+.. list-table:: Library cells in the sign-off run
    :header-rows: 1
 
    * - Kit
-     - DRC
-     - LVS
-     - Wiring after extraction
-     - Area
+     - Cell
+     - Finger (um)
+     - Area (um2)
+     - Wiring (fF)
+     - ``rf_p`` (fF)
+     - ``rf_n`` (fF)
+     - Difference
    * - SG13G2
-     - no violation
-     - 9 devices and 6 ports match
-     - 110.3 fF
-     - 460.1 um2
+     - ``sqr``
+     - 3.0 / 0.13
+     - 472.8
+     - 129.4
+     - 29.709
+     - 29.752
+     - 0.15%
+   * - SG13G2
+     - ``sqr_w0p30``
+     - 0.30 / 0.13
+     - 327.4
+     - 110.6
+     - 28.088
+     - 28.140
+     - 0.19%
+   * - SG13G2
+     - ``sqr_w0p995``
+     - 0.995 / 0.25
+     - 416.6
+     - 132.0
+     - 35.529
+     - 35.592
+     - 0.18%
+   * - SG13G2
+     - ``sqr_w1p995``
+     - 1.995 / 0.5
+     - 673.3
+     - 171.7
+     - 51.138
+     - 51.210
+     - 0.14%
+   * - SG13G2
+     - ``sqr_tail``
+     - 1.0 / 0.135
+     - 366.8
+     - 136.6
+     - 28.721
+     - 28.774
+     - 0.19%
    * - SKY130
-     - no violation in the KLayout deck and in Magic's full rules
-     - 9 devices and 6 ports match
-     - 129.4 fF
-     - 402.2 um2
+     - ``sqr``
+     - 3.0 / 0.15
+     - 414.8
+     - 138.0
+     - 20.490
+     - 20.488
+     - 0.01%
+   * - SKY130
+     - ``sqr_w0p42``
+     - 0.42 / 0.15
+     - 287.1
+     - 87.6
+     - 18.399
+     - 18.424
+     - 0.13%
+   * - SKY130
+     - ``sqr_w0p995``
+     - 0.995 / 0.25
+     - 364.2
+     - 110.3
+     - 23.692
+     - 23.710
+     - 0.07%
+   * - SKY130
+     - ``sqr_w1p995``
+     - 1.995 / 0.5
+     - 627.3
+     - 160.9
+     - 36.586
+     - 36.597
+     - 0.03%
+   * - SKY130
+     - ``sqr_tail``
+     - 1.0 / 0.155
+     - 320.7
+     - 115.6
+     - 19.292
+     - 19.336
+     - 0.23%
 
-The gate tracks are still placed in the order of their net names, so
-``rf_p`` and ``rf_n`` do not see the same wiring. The SKY130 extraction
-gives 10.7 fF from ``rf_p`` to ``vss`` against 6.9 fF from ``rf_n``, and
-0.6 fF from ``rf_p`` to ``rf_cm`` against 5.6 fF from ``rf_n`` (9.7 fF,
-6.5 fF, 0.4 fF and 11.0 fF on SG13G2).
+Before the tracks were ordered symmetrically, the SG13G2 quad gave
+21.992 fF on ``rf_p`` against 29.333 fF on ``rf_n`` (33% apart) in the
+``ctg_sg13g2`` run of the previous layout, with 110.3 fF of wiring and
+460.1 um2. The shields and the full-height gate routes add about 19 fF
+of wiring and 13 um2 of area to the quad at its own size.
+
+Beyond the five cells a kit, the same layouts were drawn at 129 sizes on
+SG13G2 (every 5 nm from 0.30 um to 0.595 um, then every 35 nm to 2.98 um,
+at lengths from 0.13 um to 1.0 um) and at 105 sizes on SKY130 (from 0.42 um,
+lengths from 0.15 um to 1.0 um), and every one passed signoff's DRC and LVS
+(``studies/library_sweep/run.py --kit KIT``, which runs ``signoff run --only
+drc,lvs`` on a configuration that lists them, run on 2026-12-20 at this
+change). The sweep is a recorded study and not part of CI. The generator configurations also draw ``sqr`` at its own size, where
+the verdict stays ``SIGNOFF OPEN`` because the generator's own rows are
+still open.
 
 Sizes
 -----
@@ -251,9 +411,25 @@ because deleting the ring entry from a description is the ordinary way to
 lose a ring, and the rule must then still expect it. The groups are named
 by their schematic instances, and their gate counts are read from the
 schematic. The rule fails when it finds no gates, or a number of n-channel
-gates that differs from the schematic. The planted fault
-``removed_guard_ring`` deletes the ring entry from the squarer description
-and must make the rule fail.
+gates that differs from the schematic. Where the counts differ, the rings
+are not matched to groups, because a match by gate count means nothing
+then.
+
+The rule prints one line for each group of its configuration
+(``guard_ring.sqr.quad = pass``, or ``fail`` with the findings on stderr).
+``make guard-ring`` keeps that output in ``build/KIT/CELL.guard_ring.txt``
+and then runs ``rules/expect_results.py``, which fails the target when a
+listed group printed no line or did not pass, so a rule that stopped
+before its checks cannot pass in silence.
+
+A group without a ring is reported as ``group 'quad' has no guard ring``,
+followed by what was found: no closed ring at all, no ring holding exactly
+its gates, or an innermost ring that also holds other devices (a block
+ring around a quad that lost its own). No other finding of the rule
+contains that phrase. The planted fault ``removed_guard_ring`` deletes the
+ring entry from the squarer description, and counts as caught only when
+the rule fails with that phrase, so a crash or a garbled file on the
+patched copy does not count.
 
 A ring counts as the group's own only when it is closed in tap diffusion,
 in the landing layer of each contact level of the kit (metal1, and on

@@ -15,9 +15,13 @@ and its benches meet every binding row of the specification on that schematic
 at the three corners and over the mismatch samples, apart from the three-tone
 rows, whose bench is not written. Its layout does not exist yet, so no row is
 met after extraction. The squarer quad (`sqr`) is drawn from one description
-(`descriptions/sqr.toml`) on both kits, and passes DRC, LVS and extraction on
-each. The generator is not yet designed on SKY130. What is still open is
-listed in `signoff/pending`.
+(`descriptions/sqr.toml`) on both kits. In the library configurations
+(`signoff/lib_sg13g2.toml` and `signoff/lib_sky130.toml`) it is signed off at
+its own size and at four more sizes on each kit, among them the narrowest
+finger that the library draws and a row whose sources sit on their own net,
+with the extracted wiring of `rf_p` and `rf_n` held within 2% of each other.
+The generator is not yet designed on SKY130. What is still open is listed in
+`signoff/pending`.
 
 One description gives both layouts because everything that belongs to a kit
 (layers, design rules with their names, contact levels, implants, grids and
@@ -39,7 +43,7 @@ manual (`doc/library.rst`) lists what differs between the kits.
 ## Commands
 
 ```
-make        # sets up .venv, draws every layout into build/
+make        # sets up .venv, draws every layout and library cell into build/
 make test   # runs the tests
 ```
 
@@ -57,6 +61,8 @@ benches over corners and mismatch, and holds each figure against the locked
 specification. The project configures it in `signoff/NAME.toml`:
 
 ```
+signoff run signoff/lib_sg13g2.toml
+signoff run signoff/lib_sky130.toml
 signoff run signoff/ctg_sg13g2.toml
 signoff run signoff/ctg_sky130.toml
 ```
@@ -73,7 +79,7 @@ prints `signoff/pending`, and fails when any sign-off run fails.
 | --- | --- |
 | `holquad/` | the library: kit modules, drawn devices, laygo2 templates, patterns, structures |
 | `descriptions/` | kit-neutral descriptions of the structures |
-| `sizes/` | device sizes for each kit |
+| `sizes/` | device sizes for each kit, and the cells of the library configurations |
 | `schematics/` | SPICE schematics for LVS, written apart from the layouts |
 | `rules/` | the project's own layout rules (guard ring rule) |
 | `benches/` | ngspice benches of the generator and their post-processing scripts |
