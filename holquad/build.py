@@ -86,8 +86,9 @@ def main(argv=None):
     except (ValueError, OSError) as error:
         print(f"holquad: {error}", file=sys.stderr)
         return 1
-    for name, value in report["devices"].items():
-        print(f"centroid.{name} = {float(value):.3f}")
-    for name, value in report["groups"].items():
-        print(f"centroid.{name} = {float(value):.3f}")
+    for name, (x, y) in report["devices"].items():
+        print(f"pattern.{name} = {float(x):.3f} {float(y):.3f}")
+    for group, sets in report["sets"].items():
+        for name, (x, y) in sets.items():
+            print(f"pattern.{group}.{name} = {float(x):.3f} {float(y):.3f}")
     return 0

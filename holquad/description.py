@@ -29,12 +29,27 @@ class Description:
     ring: dict | None = None
     source_path: Path | None = None
     units: dict = field(default_factory=dict)
+    rows: list = field(default_factory=list)
 
     def nets(self):
         names = {self.body}
         for device in self.devices.values():
             names.update((device.gate, device.drain, device.source))
         return names
+
+    def matched_pairs(self, terminals=("gate", "drain", "source")):
+        """Net pairs that a matched set of two devices puts on one terminal, each once."""
+        pairs = []
+        for sets in self.match.values():
+            for members in sets.values():
+                if len(members) != 2:
+                    continue
+                first, second = (self.devices[name] for name in members)
+                for terminal in terminals:
+                    pair = (getattr(first, terminal), getattr(second, terminal))
+                    if pair[0] != pair[1] and set(pair) not in [set(p) for p in pairs]:
+                        pairs.append(pair)
+        return pairs
 
 
 def _require(table, key, where):
@@ -53,9 +68,8 @@ def parse(text, where="description"):
     for name, table in _require(data, "device", where).items():
         place = f"{where}: device {name}"
         fingers = _require(table, "fingers", place)
-        if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
-            raise DescriptionError(f"{place}: fingers must be an even count of 2 or more, "
-                                   f"so that both ends of a unit are source columns")
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            raise DescriptionError(f"{place}: fingers must be a count of 1 or more")
         devices[name] = Device(
             name=name,
             kind=_require(table, "kind", place),
@@ -92,9 +106,15 @@ def load(path):
 
 
 def check(description, where):
-    letters = [letter for letter in description.pattern if not letter.isspace()]
+    if not isinstance(description.pattern, str):
+        raise DescriptionError(f"{where}: pattern must be a string of rows separated by '/'")
+    description.rows = [[letter for letter in row if not letter.isspace()]
+                        for row in description.pattern.split("/")]
+    letters = [letter for row in description.rows for letter in row]
     if not letters:
         raise DescriptionError(f"{where}: empty pattern")
+    if any(not row for row in description.rows):
+        raise DescriptionError(f"{where}: pattern '{description.pattern}' has an empty row")
     for letter in sorted(set(letters)):
         if letter not in description.devices:
             raise DescriptionError(f"{where}: pattern names device '{letter}', "
@@ -104,25 +124,31 @@ def check(description, where):
             raise DescriptionError(f"{where}: device '{name}' is missing from the pattern")
     description.units = {name: letters.count(name) for name in description.devices}
 
-    for group, members in description.match.items():
-        for member in members:
-            if member not in description.devices:
-                raise DescriptionError(f"{where}: matched group '{group}' names "
-                                       f"device '{member}', which is not defined")
-    groups = list(description.match.items())
-    for group, members in groups:
-        counts = {description.units[m] * description.devices[m].fingers for m in members}
-        if len(counts) > 1:
-            raise DescriptionError(f"{where}: devices of matched group '{group}' differ "
-                                   f"in finger count: " + ", ".join(
-                                       f"{m} has {description.units[m] * description.devices[m].fingers}"
-                                       for m in members))
-    if len(groups) > 1:
-        totals = {group: sum(description.units[m] * description.devices[m].fingers for m in members)
-                  for group, members in groups}
+    def gates(name):
+        return description.units[name] * description.devices[name].fingers
+
+    if not isinstance(description.match, dict):
+        raise DescriptionError(f"{where}: match must be a table of matched groups")
+    for group, sets in description.match.items():
+        if not isinstance(sets, dict) or len(sets) < 2:
+            raise DescriptionError(f"{where}: matched group '{group}' must be a table of two "
+                                   f"or more sets, each a list of devices ([match.{group}])")
+        for name, members in sets.items():
+            if not isinstance(members, list) or not members:
+                raise DescriptionError(f"{where}: matched set '{name}' of group '{group}' "
+                                       f"must be a non-empty list of devices")
+            for member in members:
+                if member not in description.devices:
+                    raise DescriptionError(f"{where}: matched set '{name}' names "
+                                           f"device '{member}', which is not defined")
+            if len({gates(m) for m in members}) > 1:
+                raise DescriptionError(f"{where}: devices of matched set '{name}' differ in "
+                                       f"finger count: " + ", ".join(
+                                           f"{m} has {gates(m)}" for m in members))
+        totals = {name: sum(gates(m) for m in members) for name, members in sets.items()}
         if len(set(totals.values())) > 1:
-            raise DescriptionError(f"{where}: matched groups differ in finger count: "
-                                   + ", ".join(f"{g} has {n}" for g, n in totals.items()))
+            raise DescriptionError(f"{where}: matched sets of group '{group}' differ in finger "
+                                   f"count: " + ", ".join(f"{n} has {t}" for n, t in totals.items()))
 
     if description.ring is not None and "net" not in description.ring:
         raise DescriptionError(f"{where}: ring: missing 'net'")

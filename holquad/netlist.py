@@ -1,11 +1,14 @@
+from holquad.patterns import DUMMY_UNIT, place_rows
+
+
 def number(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
 def ports(description):
-    """Gate nets in the order of the devices, then drains, the source and the body."""
+    """Gate nets in the order of the devices, then sources, drains and the body."""
     names = []
-    for terminal in ("gate", "drain", "source"):
+    for terminal in ("gate", "source", "drain"):
         for device in description.devices.values():
             net = getattr(device, terminal)
             if net not in names and net != description.body:
@@ -14,28 +17,35 @@ def ports(description):
 
 
 def write(description, kit, sizes, name=None):
-    """Schematic netlist of a row description at the given sizes, written from the
-    description alone: each device as the units that the pattern places, and the end
-    dummies as one device with their gates on the body and their columns on the source."""
+    """Schematic netlist of a description at the given sizes, written from the description
+    and its pattern without the drawing code: each device as the units that the pattern
+    places, and the end dummies, gates on the body and columns on the net of the row end
+    that they continue, as one device for each such net."""
     name = name or description.name
     model = kit.models["nmos"]
     fingers_key, unit = kit.netlist["fingers"], kit.netlist["unit"]
+    size = sizes[next(iter(description.devices.values())).size]
+    length = f"l={number(size['length'])}{unit}"
     lines = [f"* {name}, written by holquad.netlist from {description.source_path or 'a description'}",
              f".subckt {name} {' '.join(ports(description))}"]
     body = description.body
     for device in description.devices.values():
-        size = sizes[device.size]
-        width = size["finger_width"] * device.fingers
+        width = sizes[device.size]["finger_width"] * device.fingers
         for k in range(description.units[device.name]):
             lines.append(f"XM{device.name}{k + 1} {device.drain} {device.gate} {device.source} {body} "
-                         f"{model} w={number(width)}{unit} l={number(size['length'])}{unit} "
-                         f"{fingers_key}={device.fingers}")
-    if description.dummies:
-        size = sizes[next(iter(description.devices.values())).size]
-        source = next(iter(description.devices.values())).source
-        fingers = 2 * description.dummies
-        lines.append(f"XME {source} {body} {source} {body} {model} "
-                     f"w={number(size['finger_width'] * fingers)}{unit} "
-                     f"l={number(size['length'])}{unit} {fingers_key}={fingers}")
+                         f"{model} w={number(width)}{unit} {length} {fingers_key}={device.fingers}")
+
+    # end dummies, by the net that they sit on
+    dummies = {}
+    rows, _ = place_rows(description)
+    for row in rows:
+        for end in (row[0], row[-1]):
+            if end.name == DUMMY_UNIT:
+                dummies[end.nets[0]] = dummies.get(end.nets[0], 0) + end.fingers
+    for k, (net, fingers) in enumerate(dummies.items()):
+        label = "XME" if len(dummies) == 1 else f"XME{k + 1}"
+        lines.append(f"{label} {net} {body} {net} {body} {model} "
+                     f"w={number(size['finger_width'] * fingers)}{unit} {length} "
+                     f"{fingers_key}={fingers}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -1,21 +1,106 @@
+from dataclasses import dataclass
 from fractions import Fraction
 
+DUMMY_UNIT = "end"
 
-def row_centroids(row, fingers, match):
-    """Centroid of every device and matched group along a row, in finger pitches,
-    counted from the first column of the row."""
+
+class RowError(ValueError):
+    pass
+
+
+@dataclass
+class Unit:
+    name: str
+    fingers: int
+    nets: list
+    flipped: bool = False
+    column: int = 0
+
+
+def device_columns(device, flipped):
+    """Net of each column of a unit, left to right: sources on even columns from the
+    source end, so a unit of odd fingers has its source at one end and its drain at
+    the other."""
+    nets = [device.source if k % 2 == 0 else device.drain for k in range(device.fingers + 1)]
+    return nets[::-1] if flipped else nets
+
+
+def orient_row(description, letters, number):
+    """Units of one row, each turned so that it shares its end columns with its
+    neighbours, the first one unturned where the row allows."""
+    devices = description.devices
+    failure = None
+    for first_flip in (False, True):
+        units = []
+        for k, letter in enumerate(letters):
+            device = devices[letter]
+            for flip in ([first_flip] if k == 0 else [False, True]):
+                nets = device_columns(device, flip)
+                if not units or units[-1].nets[-1] == nets[0]:
+                    units.append(Unit(letter, device.fingers, nets, flip))
+                    break
+            else:
+                failure = (f"{description.name}: row {number} cannot share a column between "
+                           f"units {units[-1].name} and {letter}: {units[-1].name} ends on "
+                           f"{units[-1].nets[-1]}, {letter} has {device.source} and "
+                           f"{device.drain} at its ends")
+                break
+        else:
+            return units
+    raise RowError(failure)
+
+
+def place_rows(description):
+    """Rows of units with their end dummies and first columns, checked for a common
+    centroid of every matched group."""
+    rows = []
+    for number, letters in enumerate(description.rows, 1):
+        units = orient_row(description, letters, number)
+        if description.dummies:
+            count = description.dummies
+            units = [Unit(DUMMY_UNIT, count, [units[0].nets[0]] * (count + 1))] + units + \
+                    [Unit(DUMMY_UNIT, count, [units[-1].nets[-1]] * (count + 1))]
+        column = 0
+        for unit in units:
+            unit.column = column
+            column += unit.fingers
+        rows.append(units)
+
+    if len({row[-1].column + row[-1].fingers for row in rows}) > 1:
+        raise RowError(f"{description.name}: the rows of pattern '{description.pattern}' differ "
+                       f"in finger count, so their columns cannot line up")
+    report = centroids([[unit.name for unit in row] for row in rows],
+                                {unit.name: unit.fingers for row in rows for unit in row},
+                                description.match)
+    for group, sets in report["sets"].items():
+        if len(set(sets.values())) > 1:
+            raise RowError(f"{description.name}: pattern '{description.pattern}' gives matched "
+                           f"group '{group}' no common centroid: " + ", ".join(
+                               f"{name} at ({float(x):.2f}, {float(y):.2f})"
+                               for name, (x, y) in sets.items()))
+    return rows, report
+
+
+def centroids(rows, fingers, match):
+    """Centroid of every device and matched set as (x, y): x in finger pitches from the
+    first column of its row, y in rows from the first row. Units of one device are
+    weighted by their fingers."""
     positions = {}
-    column = 0
-    for name in row:
-        positions.setdefault(name, []).append((column, fingers[name]))
-        column += fingers[name]
+    for y, row in enumerate(rows):
+        column = 0
+        for name in row:
+            positions.setdefault(name, []).append((column, fingers[name], y))
+            column += fingers[name]
 
     def centroid(names):
-        weight = sum(count for name in names for _, count in positions[name])
-        moment = sum(Fraction(start * 2 + count, 2) * count
-                     for name in names for start, count in positions[name])
-        return moment / weight
+        places = [place for name in names for place in positions[name]]
+        weight = sum(count for _, count, _ in places)
+        x = sum(Fraction(start * 2 + count, 2) * count for start, count, _ in places) / weight
+        y = sum(Fraction(row * count) for _, count, row in places) / weight
+        return x, y
 
     devices = {name: centroid([name]) for name in positions}
-    groups = {group: centroid(members) for group, members in match.items()}
-    return {"columns": column, "devices": devices, "groups": groups}
+    sets = {group: {name: centroid(members) for name, members in members_of.items()}
+            for group, members_of in match.items()}
+    return {"columns": [sum(fingers[name] for name in row) for row in rows],
+            "devices": devices, "sets": sets}

@@ -8,7 +8,6 @@ from pathlib import Path
 
 from holquad.description import DescriptionError, load
 
-TERMINALS = ("gate", "drain", "source")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+))(e[+-]?\d+)?(meg|[tgkmunpf])?(f)?", re.IGNORECASE)
@@ -23,19 +22,6 @@ class Capacitor:
     first: str
     second: str
     farads: float
-
-
-def matched_pairs(description):
-    pairs = []
-    for members in description.match.values():
-        if len(members) != 2:
-            continue
-        first, second = (description.devices[name] for name in members)
-        for terminal in TERMINALS:
-            pair = (getattr(first, terminal), getattr(second, terminal))
-            if pair[0] != pair[1] and set(pair) not in [set(p) for p in pairs]:
-                pairs.append(pair)
-    return pairs
 
 
 def farads(text):
@@ -152,7 +138,7 @@ def measure(description_path, netlist_path):
         description = load(description_path)
     except DescriptionError as error:
         raise WiringError(str(error)) from None
-    pairs = matched_pairs(description)
+    pairs = description.matched_pairs()
     if not pairs:
         raise WiringError(f"{description_path}: no matched pair of two devices "
                           f"has a terminal on two different nets")

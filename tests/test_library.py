@@ -1,3 +1,4 @@
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as kdb
@@ -6,7 +7,7 @@ import pytest
 from holquad import kits
 from holquad.build import SizesError, build, build_library, load_sizes
 from holquad.description import DescriptionError, load
-from holquad.patterns import row_centroids
+from holquad.patterns import centroids
 from holquad.netlist import write as write_netlist
 from holquad.structures.quad import RowError, SizeError, draw, symmetric_order
 from layout_checks import net_names
@@ -68,7 +69,7 @@ def test_squarer_quad_agrees_with_description(tmp_path, kit):
 @pytest.mark.parametrize("kit", KITS)
 def test_squarer_quad_is_common_centroid(tmp_path, kit):
     report = build(SQR, kit, sizes(kit), tmp_path / "sqr.gds")
-    assert report["groups"]["main"] == report["groups"]["dummy"]
+    assert report["sets"]["squarer"]["main"] == report["sets"]["squarer"]["dummy"]
     assert report["devices"]["A"] == report["devices"]["B"]
     assert report["devices"]["C"] == report["devices"]["D"]
 
@@ -87,9 +88,8 @@ def test_one_description_gives_the_same_structure_on_both_kits(tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("sqr_unplaced_device.toml", "device 'D' is missing from the pattern"),
     ("sqr_undefined_device.toml", "pattern names device 'E'"),
-    ("sqr_unequal_match.toml", "matched group 'main' differ"),
-    ("sqr_unequal_groups.toml", "matched groups differ in finger count"),
-    ("sqr_odd_fingers.toml", "even count"),
+    ("sqr_unequal_match.toml", "devices of matched set 'main' differ"),
+    ("sqr_unequal_groups.toml", "matched sets of group 'squarer' differ in finger count"),
     ("sqr_garbled.toml", "sqr_garbled.toml"),
     ("absent.toml", "No such file"),
 ])
@@ -130,14 +130,15 @@ def test_missing_sizes_file_is_refused(tmp_path):
     assert not out.exists()
 
 
-def test_row_centroids_match_a_hand_count():
-    # end dummies of 2, then A over fingers 2 to 6 and B over fingers 6 to 10
-    report = row_centroids(["end", "A", "B", "end"], {"end": 2, "A": 4, "B": 4},
-                           {"left": ["A"], "pair": ["A", "B"]})
-    assert report["columns"] == 12
-    assert report["devices"]["A"] == 4
-    assert report["devices"]["B"] == 8
-    assert report["groups"]["pair"] == 6
+def test_pattern_centroids_match_a_hand_count():
+    # end dummies of 2, then A over fingers 2 to 6 and B over fingers 6 to 10; the
+    # second row holds B then A
+    report = centroids([["end", "A", "B", "end"], ["end", "B", "A", "end"]],
+                       {"end": 2, "A": 4, "B": 4}, {"pairs": {"left": ["A"], "both": ["A", "B"]}})
+    assert report["columns"] == [12, 12]
+    assert report["devices"]["A"] == (6, Fraction(1, 2))
+    assert report["devices"]["B"] == (6, Fraction(1, 2))
+    assert report["sets"]["pairs"]["both"] == (6, Fraction(1, 2))
 
 
 def sizes_case(tmp_path, width, length):
@@ -164,7 +165,8 @@ def test_finger_without_room_for_a_contact_is_refused_with_its_rules(tmp_path):
 
 def test_devices_on_different_sources_are_refused(tmp_path):
     out = tmp_path / "sqr.gds"
-    with pytest.raises(RowError, match="one source net: A has vss, B has tail"):
+    with pytest.raises(RowError, match="cannot share a column between units C and B: C ends "
+                                       "on vss, B has tail and sq_main at its ends"):
         build(CASES / "sqr_mixed_source.toml", "sg13g2", SIZES, out)
     assert not out.exists()
 
@@ -250,3 +252,16 @@ def test_garbled_library_list_is_refused(tmp_path, text, message):
 def test_missing_library_list_is_refused(tmp_path):
     with pytest.raises(SizesError, match="No such file"):
         build_library(tmp_path / "absent.toml", "sg13g2", tmp_path / "out")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sqr_odd_fingers.toml", "row 1 cannot share a column between units C and B"),
+    ("ccq_no_centroid.toml", "gives matched group 'outputs' no common centroid"),
+    ("ccq_unequal_rows.toml", "differ in finger count, so their columns cannot line up"),
+    ("ccq_three_rows.toml", "has 3 rows; the library draws one or two"),
+])
+def test_pattern_that_rows_cannot_place_is_refused(tmp_path, case, message):
+    out = tmp_path / "cell.gds"
+    with pytest.raises(RowError, match=message):
+        build(CASES / case, "sg13g2", CASES / "sizes_ccq.toml", out)
+    assert not out.exists()

@@ -45,7 +45,7 @@ def check_width(kit_name, width, length):
 
 
 def sweep(points):
-    with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
+    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         results = pool.map(check_width, *zip(*points))
         return [(point, result) for point, result in zip(points, results) if result]
 

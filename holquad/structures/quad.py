@@ -1,16 +1,10 @@
-from holquad import patterns
+from holquad.patterns import DUMMY_UNIT, RowError, place_rows
 from holquad.devices import (Canvas, draw_mos, draw_tap_ring, draw_via1, grid, min_drawn_width,
                              min_length, nm, plan, rule, snap, snap_down, strap_width, via_reach)
 from holquad.templates import export_objects, new_design, placement_grid, routing_grid, unit_template
 
-DUMMY_UNIT = "end"
-
 
 class SizeError(ValueError):
-    pass
-
-
-class RowError(ValueError):
     pass
 
 
@@ -44,30 +38,9 @@ def unit_sizes(description, kit, sizes):
                 f"with {kit.rules['contact.active_enclosure'][1]} on both sides)")
         result[device.name] = (nm(width), nm(length))
     if len(set(result.values())) > 1:
-        raise SizeError(f"{description.name}: every device of one row must share finger "
+        raise SizeError(f"{description.name}: every device of one structure must share finger "
                         f"width and length")
     return result
-
-
-def source_net(description):
-    """The one source net of a row, whose units share their source columns."""
-    sources = {device.source for device in description.devices.values()}
-    if len(sources) > 1:
-        raise RowError(f"{description.name}: the devices of one row share their source "
-                       f"columns, so they need one source net: " + ", ".join(
-                           f"{d.name} has {d.source}" for d in description.devices.values()))
-    return sources.pop()
-
-
-def matched_pairs(description, terminal):
-    """Net pairs that a two-device matched group puts on one terminal."""
-    pairs = []
-    for members in description.match.values():
-        if len(members) == 2:
-            first, second = (getattr(description.devices[m], terminal) for m in members)
-            if first != second:
-                pairs.append((first, second))
-    return pairs
 
 
 def symmetric_order(nets, pairs):
@@ -82,60 +55,130 @@ def symmetric_order(nets, pairs):
     return [first for first, _ in outer] + middle + [second for _, second in reversed(outer)]
 
 
+class Row:
+    """What every plan shares: the kit, the unit masters, the placed rows and the
+    laygo2 design."""
+
+    def __init__(self, description, kit, sizes):
+        width, length = next(iter(unit_sizes(description, kit, sizes).values()))
+        self.rows, self.report = place_rows(description)
+        self.description = description
+        self.kit = kit
+        self.canvas = Canvas(kit)
+        self.top = self.canvas.cell(description.name)
+        self.strap = strap_width(kit)
+        self.step = grid(kit)
+        self.reach = via_reach(kit)
+        self.masters = {}
+        for unit in (unit for row in self.rows for unit in row):
+            if unit.fingers not in self.masters:
+                self.masters[unit.fingers] = draw_mos(
+                    self.canvas, f"{description.name}_nmos_nf{unit.fingers}", width, length,
+                    unit.fingers, self.strap)
+        self.via = draw_via1(self.canvas, f"{description.name}_via1")
+        self.geometry = next(iter(self.masters.values()))[1]
+        self.width, self.length = width, length
+        self.pitch = self.geometry["pitch"]
+        self.left_gap = self.geometry["half_column"]
+        self.right_gap = self.pitch - length - self.left_gap
+        self.ring_width = plan(kit, "ring.width")
+        self.ring_space = plan(kit, "ring.metal1_space")
+        self.row_space = plan(kit, "ring.row_space")
+        self.origin_x = snap(rule(kit, "tap.implant_enclosure") + self.ring_width + self.row_space
+                             + self.left_gap, self.pitch)
+        self.first_column = self.origin_x // self.pitch
+        self.columns = self.rows[0][-1].column + self.rows[0][-1].fingers
+        self.last_column = self.first_column + self.columns
+        self.design = new_design(description.name)
+
+    def place(self, row, origin_y, mirrored):
+        """Place the units of one row with their diffusion edge at origin_y; a mirrored
+        row has its gate bar below the diffusion."""
+        grid_ = placement_grid(self.kit)
+        for position, unit in enumerate(row):
+            cell, geometry = self.masters[unit.fingers]
+            transform = {(False, False): "R0", (True, False): "MY",
+                         (False, True): "MX", (True, True): "R180"}[(unit.flipped, mirrored)]
+            instance = unit_template(cell, geometry).generate(
+                name=f"I{origin_y}_{position}_{unit.name}", transform=transform)
+            left = (self.first_column + unit.column + (unit.fingers if unit.flipped else 0))
+            self.design.place(inst=instance, grid=grid_,
+                              mn=[left * self.pitch // self.kit.placement_pitch,
+                                  origin_y // self.kit.placement_pitch])
+
+    def column_nets(self, row):
+        nets = {}
+        for unit in row:
+            for k, net in enumerate(unit.nets):
+                nets[self.first_column + unit.column + k] = net
+        return nets
+
+    def gate_routes(self, row):
+        """(unit, route column) of every unit of a row."""
+        return [(unit, self.first_column + unit.column + unit.fingers // 2) for unit in row]
+
+    def finish(self, ring_bottom, ring_top, left, right, labels):
+        """Export the design, label the tracks and draw the ring (or, without one,
+        the metal1 bars that stand in for it)."""
+        canvas, top = self.canvas, self.top
+        export_objects(list(self.design.instances.values()) + list(self.design.rects.values()),
+                       canvas, top)
+        for net, y in labels.items():
+            canvas.label(top, "metal2", net, self.origin_x, y)
+        width = self.ring_width
+        if self.description.ring is not None:
+            draw_tap_ring(canvas, top, (left - width, ring_bottom - width, right + width,
+                                        ring_top + width), width)
+            canvas.label(top, "metal1", self.description.ring["net"], left - width // 2,
+                         ring_bottom - width // 2)
+        else:
+            canvas.box(top, "metal1", left - width, ring_bottom - width, right + width, ring_bottom)
+            canvas.box(top, "metal1", left - width, ring_top, right + width, ring_top + width)
+            canvas.box(top, "metal1", left - width, ring_bottom - width, left, ring_top + width)
+            canvas.label(top, "metal1", self.description.body, left - width // 2,
+                         ring_bottom - width // 2)
+        return canvas, top, self.report
+
+
 def draw(description, kit, sizes):
-    """Common-centroid row of n-channel units that share their source columns,
-    with dummy gates at both ends and, where the description names one, the
-    group's own substrate-tap ring. Returns the canvas, the top cell and the
-    centroid report."""
-    width, length = next(iter(unit_sizes(description, kit, sizes).values()))
-    source = source_net(description)
-    canvas = Canvas(kit)
-    top = canvas.cell(description.name)
-    strap = strap_width(kit)
-    step = grid(kit)
-    reach = via_reach(kit)
+    """Common-centroid array of n-channel units that share their end columns, with
+    dummy gates at the row ends and, where the description names one, the group's
+    own substrate-tap ring. One row or two. Returns the canvas, the top cell and the
+    centroid report of the pattern."""
+    if len(description.rows) > 2:
+        raise RowError(f"{description.name}: pattern '{description.pattern}' has "
+                       f"{len(description.rows)} rows; the library draws one or two")
+    structure = Row(description, kit, sizes)
+    if len(structure.rows) == 1:
+        return draw_one_row(structure)
+    return draw_two_rows(structure)
 
-    # unit cells
-    masters = {}
-    for device in description.devices.values():
-        key = device.fingers
-        if key not in masters:
-            masters[key] = draw_mos(canvas, f"{description.name}_nmos_nf{key}",
-                                    width, length, key, strap)
-    if description.dummies:
-        masters[DUMMY_UNIT] = draw_mos(canvas, f"{description.name}_nmos_dummy",
-                                       width, length, description.dummies, strap)
-    via = draw_via1(canvas, f"{description.name}_via1")
-    geometry = next(iter(masters.values()))[1]
-    pitch = geometry["pitch"]
-    left_gap = geometry["half_column"]
-    right_gap = pitch - length - left_gap
 
-    # row order, with the end dummies
-    order = [letter for letter in description.pattern if not letter.isspace()]
-    row = ([DUMMY_UNIT] if description.dummies else []) + order + \
-          ([DUMMY_UNIT] if description.dummies else [])
+def draw_one_row(structure):
+    """One row: the column tracks over the diffusion, the gate bar above it, then the
+    shields and gate tracks; columns on the body run down to the ring."""
+    s = structure
+    description, kit, geometry, reach, step = s.description, s.kit, s.geometry, s.reach, s.step
+    row = s.rows[0]
+    body = description.body
+    column_net = s.column_nets(row)
 
     # column tracks over the diffusion, centred and spread where the fingers are wide;
     # where they do not fit, the columns reach down past the diffusion to them
-    column_nets = {device.drain for device in description.devices.values()}
-    if source != description.body:
-        column_nets.add(source)
-    column_order = symmetric_order(column_nets, matched_pairs(description, "drain"))
+    column_order = symmetric_order(set(column_net.values()) - {body},
+                                   description.matched_pairs(("drain", "source")))
     count = len(column_order)
-    spacing = max(kit.track_pitch, snap_down(width / (count + 1), step))
+    spacing = max(kit.track_pitch, snap_down(s.width / (count + 1), step))
     strap_low, strap_high = geometry["strap"]
-    highest = min(snap_down((width + (count - 1) * spacing) / 2, step), strap_high - reach)
+    highest = min(snap_down((s.width + (count - 1) * spacing) / 2, step), strap_high - reach)
     column_tracks = {net: highest - (count - 1 - k) * spacing for k, net in enumerate(column_order)}
-    column_bottom = min(strap_low, min(column_tracks.values()) - reach,
-                        strap_high - min_length(kit, "metal1", strap))
+    column_bottom = min(strap_low, min(column_tracks.values(), default=strap_low + reach) - reach,
+                        strap_high - min_length(kit, "metal1", s.strap))
 
     # vertical plan: ring, column tracks, diffusion, gate bar, shields and gate tracks, ring
-    ring_width = plan(kit, "ring.width")
-    ring_space = plan(kit, "ring.metal1_space")
-    ring_inside_bottom = rule(kit, "tap.implant_enclosure") + ring_width
+    ring_inside_bottom = rule(kit, "tap.implant_enclosure") + s.ring_width
     clearance = [rule(kit, "tap.implant_gate_space") + rule(kit, "tap.implant_enclosure"),
-                 rule(kit, "active.space"), ring_space - column_bottom]
+                 rule(kit, "active.space"), s.ring_space - column_bottom]
     clearance += [rule(kit, f"{level['land']}.space") - level["span"][0]
                   for level in geometry["columns"][:-1]]
     origin_y = snap(ring_inside_bottom + max(clearance), kit.placement_pitch)
@@ -143,54 +186,30 @@ def draw(description, kit, sizes):
 
     gate_bar_y = origin_y + geometry["gate_y"]
     gate_order = symmetric_order({d.gate for d in description.devices.values()},
-                                 matched_pairs(description, "gate"))
+                                 description.matched_pairs(("gate",)))
     shielded = bool(description.dummies)
-    first_gate = max(gate_bar_y, max(column_tracks.values()) + kit.track_pitch)
+    first_gate = max(gate_bar_y, max(column_tracks.values(), default=0) + kit.track_pitch)
     if shielded:
         first_gate += kit.track_pitch
     gate_tracks = {net: first_gate + k * kit.track_pitch for k, net in enumerate(gate_order)}
     last_gate = max(gate_tracks.values())
     shields = [first_gate - kit.track_pitch, last_gate + kit.track_pitch] if shielded else []
-    ring_inside_top = max(last_gate + reach + ring_space,
-                          max(shields, default=0) + reach)
-    ring_bottom_y = ring_inside_bottom - ring_width // 2
-    ring_top_y = ring_inside_top + ring_width // 2
+    ring_inside_top = max(last_gate + reach + s.ring_space, max(shields, default=0) + reach)
+    ring_bottom_y = ring_inside_bottom - s.ring_width // 2
+    ring_top_y = ring_inside_top + s.ring_width // 2
     column_top = origin_y + strap_high - reach
     column_low = min(origin_y + column_bottom + reach, column_top - step)
 
     tracks = sorted({ring_bottom_y, column_low, column_top, gate_bar_y, ring_top_y,
                      *column_tracks.values(), *gate_tracks.values(), *shields})
     row_track = {y: k for k, y in enumerate(tracks)}
-
-    # placement on the laygo2 placement grid
-    design = new_design(description.name)
-    placement = placement_grid(kit)
-    routes = routing_grid(kit, pitch, tracks, strap, via)
-    origin_x = snap(rule(kit, "tap.implant_enclosure") + ring_width + plan(kit, "ring.row_space")
-                    + left_gap, pitch)
-    column = origin_x // pitch
-    placed = []
-    for position, name in enumerate(row):
-        cell, unit_geometry = masters[DUMMY_UNIT] if name == DUMMY_UNIT else \
-            masters[description.devices[name].fingers]
-        template = unit_template(cell, unit_geometry)
-        instance = template.generate(name=f"I{position}_{name}")
-        design.place(inst=instance, grid=placement,
-                     mn=[column * pitch // kit.placement_pitch, origin_y // kit.placement_pitch])
-        placed.append((name, column, unit_geometry["fingers"]))
-        column += unit_geometry["fingers"]
-    first_column, last_column = origin_x // pitch, column
+    routes = routing_grid(kit, s.pitch, tracks, s.strap, s.via)
+    design = s.design
+    s.place(row, origin_y, mirrored=False)
 
     # columns: to the ring where they carry the body, else down to their tracks
-    column_net = {}
-    for name, first, fingers in placed:
-        for k in range(fingers + 1):
-            if name == DUMMY_UNIT or k % 2 == 0:
-                column_net[first + k] = source
-            else:
-                column_net[first + k] = description.devices[name].drain
     for c, net in column_net.items():
-        if net == description.body:
+        if net == body:
             design.route(grid=routes, mn=[[c, row_track[column_top]], [c, row_track[ring_bottom_y]]],
                          via_tag=[False, False])
         else:
@@ -200,50 +219,192 @@ def draw(description, kit, sizes):
 
     # gates: every gate route runs up to the last gate track, so that the routes of
     # a matched pair cross the same tracks; dummy gates run on to the ring
-    for name, first, fingers in placed:
-        middle = first + fingers // 2
-        if name == DUMMY_UNIT:
+    for unit, middle in s.gate_routes(row):
+        if unit.name == DUMMY_UNIT:
             design.route(grid=routes, mn=[[middle, row_track[gate_bar_y]], [middle, row_track[ring_top_y]]],
                          via_tag=[False, False])
             for y in shields:
                 design.via(grid=routes, mn=[middle, row_track[y]])
         else:
-            net = description.devices[name].gate
+            net = description.devices[unit.name].gate
             design.route(grid=routes, mn=[[middle, row_track[gate_bar_y]], [middle, row_track[last_gate]]],
                          via_tag=[False, False])
             design.via(grid=routes, mn=[middle, row_track[gate_tracks[net]]])
 
     # horizontal tracks across the row
     for y in [*column_tracks.values(), *gate_tracks.values(), *shields]:
-        design.route(grid=routes, mn=[[first_column, row_track[y]], [last_column, row_track[y]]],
+        design.route(grid=routes, mn=[[s.first_column, row_track[y]], [s.last_column, row_track[y]]],
                      via_tag=[False, False])
 
-    export_objects(list(design.instances.values()) + list(design.rects.values()), canvas, top)
+    left = s.origin_x - s.left_gap - s.row_space
+    right = s.last_column * s.pitch + s.right_gap + s.row_space
+    return s.finish(ring_inside_bottom, ring_inside_top, left, right,
+                    {**column_tracks, **gate_tracks})
 
-    # labels on the tracks
-    for net, y in {**column_tracks, **gate_tracks}.items():
-        canvas.label(top, "metal2", net, origin_x, y)
 
-    # the group's own ring
-    row_space = plan(kit, "ring.row_space")
-    left = origin_x - left_gap - row_space
-    right = last_column * pitch + right_gap + row_space
-    if description.ring is not None:
-        draw_tap_ring(canvas, top, (left - ring_width, ring_inside_bottom - ring_width,
-                                    right + ring_width, ring_inside_top + ring_width),
-                      ring_width)
-        canvas.label(top, "metal1", description.ring["net"], left - ring_width // 2,
-                     ring_bottom_y)
-    else:
-        # without the ring the body columns and dummy gates still meet on a metal1 bar
-        canvas.box(top, "metal1", left - ring_width, ring_inside_bottom - ring_width,
-                   right + ring_width, ring_inside_bottom)
-        canvas.box(top, "metal1", left - ring_width, ring_inside_top,
-                   right + ring_width, ring_inside_top + ring_width)
-        canvas.box(top, "metal1", left - ring_width, ring_inside_bottom - ring_width,
-                   left, ring_inside_top + ring_width)
-        canvas.label(top, "metal1", description.body, left - ring_width // 2, ring_bottom_y)
+def draw_two_rows(structure):
+    """Two rows about a channel of column tracks: the first row turned over, with its
+    gate bar below, the second upright. Columns whose net is the same in both rows
+    run straight across the channel; the others end on a track of their own row's
+    half, and a net on both halves is joined beyond the row ends. Each row has its
+    gate tracks on its outer side, between shields, and a gate net of both rows is
+    joined beyond the row ends as well."""
+    s = structure
+    description, kit, geometry, reach, step = s.description, s.kit, s.geometry, s.reach, s.step
+    pitch_y = kit.track_pitch
+    body = description.body
+    lower, upper = s.rows
+    lower_nets, upper_nets = s.column_nets(lower), s.column_nets(upper)
+    if body in set(lower_nets.values()) | set(upper_nets.values()):
+        raise RowError(f"{description.name}: a column on the body {body} has no path to the "
+                       f"ring in two rows; give the devices another source or use one row")
 
-    report = patterns.row_centroids(row, {name: fingers for name, _, fingers in placed},
-                                    description.match)
-    return canvas, top, report
+    # channel tracks: first-row nets, nets of both rows, second-row nets
+    pairs = description.matched_pairs(("drain", "source"))
+    through = {c for c in lower_nets if lower_nets[c] == upper_nets[c]}
+    low_nets = {lower_nets[c] for c in lower_nets if c not in through}
+    high_nets = {upper_nets[c] for c in upper_nets if c not in through}
+    channel = [("low", net) for net in symmetric_order(low_nets, pairs)] + \
+              [("through", net) for net in symmetric_order({lower_nets[c] for c in through}, pairs)] + \
+              [("high", net) for net in symmetric_order(high_nets, pairs)]
+
+    # heights from the first row's diffusion edge at 0
+    strap_low, strap_high = geometry["strap"]
+    channel_y = {key: -strap_low + k * pitch_y for k, key in enumerate(channel)}
+    endcap = rule(kit, "poly.endcap")
+    upper_edge = max(max(channel_y.values()) - strap_low,
+                     rule(kit, "active.space"), 2 * endcap + rule(kit, "poly.space"))
+    upper_edge = snap(upper_edge, kit.placement_pitch)
+
+    gate_pairs = description.matched_pairs(("gate",))
+    lower_gates = symmetric_order({description.devices[u.name].gate for u in lower
+                                   if u.name != DUMMY_UNIT}, gate_pairs)
+    upper_gates = list(reversed(symmetric_order({description.devices[u.name].gate for u in upper
+                                                 if u.name != DUMMY_UNIT}, gate_pairs)))
+    shielded = bool(description.dummies)
+
+    def gate_group(bar, nets, direction):
+        """Tracks outward from a gate bar: a shield at the bar, the gate nets, a shield."""
+        first = 1 if shielded else 0
+        tracks = {net: bar + direction * (first + k) * pitch_y for k, net in enumerate(nets)}
+        far = bar + direction * (first + len(nets) - 1) * pitch_y
+        shields = [bar, far + direction * pitch_y] if shielded else []
+        return tracks, far, shields
+
+    lower_bar = -geometry["gate_y"]
+    upper_bar = upper_edge + geometry["gate_y"]
+    lower_tracks, lower_far, lower_shields = gate_group(lower_bar, lower_gates, -1)
+    upper_tracks, upper_far, upper_shields = gate_group(upper_bar, upper_gates, 1)
+    inside_bottom = min(lower_far - reach - s.ring_space, min(lower_shields, default=lower_far) - reach)
+    inside_top = max(upper_far + reach + s.ring_space, max(upper_shields, default=upper_far) + reach)
+
+    # shift so that the ring's outer edge sits on the implant margin
+    ring_inside_bottom = rule(kit, "tap.implant_enclosure") + s.ring_width
+    lower_edge = snap(ring_inside_bottom - inside_bottom, kit.placement_pitch)
+
+    def lift(y):
+        return y + lower_edge
+
+    channel_y = {key: lift(y) for key, y in channel_y.items()}
+    lower_tracks = {net: lift(y) for net, y in lower_tracks.items()}
+    upper_tracks = {net: lift(y) for net, y in upper_tracks.items()}
+    lower_shields = [lift(y) for y in lower_shields]
+    upper_shields = [lift(y) for y in upper_shields]
+    lower_bar, upper_bar = lift(lower_bar), lift(upper_bar)
+    lower_far, upper_far = lift(lower_far), lift(upper_far)
+    ring_inside_bottom = lift(inside_bottom)
+    ring_inside_top = lift(inside_top)
+    upper_origin = lift(upper_edge)
+    lower_top = lower_edge - strap_low
+    upper_bottom = upper_origin + strap_low
+
+    # joins beyond the row ends: channel nets first, then gate nets further out
+    joined_channel = [net for kind, net in channel if kind == "low" and ("high", net) in channel]
+    joined_gates = [net for net in lower_gates if net in upper_gates]
+    joins, sides = {}, {"left": 0, "right": 0}
+    for k, net in enumerate(joined_channel + joined_gates):
+        side = "left" if k % 2 == 0 else "right"
+        sides[side] += 1
+        joins[net] = s.first_column - sides[side] if side == "left" else s.last_column + sides[side]
+    first_column = s.first_column - sides["left"]
+    last_column = s.last_column + sides["right"]
+
+    ring_bottom_y = ring_inside_bottom - s.ring_width // 2
+    ring_top_y = ring_inside_top + s.ring_width // 2
+    rows_y = {ring_bottom_y, ring_top_y, lower_bar, upper_bar, lower_top, upper_bottom,
+              *channel_y.values(), *lower_tracks.values(), *upper_tracks.values(),
+              *lower_shields, *upper_shields}
+    tracks = sorted(rows_y)
+    row_track = {y: k for k, y in enumerate(tracks)}
+    routes = routing_grid(kit, s.pitch, tracks, s.strap, s.via)
+    design = s.design
+    s.place(lower, lower_edge, mirrored=True)
+    s.place(upper, upper_origin, mirrored=False)
+
+    def route(column, start, stop):
+        design.route(grid=routes, mn=[[column, row_track[start]], [column, row_track[stop]]],
+                     via_tag=[False, False])
+
+    def via(column, y):
+        design.via(grid=routes, mn=[column, row_track[y]])
+
+    # columns: straight across where both rows agree, else to their own half
+    for c in lower_nets:
+        if c in through:
+            route(c, lower_top, upper_bottom)
+            via(c, channel_y[("through", lower_nets[c])])
+            continue
+        low = channel_y[("low", lower_nets[c])]
+        high = channel_y[("high", upper_nets[c])]
+        if low > lower_top:
+            route(c, lower_top, low)
+        via(c, low)
+        if high < upper_bottom:
+            route(c, high, upper_bottom)
+        via(c, high)
+
+    # gates: routes run outward to the farthest gate track, dummy gates on to the ring
+    for row, bar, tracks_of, far, shields, ring_y in (
+            (lower, lower_bar, lower_tracks, lower_far, lower_shields, ring_bottom_y),
+            (upper, upper_bar, upper_tracks, upper_far, upper_shields, ring_top_y)):
+        for unit, middle in s.gate_routes(row):
+            if unit.name == DUMMY_UNIT:
+                route(middle, bar, ring_y)
+                for y in shields:
+                    via(middle, y)
+            else:
+                route(middle, bar, far)
+                via(middle, tracks_of[description.devices[unit.name].gate])
+
+    # tracks and joins
+    for kind, net in channel:
+        reach_out = joins.get(net)
+        start = min(s.first_column, reach_out or s.first_column)
+        stop = max(s.last_column, reach_out or s.last_column)
+        route_h = [[start, row_track[channel_y[(kind, net)]]], [stop, row_track[channel_y[(kind, net)]]]]
+        design.route(grid=routes, mn=route_h, via_tag=[False, False])
+    for net in joined_channel:
+        route(joins[net], channel_y[("low", net)], channel_y[("high", net)])
+        via(joins[net], channel_y[("low", net)])
+        via(joins[net], channel_y[("high", net)])
+    for tracks_of in (lower_tracks, upper_tracks):
+        for net, y in tracks_of.items():
+            start = min(s.first_column, joins.get(net, s.first_column))
+            stop = max(s.last_column, joins.get(net, s.last_column))
+            design.route(grid=routes, mn=[[start, row_track[y]], [stop, row_track[y]]],
+                         via_tag=[False, False])
+    for y in lower_shields + upper_shields:
+        design.route(grid=routes, mn=[[s.first_column, row_track[y]], [s.last_column, row_track[y]]],
+                     via_tag=[False, False])
+    for net in joined_gates:
+        route(joins[net], lower_tracks[net], upper_tracks[net])
+        via(joins[net], lower_tracks[net])
+        via(joins[net], upper_tracks[net])
+
+    left = min(s.origin_x - s.left_gap - s.row_space,
+               first_column * s.pitch - s.strap // 2 - s.ring_space)
+    right = max(s.last_column * s.pitch + s.right_gap + s.row_space,
+                last_column * s.pitch + s.strap // 2 + s.ring_space)
+    labels = {net: channel_y[(kind, net)] for kind, net in reversed(channel)}
+    labels.update(lower_tracks)
+    return s.finish(ring_inside_bottom, ring_inside_top, left, right, labels)

@@ -1,4 +1,4 @@
-# squarer and dummy squarer in one common-centroid row
+# the squarer quad in units of an odd finger count, whose ends cannot meet in this order
 name = "sqr"
 pattern = "ACBDDBCA"
 dummies = 2
@@ -17,7 +17,7 @@ kind = "nmos"
 gate = "rf_n"
 drain = "sq_main"
 source = "vss"
-fingers = 16
+fingers = 15
 size = "squarer"
 
 [device.C]
@@ -25,7 +25,7 @@ kind = "nmos"
 gate = "rf_cm"
 drain = "sq_dummy"
 source = "vss"
-fingers = 16
+fingers = 15
 size = "squarer"
 
 [device.D]
@@ -33,10 +33,10 @@ kind = "nmos"
 gate = "rf_cm"
 drain = "sq_dummy"
 source = "vss"
-fingers = 16
+fingers = 15
 size = "squarer"
 
-[match]
+[match.squarer]
 main = ["A", "B"]
 dummy = ["C", "D"]
 

@@ -36,7 +36,7 @@ source = "tail"
 fingers = 16
 size = "squarer"
 
-[match]
+[match.squarer]
 main = ["A", "B"]
 dummy = ["C", "D"]
 
