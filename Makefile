@@ -2,13 +2,13 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 KITS := sg13g2 sky130
-CELLS := sqr
+CELLS := sqr ccq
 
 LAYOUTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/$(cell).gds))
 LIBRARY := $(foreach kit,$(KITS),build/lib/$(kit)/built)
-SOURCES := $(filter-out holquad/picture.py holquad/wiring.py,$(wildcard holquad/*.py holquad/*/*.py))
+SOURCES := $(filter-out holquad/picture.py holquad/wiring.py holquad/centroid.py,$(wildcard holquad/*.py holquad/*/*.py))
 
-.PHONY: all layouts library pictures test guard-ring clean
+.PHONY: all layouts library pictures test guard-ring centroid clean
 
 all: layouts library
 
@@ -46,6 +46,11 @@ guard-ring: layouts
 	    status=$$?; cat build/$(kit)/$(cell).guard_ring.txt; test $$status -eq 0; } && \
 	    $(RUN) rules/expect_results.py --config rules/guard_ring.toml --cell $(cell) \
 	    --results build/$(kit)/$(cell).guard_ring.txt &&)) true
+
+# the centroid report of every matched group, on every layout
+centroid: layouts
+	$(foreach kit,$(KITS),$(foreach cell,$(CELLS),$(RUN) -m holquad.centroid build/$(kit)/$(cell).gds \
+	    --kit $(kit) --description descriptions/$(cell).toml &&)) true
 
 test: all
 	$(RUN) -m pytest -q

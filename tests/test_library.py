@@ -55,15 +55,21 @@ def test_unknown_kit_writes_nothing(tmp_path):
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_squarer_quad_agrees_with_description(tmp_path, kit):
-    out = tmp_path / "sqr.gds"
-    build(SQR, kit, sizes(kit), out)
-    description = load(SQR)
+@pytest.mark.parametrize("cell", ["sqr", "ccq"])
+def test_structure_agrees_with_its_description(tmp_path, kit, cell):
+    path = ROOT / "descriptions" / f"{cell}.toml"
+    out = tmp_path / f"{cell}.gds"
+    report = build(path, kit, sizes(kit), out)
+    description = load(path)
     gates, labels = gates_and_labels(out, kit)
     placed = sum(description.units[name] * device.fingers
                  for name, device in description.devices.items())
-    assert gates == placed + 2 * description.dummies
+    assert gates == placed + 2 * description.dummies * len(description.rows)
     assert labels == description.nets()
+    assert set(report["sets"]) == set(description.match)
+    for group, sets in description.match.items():
+        assert set(report["sets"][group]) == set(sets)
+        assert len(set(report["sets"][group].values())) == 1
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -214,10 +220,11 @@ def instances(text):
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_written_netlist_equals_the_schematic(kit):
-    description = load(SQR)
-    written = write_netlist(description, kits.load(kit), load_sizes(sizes(kit), "sqr"))
-    schematic = (ROOT / "schematics" / kit / "sqr.spice").read_text()
+@pytest.mark.parametrize("cell", ["sqr", "ccq"])
+def test_written_netlist_equals_the_schematic(kit, cell):
+    description = load(ROOT / "descriptions" / f"{cell}.toml")
+    written = write_netlist(description, kits.load(kit), load_sizes(sizes(kit), cell))
+    schematic = (ROOT / "schematics" / kit / f"{cell}.spice").read_text()
     assert instances(written) == instances(schematic)
     assert written.splitlines()[1] == next(line for line in schematic.splitlines()
                                            if line.startswith(".subckt"))
