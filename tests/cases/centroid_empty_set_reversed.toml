@@ -1,0 +1,33 @@
+# centroid_empty_set.toml with its sets listed the other way round
+name = "pair"
+pattern = "ABCCBA"
+dummies = 2
+body = "vss"
+
+[device.A]
+kind = "nmos"
+gate = "ga"
+drain = "da"
+source = "s"
+fingers = 2
+size = "unit"
+
+[device.B]
+kind = "nmos"
+gate = "gb"
+drain = "db"
+source = "s"
+fingers = 2
+size = "unit"
+
+[device.C]
+kind = "nmos"
+gate = "gc"
+drain = "dc"
+source = "s"
+fingers = 2
+size = "unit"
+
+[match.pair]
+c = ["C"]
+a = ["A"]

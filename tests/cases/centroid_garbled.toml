@@ -1,0 +1,3 @@
+# the pattern is not quoted, so the file is not TOML
+name = "pair"
+pattern = ABBA

@@ -1,0 +1,21 @@
+# the pair without a matched group
+name = "pair"
+pattern = "ABBA"
+dummies = 2
+body = "vss"
+
+[device.A]
+kind = "nmos"
+gate = "ga"
+drain = "da"
+source = "s"
+fingers = 2
+size = "unit"
+
+[device.B]
+kind = "nmos"
+gate = "gb"
+drain = "db"
+source = "s"
+fingers = 2
+size = "unit"

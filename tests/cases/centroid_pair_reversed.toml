@@ -1,0 +1,25 @@
+# the pair of centroid_pair.toml with its sets listed the other way round
+name = "pair"
+pattern = "ABBA"
+dummies = 2
+body = "vss"
+
+[device.A]
+kind = "nmos"
+gate = "ga"
+drain = "da"
+source = "s"
+fingers = 2
+size = "unit"
+
+[device.B]
+kind = "nmos"
+gate = "gb"
+drain = "db"
+source = "s"
+fingers = 2
+size = "unit"
+
+[match.pair]
+b = ["B"]
+a = ["A"]
