@@ -111,7 +111,10 @@ First review
      - minor
      - The centroid report also requires one array per matched group with
        no foreign device inside and dummies at both ends.
-     - Centroid report pytest. Not built yet.
+     - ``test_loose_devices_are_not_one_array`` (both kits, both orders of
+       the sets) in ``tests/test_centroid.py``, and the
+       ``loose_cross_coupled_quad`` fault of ``signoff/lib_sg13g2.toml``,
+       whose units stand apart with equal centroids.
    * - R10
      - signoff passes no results between benches, so the three-tone model
        would use a stale interstage response.
@@ -268,8 +271,13 @@ Later findings of the plan
      - In ``ACBDDBCA`` the main and dummy sets have equal centroids but
        unequal second moments, and the main units sit at the row ends.
      - serious
-     - A 16-unit ordering and enough end dummies.
-     - Centroid report and its cases. Not built yet.
+     - The squarer is drawn as 16 units of 8 fingers
+       (``CABDBDCAACDBDBAC``) with six dummy gates at each end, so the main
+       and dummy sets have equal centroids and equal second moments.
+     - ``make centroid`` in CI, which prints the second moment and the
+       diffusion-edge index of every set, and
+       ``test_unequal_second_moments_are_printed_not_failed``. The figures
+       before and after are in the SG13G2 design report.
    * - B1
      - At the first recast ceilings the simulations of both kits took 103
        to 123 of the 120 core-minutes.

@@ -19,8 +19,8 @@ The squarer quad of the cubic-term generator is described in
 .. code-block:: toml
 
    name = "sqr"
-   pattern = "ACBDDBCA"
-   dummies = 2
+   pattern = "CABDBDCAACDBDBAC"
+   dummies = 6
    body = "vss"
 
    [device.A]
@@ -28,10 +28,10 @@ The squarer quad of the cubic-term generator is described in
    gate = "rf_p"
    drain = "sq_main"
    source = "vss"
-   fingers = 16
+   fingers = 8
    size = "squarer"
 
-   [match]
+   [match.squarer]
    main = ["A", "B"]
    dummy = ["C", "D"]
 
@@ -39,11 +39,19 @@ The squarer quad of the cubic-term generator is described in
    net = "vss"
 
 Each letter of the pattern places one unit of ``fingers`` gates of that
-device. Units share their end columns, which are source columns, so a unit
-must have an even number of fingers and every device of a row must have the
-same source net. ``dummies`` gates tied to the body are placed at each end
-of the row. Every device of a ``match`` group must have the same number of
-gates, and the groups must have equal totals.
+device, and a ``/`` starts the next row. A unit's columns alternate between
+source and drain, starting with a source. A unit of even fingers has a
+source at both ends, and one of odd fingers has its source at one end and
+its drain at the other, so it can be turned end for end. Neighbouring units
+share their end column, and each unit is turned so that the nets of the
+shared columns agree. ``dummies`` gates tied to the body are placed at
+each end of every row, on the net of the column that they continue.
+
+``match`` holds the matched groups. Each group is a table of two or more
+sets of devices, and the sets of one group must have the same number of
+gates and share one centroid. Every device of a set must have the same
+number of gates. A set of two devices whose nets differ on one terminal
+makes a matched pair of nets, which the tracks place symmetrically.
 
 .. list-table:: Description keys
    :header-rows: 1
@@ -53,35 +61,36 @@ gates, and the groups must have equal totals.
    * - ``name``
      - cell name of the drawn layout, and the key of its sizes
    * - ``pattern``
-     - row order of the units, one letter for each unit
+     - order of the units, one letter for each unit, rows separated by ``/``
    * - ``dummies``
-     - dummy gates at each end of the row, an even count
+     - dummy gates at each end of every row, an even count
    * - ``body``
      - net of the substrate and of the dummy gates
    * - ``device.X``
      - ``kind``, ``gate``, ``drain``, ``source``, ``fingers`` per unit and
        ``size``, the name of an entry in the sizes file
-   * - ``match``
-     - matched groups whose centroids are reported and must coincide
+   * - ``match.GROUP``
+     - sets of devices (``SET = ["A", "B"]``) whose centroids must coincide
    * - ``ring``
      - the group's own closed substrate-tap ring, on ``net``
 
-A description with a device that the pattern does not place, a pattern
-letter without a device, matched groups of unequal gate counts, or devices
-on different source nets is refused with an error, and no layout is
-written. A kit that is not known is refused with an error that lists the
+A description is refused with an error, and no layout is written, when the
+pattern places no unit of a device or names a device that is not defined,
+when the sets of a group differ in gate count, when two neighbouring units
+cannot be turned to share a column, when the rows differ in length, when
+the pattern gives a group no common centroid, or when it has more than two
+rows. A kit that is not known is refused with an error that lists the
 known kits.
 
-Row floorplan
--------------
+Floorplan of one row
+--------------------
 
-A row is drawn from the bottom up as follows:
+A structure of one row is drawn from the bottom up as follows:
 
-#. the bottom of the ring, which the source columns reach on metal1 when
-   the source is the body;
-#. the column tracks on metal2, one for each drain net and one for the
-   source when it is not the body, placed over the diffusion and spread
-   evenly across it where the fingers are wide;
+#. the bottom of the ring, which the columns on the body reach on metal1;
+#. the column tracks on metal2, one for each other net of the columns
+   (the drains, and the sources where they are not the body), placed over
+   the diffusion and spread evenly across it where the fingers are wide;
 #. the diffusion with a contact column at every source and drain;
 #. the contacted poly bar of each unit with its metal1 gate bar;
 #. a shield track on the body, the gate tracks, and a second shield track;
@@ -113,6 +122,35 @@ with its enclosure on both sides is refused with the contact rules (Cnt.a
 and Cnt.c, below 0.30 um on SG13G2). On SKY130 the kit minimum of 0.42 um
 already holds a contact. Where finger pitch less length is an odd number of
 grid steps, the gate sits one step nearer the column on its left.
+
+Floorplan of two rows
+---------------------
+
+A structure of two rows (the cross-coupled quad) is drawn about a channel
+of column tracks. The first row is turned over, with its gate bar below
+its diffusion, and the second row stands upright above the channel, so
+that both rows have their gate tracks on their outer sides and their
+columns facing each other. From the bottom up:
+
+#. the bottom of the ring;
+#. the first row's gate tracks between two shields;
+#. the first row, turned over;
+#. the channel: tracks of the nets that only the first row's columns
+   carry, then tracks of the nets that both rows carry at the same column,
+   then tracks of the nets that only the second row's columns carry;
+#. the second row;
+#. the second row's gate tracks between two shields;
+#. the top of the ring.
+
+A column whose net is the same in both rows runs straight across the
+channel. Any other column ends on a track in its own row's half of the
+channel, so the columns of the two rows never meet. A net with a track in
+both halves, and a gate net of both rows, is joined by a metal1 column
+beyond the row ends, the two nets of a matched pair at opposite ends. The
+gate tracks of the second row are in the reverse order of the first row's,
+so each net of a matched gate pair has one track next to a row and one
+further out. The dummy gates reach the ring through the shields. A column
+on the body has no path to the ring in two rows and is refused.
 
 Building
 --------

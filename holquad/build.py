@@ -5,6 +5,7 @@ from pathlib import Path
 
 from holquad import description as descriptions
 from holquad import kits, netlist
+from holquad.patterns import DUMMY_UNIT
 from holquad.structures import quad
 
 
@@ -87,6 +88,8 @@ def main(argv=None):
         print(f"holquad: {error}", file=sys.stderr)
         return 1
     for name, (x, y) in report["devices"].items():
+        if name == DUMMY_UNIT:
+            continue
         print(f"pattern.{name} = {float(x):.3f} {float(y):.3f}")
     for group, sets in report["sets"].items():
         for name, (x, y) in sets.items():

@@ -16,8 +16,11 @@ from holquad.devices import Canvas, draw_mos, draw_tap_ring, nm, rule as kit_rul
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 RULE_PATH = ROOT / "rules" / "guard_ring.py"
-CONFIG = ROOT / "rules" / "guard_ring.toml"
-DESCRIPTION = ROOT / "descriptions" / "sqr.toml"
+PRODUCT_CONFIG = ROOT / "rules" / "guard_ring.toml"
+# the cases below are built on the squarer quad in its first order, with its own
+# schematic and configuration, so that their gate counts stay fixed
+CONFIG = CASES / "guard_ring_acbddbca.toml"
+DESCRIPTION = CASES / "sqr_acbddbca.toml"
 NO_RING = CASES / "sqr_no_ring.toml"
 SIGNOFF = [ROOT / "signoff" / "ctg_sg13g2.toml", ROOT / "signoff" / "ctg_sky130.toml"]
 KIT_NAMES = ["sg13g2", "sky130"]
@@ -31,6 +34,7 @@ SCHEMATIC_CASES = {
         "pmos": "guard_ring_sqr_pmos.spice",
         "bad_fingers": "guard_ring_bad_ng.spice",
         "short_dummies": "guard_ring_sqr_short_dummies.spice",
+        "first_order": "guard_ring_sqr_acbddbca.spice",
     },
     "sky130": {
         "block": "guard_ring_sky130_sqr_block.spice",
@@ -39,6 +43,7 @@ SCHEMATIC_CASES = {
         "pmos": "guard_ring_sky130_sqr_pmos.spice",
         "bad_fingers": "guard_ring_sky130_bad_nf.spice",
         "short_dummies": "guard_ring_sky130_sqr_short_dummies.spice",
+        "first_order": "guard_ring_sky130_sqr_acbddbca.spice",
     },
 }
 
@@ -67,7 +72,7 @@ class Kit:
 def setup_kit(name):
     module = kits.load(name)
     return Kit(name, module, ROOT / "sizes" / f"{name}.toml",
-               ROOT / "schematics" / name / "sqr.spice",
+               CASES / SCHEMATIC_CASES[name]["first_order"],
                nm(module.plan["ring.width"][0]), FINGER_KEY[name])
 
 
@@ -624,7 +629,7 @@ def test_unknown_kit_fails_listing_the_known_kits(builds):
 
 
 def test_every_ringed_description_is_configured():
-    configured = tomllib.loads(CONFIG.read_text())
+    configured = tomllib.loads(PRODUCT_CONFIG.read_text())
     for path in sorted((ROOT / "descriptions").glob("*.toml")):
         description = tomllib.loads(path.read_text())
         if "ring" in description:
@@ -702,3 +707,12 @@ def test_removed_ring_fault_expects_the_finding(config):
     faults = tomllib.loads(config.read_text())["fault"]
     fault = next(item for item in faults if item["name"] == "removed_guard_ring")
     assert fault["says"] == guard_ring.missing_ring("quad")
+
+
+@pytest.mark.parametrize("cell", ["sqr", "ccq"])
+def test_library_structures_pass_with_the_product_configuration(tmp_path, kit, cell):
+    gds = tmp_path / f"{cell}.gds"
+    build(ROOT / "descriptions" / f"{cell}.toml", kit.name, kit.sizes, gds)
+    values = assert_clean(run(gds, kit, schematic=ROOT / "schematics" / kit.name / f"{cell}.spice",
+                              config=PRODUCT_CONFIG, cell=cell))
+    assert values[f"guard_ring.{cell}.quad"] == "pass"

@@ -59,7 +59,7 @@ def test_squarer_devices_agree_across_schematics_and_bench_replica():
         assert total(found) == expected
     for prefix in ("XMA", "XMB", "XMC", "XMD"):
         found = units(quad, prefix)
-        assert len(found) == 2, f"{prefix} is not drawn as two units in the quad"
+        assert len(found) == 4, f"{prefix} is not drawn as four units in the quad"
         assert total(found) == expected
 
 

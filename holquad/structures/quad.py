@@ -321,13 +321,25 @@ def draw_two_rows(structure):
     # joins beyond the row ends: channel nets first, then gate nets further out
     joined_channel = [net for kind, net in channel if kind == "low" and ("high", net) in channel]
     joined_gates = [net for net in lower_gates if net in upper_gates]
-    joins, sides = {}, {"left": 0, "right": 0}
-    for k, net in enumerate(joined_channel + joined_gates):
-        side = "left" if k % 2 == 0 else "right"
-        sides[side] += 1
-        joins[net] = s.first_column - sides[side] if side == "left" else s.last_column + sides[side]
-    first_column = s.first_column - sides["left"]
-    last_column = s.last_column + sides["right"]
+    partner = {}
+    for first, second in description.matched_pairs():
+        partner.setdefault(first, second)
+        partner.setdefault(second, first)
+    joins, depth = {}, {"left": 0, "right": 0}
+    for net in joined_channel + joined_gates:
+        if net in joins:
+            continue
+        side = "left" if depth["left"] <= depth["right"] else "right"
+        depth[side] += 1
+        joins[net] = s.first_column - depth[side] if side == "left" else s.last_column + depth[side]
+        mate = partner.get(net)
+        if mate in joined_channel + joined_gates and mate not in joins:
+            # the other net of a matched pair takes the mirror place at the other end
+            other = "right" if side == "left" else "left"
+            depth[other] = depth[side]
+            joins[mate] = s.first_column - depth[other] if other == "left" else s.last_column + depth[other]
+    first_column = s.first_column - depth["left"]
+    last_column = s.last_column + depth["right"]
 
     ring_bottom_y = ring_inside_bottom - s.ring_width // 2
     ring_top_y = ring_inside_top + s.ring_width // 2
@@ -378,11 +390,10 @@ def draw_two_rows(structure):
 
     # tracks and joins
     for kind, net in channel:
-        reach_out = joins.get(net)
-        start = min(s.first_column, reach_out or s.first_column)
-        stop = max(s.last_column, reach_out or s.last_column)
-        route_h = [[start, row_track[channel_y[(kind, net)]]], [stop, row_track[channel_y[(kind, net)]]]]
-        design.route(grid=routes, mn=route_h, via_tag=[False, False])
+        start = min(s.first_column, joins.get(net, s.first_column))
+        stop = max(s.last_column, joins.get(net, s.last_column))
+        row = row_track[channel_y[(kind, net)]]
+        design.route(grid=routes, mn=[[start, row], [stop, row]], via_tag=[False, False])
     for net in joined_channel:
         route(joins[net], channel_y[("low", net)], channel_y[("high", net)])
         via(joins[net], channel_y[("low", net)])
