@@ -152,6 +152,61 @@ so each net of a matched gate pair has one track next to a row and one
 further out. The dummy gates reach the ring through the shields. A column
 on the body has no path to the ring in two rows and is refused.
 
+Cross-coupled quad
+------------------
+
+The cross-coupled quad (``ccq``, ``descriptions/ccq.toml``) is the upper
+quad of a Gilbert multiplier: two source-coupled pairs whose drains cross,
+so that the devices on ``out_p`` are one of each pair, and so are those on
+``out_n``.
+
+.. list-table:: Ports of ccq
+   :header-rows: 1
+
+   * - Port
+     - Devices
+     - Description
+   * - ``lo_p``, ``lo_n``
+     - gates of A and C, of B and D
+     - switching inputs
+   * - ``tail_a``, ``tail_b``
+     - sources of A and B, of C and D
+     - the two pairs' common sources
+   * - ``out_p``, ``out_n``
+     - drains of A and D, of B and C
+     - crossed outputs
+   * - ``vss``
+     - body, dummy gates
+     - substrate and guard ring
+
+Each device is drawn as four units of three fingers, two in each row, in
+the pattern ``ADDABCCB / CBBCDAAD``. A unit of three fingers has its source
+at one end and its drain at the other, so neighbouring units meet on a
+shared column of the same net, and each row is one diffusion with two
+dummy gates at each end. The pattern gives both matched groups, the
+outputs (``out_p`` = A and D against ``out_n`` = B and C) and the inputs
+(``lo_p`` = A and C against ``lo_n`` = B and D), one centroid and equal
+second moments, and it gives the two pairs' sources the same: the first
+row ends on ``tail_a`` and the second on ``tail_b``, so each tail carries
+two of the four end dummies. No column has the same net in both rows, so
+the channel holds a track of each of the four column nets for each row,
+joined beyond the row ends.
+
+The sizes are in ``sizes/KIT.toml`` (``switch``): 2.0 um fingers give
+24 um a device, the size of the generator schematic's SG13G2 quad
+(24 um / 0.13 um, drawn there as 8 fingers of 3 um), at the kit's minimum
+length on each kit. The library configurations also draw it at 1.0 um
+fingers (``ccq_w1p0``). Its schematics ``schematics/KIT/ccq.spice`` name
+each unit, and the end dummies as one device on each tail.
+
+.. figure:: ../build/sg13g2/ccq.png
+
+   The cross-coupled quad on SG13G2.
+
+.. figure:: ../build/sky130/ccq.png
+
+   The same description on SKY130.
+
 Building
 --------
 
@@ -246,24 +301,28 @@ Sign-off of the library cells
 
 The library configurations ``signoff/lib_sg13g2.toml`` and
 ``signoff/lib_sky130.toml`` hold the squarer quad at its own size and at
-four more sizes on each kit, listed in ``sizes/lib_KIT.toml``: the
-narrowest finger that the library draws, fingers of 0.995 um and 1.995 um
-(an odd number of grid steps, at longer lengths), and ``sqr_tail``, the
-quad with its sources on a net of their own
+four more sizes on each kit, and the cross-coupled quad at two sizes,
+listed in ``sizes/lib_KIT.toml``. The squarer cells are the narrowest
+finger that the library draws, fingers of 0.995 um and 1.995 um (an odd
+number of grid steps, at longer lengths), and ``sqr_tail``, the quad in its
+first order with its sources on a net of their own
 (``tests/cases/sqr_tail.toml``), whose LVS checks that the source field is
-drawn. Each cell must pass the kit's DRC, LVS and extraction, and its
-``wiring_CELL`` row holds the extracted wiring of ``rf_p`` and ``rf_n``
-within 2% of each other. That figure is printed by ``holquad/wiring.py``,
-which signoff runs on each cell's extracted netlist: the sum of every
-capacitor on the net, and the difference over the smaller of the two. The
-sum was compared once with ngspice, which drives each net of the SG13G2
-fixture's capacitors in turn with every other net held at 0 V
+drawn. Each cell must pass the kit's DRC, LVS and extraction. Its
+``wiring_CELL`` rows hold the extracted wiring of the two nets of every
+matched pair within 2% of each other (``rf_p`` and ``rf_n`` of the
+squarer, ``lo_p`` and ``lo_n``, ``out_p`` and ``out_n``, ``tail_a`` and
+``tail_b`` of the cross-coupled quad). That figure is printed by
+``holquad/wiring.py``, which signoff runs on each cell's extracted netlist:
+the sum of every capacitor on the net, and the difference over the smaller
+of the two. The sum was compared once with ngspice, which drives each net
+of an SG13G2 fixture's capacitors in turn with every other net held at 0 V
 (``studies/wiring_check/run.py``): 21.9920 fF and 29.3328 fF against the
-script's 21.992 fF and 29.333 fF.
+script's 21.992 fF and 29.333 fF. ``lib_sg13g2`` also carries the planted
+fault ``loose_cross_coupled_quad``, which the centroid report must catch.
 
-Both configurations gave ``SIGNOFF PASS`` in the CI run of
-``.ci/run`` on a clean clone at the change that added them (58d1e22). Its
-figures follow. The wiring is Magic's extraction, capacitance only.
+Both configurations gave ``SIGNOFF PASS`` at f809816 (``signoff run``, run
+on 2026-12-20), and the fault was caught. The figures of that run follow.
+The wiring is Magic's extraction, capacitance only.
 
 .. list-table:: Library cells in the sign-off run
    :header-rows: 1
@@ -273,105 +332,192 @@ figures follow. The wiring is Magic's extraction, capacitance only.
      - Finger (um)
      - Area (um2)
      - Wiring (fF)
-     - ``rf_p`` (fF)
-     - ``rf_n`` (fF)
+     - Matched nets (fF)
      - Difference
    * - SG13G2
      - ``sqr``
      - 3.0 / 0.13
-     - 472.8
-     - 129.4
-     - 29.709
-     - 29.752
-     - 0.15%
+     - 500.7
+     - 133.9
+     - ``rf_p`` 31.400, ``rf_n`` 31.525
+     - 0.40%
    * - SG13G2
      - ``sqr_w0p30``
      - 0.30 / 0.13
-     - 327.4
-     - 110.6
-     - 28.088
-     - 28.140
-     - 0.19%
+     - 346.8
+     - 115.9
+     - ``rf_p`` 29.792, ``rf_n`` 29.934
+     - 0.47%
    * - SG13G2
      - ``sqr_w0p995``
      - 0.995 / 0.25
-     - 416.6
-     - 132.0
-     - 35.529
-     - 35.592
-     - 0.18%
+     - 441.3
+     - 138.3
+     - ``rf_p`` 37.550, ``rf_n`` 37.690
+     - 0.37%
    * - SG13G2
      - ``sqr_w1p995``
      - 1.995 / 0.5
-     - 673.3
-     - 171.7
-     - 51.138
-     - 51.210
-     - 0.14%
+     - 713.5
+     - 179.1
+     - ``rf_p`` 53.716, ``rf_n`` 53.856
+     - 0.26%
    * - SG13G2
      - ``sqr_tail``
      - 1.0 / 0.135
      - 366.8
      - 136.6
-     - 28.721
-     - 28.774
+     - ``rf_p`` 28.721, ``rf_n`` 28.774
      - 0.19%
+   * - SG13G2
+     - ``ccq``
+     - 2.0 / 0.13
+     - 246.9
+     - 68.1
+     - ``lo`` 18.127 / 18.105, ``out`` 19.157 / 19.149, ``tail`` 17.646 / 17.645
+     - 0.12%, 0.04%, 0.00%
+   * - SG13G2
+     - ``ccq_w1p0``
+     - 1.0 / 0.13
+     - 207.9
+     - 60.3
+     - ``lo`` 17.020 / 16.999, ``out`` 16.085 / 16.077, ``tail`` 14.687 / 14.686
+     - 0.13%, 0.05%, 0.00%
    * - SKY130
      - ``sqr``
      - 3.0 / 0.15
-     - 414.8
-     - 138.0
-     - 20.490
-     - 20.488
-     - 0.01%
+     - 439.1
+     - 141.9
+     - ``rf_p`` 21.819, ``rf_n`` 21.952
+     - 0.61%
    * - SKY130
      - ``sqr_w0p42``
      - 0.42 / 0.15
-     - 287.1
-     - 87.6
-     - 18.399
-     - 18.424
-     - 0.13%
+     - 304.0
+     - 91.7
+     - ``rf_p`` 19.750, ``rf_n`` 19.912
+     - 0.82%
    * - SKY130
      - ``sqr_w0p995``
      - 0.995 / 0.25
-     - 364.2
-     - 110.3
-     - 23.692
-     - 23.710
-     - 0.07%
+     - 385.8
+     - 113.9
+     - ``rf_p`` 24.868, ``rf_n`` 25.022
+     - 0.62%
    * - SKY130
      - ``sqr_w1p995``
      - 1.995 / 0.5
-     - 627.3
-     - 160.9
-     - 36.586
-     - 36.597
-     - 0.03%
+     - 664.6
+     - 166.5
+     - ``rf_p`` 38.391, ``rf_n`` 38.512
+     - 0.32%
    * - SKY130
      - ``sqr_tail``
      - 1.0 / 0.155
      - 320.7
      - 115.6
-     - 19.292
-     - 19.336
+     - ``rf_p`` 19.292, ``rf_n`` 19.336
      - 0.23%
+   * - SKY130
+     - ``ccq``
+     - 2.0 / 0.15
+     - 219.9
+     - 62.4
+     - ``lo`` 14.775 / 14.747, ``out`` 18.442 / 18.426, ``tail`` 18.402 / 18.403
+     - 0.19%, 0.09%, 0.00%
+   * - SKY130
+     - ``ccq_w1p0``
+     - 1.0 / 0.15
+     - 184.3
+     - 51.2
+     - ``lo`` 13.611 / 13.583, ``out`` 13.727 / 13.711, ``tail`` 13.571 / 13.572
+     - 0.20%, 0.12%, 0.00%
 
-Before the tracks were ordered symmetrically, the SG13G2 quad gave
-21.992 fF on ``rf_p`` against 29.333 fF on ``rf_n`` (33% apart) in the
-``ctg_sg13g2`` run of the previous layout, with 110.3 fF of wiring and
-460.1 um2. The shields and the full-height gate routes add about 19 fF
-of wiring and 13 um2 of area to the quad at its own size.
+Before the tracks were ordered symmetrically, the SG13G2 quad in its first
+order gave 21.992 fF on ``rf_p`` against 29.333 fF on ``rf_n`` (33% apart)
+in the ``ctg_sg13g2`` run of that layout, with 110.3 fF of wiring and
+460.1 um2.
 
-Beyond the five cells a kit, the same layouts were drawn at 129 sizes on
-SG13G2 (every 5 nm from 0.30 um to 0.595 um, then every 35 nm to 2.98 um,
-at lengths from 0.13 um to 1.0 um) and at 105 sizes on SKY130 (from 0.42 um,
-lengths from 0.15 um to 1.0 um), and every one passed signoff's DRC and LVS
-(``studies/library_sweep/run.py --kit KIT``, which runs ``signoff run --only
-drc,lvs`` on a configuration that lists them, run on 2026-12-20 at this
-change). The sweep is a recorded study and not part of CI. The generator configurations also draw ``sqr`` at its own size, where
+Beyond the cells of the configurations, the squarer quad was drawn at 129
+sizes on SG13G2 (every 5 nm from 0.30 um to 0.595 um, then every 35 nm to
+2.98 um, at lengths from 0.13 um to 1.0 um) and at 105 sizes on SKY130
+(from 0.42 um, lengths from 0.15 um to 1.0 um), and every one passed
+signoff's DRC and LVS (``studies/library_sweep/run.py --kit KIT``, which
+runs ``signoff run --only drc,lvs`` on a configuration that lists them, run
+on 2026-12-20 at f809816). The sweep is a recorded study and not part of
+CI. The generator configurations also draw ``sqr`` at its own size, where
 the verdict stays ``SIGNOFF OPEN`` because the generator's own rows are
 still open.
+
+Centroid report
+---------------
+
+``holquad/centroid.py`` reads a GDS, extracts the gates and their nets with
+``klayout.db`` and checks every matched group of the description::
+
+   python -m holquad.centroid build/sg13g2/ccq.gds --kit sg13g2 --description descriptions/ccq.toml
+
+Each gate (poly over diffusion) is given to the device whose gate net and
+two diffusion nets it carries. For each set it prints the number of
+fingers, the centroid, the second moment about that centroid (the
+gate-width weighted mean of the squared distance) and the diffusion-edge
+index (the mean over its fingers of 1/(SA + L/2) + 1/(SB + L/2), SA and SB
+the distances from the gate to the two ends of its diffusion). A group
+fails when a set is empty, when its sets differ in size, when two
+centroids lie half a placement pitch (5 nm) or more apart in x or in y,
+when its fingers are not one array (each row of the array must be one
+diffusion, so four loose devices fail however symmetric their placement),
+when a device of another group lies inside the array, or when a row of the
+array has no dummy gate at one of its ends. Unequal second moments and
+edge indices are printed and fail nothing. ``make centroid`` runs the
+report on ``sqr`` and ``ccq`` of both kits, and CI runs it.
+
+The figures were compared once with a hand count of gate positions on an
+ABBA row of two-finger units with end dummies on both kits
+(``test_figures_against_hand_count``), where they agree to every printed
+decimal.
+
+.. list-table:: Centroid report at f809816 (``make centroid``, 2026-12-20)
+   :header-rows: 1
+
+   * - Kit
+     - Cell
+     - Set
+     - Centroid (um)
+     - Second moment (um2)
+     - Edge index (1/um)
+   * - SG13G2
+     - ``sqr``
+     - main, dummy
+     - 37.440, 2.220
+     - 369.16, 369.16
+     - 0.0831, 0.1001
+   * - SG13G2
+     - ``ccq``
+     - out_p, out_n, lo_p, lo_n
+     - 8.320, 6.460
+     - 21.600 each
+     - 0.3847 each
+   * - SKY130
+     - ``sqr``
+     - main, dummy
+     - 32.120, 2.260
+     - 264.31, 264.31
+     - 0.0983, 0.1186
+   * - SKY130
+     - ``ccq``
+     - out_p, out_n, lo_p, lo_n
+     - 7.480, 6.675
+     - 18.307 each
+     - 0.4579 each
+
+The squarer's dummy set holds the two outermost units, so its edge index
+stays about 20% above the main set's. With six dummy gates at each end the
+nearest active finger lies 3.5 um (SG13G2) or 2.9 um (SKY130) from the
+diffusion end. The squarer in its first order (``ACBDDBCA`` with two dummy
+gates a side) gave 507.61 um2 against 230.72 um2 and 0.1640 against
+0.0762 per um on SG13G2 (the same report on
+``tests/cases/sqr_acbddbca.toml``).
 
 Sizes
 -----

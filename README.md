@@ -14,12 +14,17 @@ generator is designed at the schematic level (`schematics/sg13g2/ctg.spice`),
 and its benches meet every binding row of the specification on that schematic
 at the three corners and over the mismatch samples, apart from the three-tone
 rows, whose bench is not written. Its layout does not exist yet, so no row is
-met after extraction. The squarer quad (`sqr`) is drawn from one description
-(`descriptions/sqr.toml`) on both kits. In the library configurations
-(`signoff/lib_sg13g2.toml` and `signoff/lib_sky130.toml`) it is signed off at
-its own size and at four more sizes on each kit, among them the narrowest
-finger that the library draws and a row whose sources sit on their own net,
-with the extracted wiring of `rf_p` and `rf_n` held within 2% of each other.
+met after extraction. The squarer quad (`sqr`) and the cross-coupled quad of
+the Gilbert multiplier (`ccq`, two rows) are each drawn from one description
+(`descriptions/*.toml`) on both kits. In the library configurations
+(`signoff/lib_sg13g2.toml` and `signoff/lib_sky130.toml`) the squarer is
+signed off at its own size and at four more sizes on each kit, among them the
+narrowest finger that the library draws and a row whose sources sit on their
+own net, and the cross-coupled quad at two sizes, with the extracted wiring of
+the two nets of every matched pair held within 2% of each other. The centroid
+report (`python -m holquad.centroid`, run by `make centroid` and CI) reads
+each layout back and shows every matched group on one centroid, in one array
+with dummies at its ends.
 The generator is not yet designed on SKY130. What is still open is listed in
 `signoff/pending`.
 
@@ -39,6 +44,8 @@ manual (`doc/library.rst`) lists what differs between the kits.
 ![The squarer quad on SG13G2](build/sg13g2/sqr.png)
 
 ![The same description on SKY130](build/sky130/sqr.png)
+
+![The cross-coupled quad on SG13G2](build/sg13g2/ccq.png)
 
 ## Commands
 
