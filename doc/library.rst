@@ -223,11 +223,12 @@ cell with its description and sizes) are drawn with::
    python -m holquad library sizes/lib_sky130.toml --kit sky130 --out build/lib/sky130
 
 Each of them gets its schematic netlist beside its GDS. The netlist is
-written by ``holquad/netlist.py`` from the description and the sizes alone,
-without the drawing code: every unit as one instance, and the end dummies
-as one device with the gate on the body and both columns on the source. At
-the squarer's own sizes it gives the instances of the hand-written
-``schematics/KIT/sqr.spice`` exactly, which a test holds on both kits.
+written by ``holquad/netlist.py`` from the description, the sizes and the
+pattern's placement of the units, without the drawing code: every unit as
+one instance, and the end dummies as one device for each net that they
+continue, with their gates on the body. At the squarer's own sizes it gives
+the instances of ``schematics/KIT/sqr.spice``, which were written apart
+from it, and a test holds the two equal on both kits.
 
 ``make pictures`` renders each built layout to ``build/KIT/CELL.png`` with
 KLayout and the kit's own layer properties. The pictures are built and never

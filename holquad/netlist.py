@@ -1,4 +1,25 @@
+import re
+
 from holquad.patterns import DUMMY_UNIT, place_rows
+
+
+def logical_lines(text, where):
+    """Lines of a SPICE netlist with comments dropped and continuations joined;
+    a continuation before any line is refused with a ValueError."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = re.split(r"(?:^|\s)\$|;", line, maxsplit=1)[0].rstrip()
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(f"{where}: continuation before any line: '{raw.strip()}'")
+            lines[-1] += " " + line[1:].strip()
+            continue
+        if line:
+            lines.append(line)
+    return lines
 
 
 def number(value):

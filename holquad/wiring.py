@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from holquad.description import DescriptionError, load
+from holquad.netlist import logical_lines
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -34,23 +35,6 @@ def farads(text):
         return None
     value = float(mantissa + (exponent or "")) * SCALE.get((scale or "").lower(), 1.0)
     return value if math.isfinite(value) else None
-
-
-def logical_lines(text, where):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        line = re.split(r"(?:^|\s)\$|;", line, maxsplit=1)[0].rstrip()
-        if line.startswith("+"):
-            if not lines:
-                raise WiringError(f"{where}: continuation before any line: '{raw.strip()}'")
-            lines[-1] += " " + line[1:].strip()
-            continue
-        if line:
-            lines.append(line)
-    return lines
 
 
 def parse_capacitor(line, where):
@@ -83,7 +67,11 @@ def read_capacitors(path):
     capacitors = []
     holders = set()
     subcircuit = None
-    for line in logical_lines(text, path):
+    try:
+        lines = logical_lines(text, path)
+    except ValueError as error:
+        raise WiringError(str(error)) from None
+    for line in lines:
         if not (line[0].isalpha() or line[0] == "."):
             raise WiringError(f"{path}: garbled line '{line}'")
         keyword = line.split()[0].lower()

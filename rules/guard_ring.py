@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from holquad import kits
+from holquad.netlist import logical_lines
 
 RULE = "guard_ring"
 GDS_MAGIC = b"\x00\x06\x00\x02"
@@ -89,23 +90,6 @@ class Instance:
     gates: int
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        for mark in (" $", ";"):
-            if mark in line:
-                line = line.split(mark, 1)[0].rstrip()
-        if line.startswith("+"):
-            if lines:
-                lines[-1] += " " + line[1:].strip()
-            continue
-        lines.append(line)
-    return lines
-
-
 def _count(value, key, instance, where):
     try:
         number = float(value)
@@ -122,7 +106,10 @@ def parse_schematic(text, cell, where="schematic"):
     """Instances (name -> Instance) of subcircuit `cell`, or of the whole deck when it
     defines no subcircuit. X and M lines only; the model is the last word before the
     parameters. ng (else nf) defaults to 1, m to 1."""
-    lines = _logical_lines(text)
+    try:
+        lines = logical_lines(text, f"guard ring: schematic {where}")
+    except ValueError as error:
+        raise RuleError(str(error)) from None
     subckts = [line.split()[1].lower() for line in lines
                if line.lower().startswith(".subckt") and len(line.split()) > 1]
     if subckts and cell.lower() not in subckts:

@@ -568,6 +568,12 @@ def test_schematic_with_one_device_fewer_fails(kit, quad):
     assert any("XME" in line for line in faults)
 
 
+def test_schematic_starting_with_a_continuation_fails():
+    text = "+ ng=4\n.subckt sqr a b vss\nXM1 a b vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    with pytest.raises(guard_ring.RuleError, match="continuation before any line"):
+        guard_ring.parse_schematic(text, "sqr")
+
+
 def test_schematic_parsing_counts_ng_times_m_with_continuations():
     text = ("* deck\n.subckt sqr a b vss\nXM1 a b vss vss sg13_lv_nmos w=1u l=0.13u\n"
             "+ ng=4 m=2\nxm2 a b vss vss SG13_LV_NMOS w = 1u l = 0.13u $ no ng\n"

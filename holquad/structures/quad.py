@@ -55,7 +55,7 @@ def symmetric_order(nets, pairs):
     return [first for first, _ in outer] + middle + [second for _, second in reversed(outer)]
 
 
-class Row:
+class Structure:
     """What every plan shares: the kit, the unit masters, the placed rows and the
     laygo2 design."""
 
@@ -148,7 +148,7 @@ def draw(description, kit, sizes):
     if len(description.rows) > 2:
         raise RowError(f"{description.name}: pattern '{description.pattern}' has "
                        f"{len(description.rows)} rows; the library draws one or two")
-    structure = Row(description, kit, sizes)
+    structure = Structure(description, kit, sizes)
     if len(structure.rows) == 1:
         return draw_one_row(structure)
     return draw_two_rows(structure)
