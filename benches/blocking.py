@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ifresp  # noqa: E402
 import post  # noqa: E402
 import raw  # noqa: E402
 import tones  # noqa: E402
@@ -28,10 +29,27 @@ BANDWIDTH_HZ = 3.84e6
 EARLY = (100e-9, 150e-9)
 LATE = (150e-9, 200e-9)
 SETTLE_LIMIT = 0.01
-# normalised envelope power variance of the WCDMA TX leakage and the share of its regrowth in the channel
+SQUARER_DEVICES = (r"\.xsq\.xma\d*\.", r"\.xsq\.xmb\d*\.")
+GATE_LINES = (r"\.xsq\.xrp\d+\.", r"\.xsq\.xrn\d+\.")
+
+# two-tone TX run, read over windows of one envelope period
+DELTA_HZ = 2e6
+PAIR_HZ = (TX_HZ - DELTA_HZ / 2, TX_HZ + DELTA_HZ / 2)
+INNER_HZ = (IM3_HZ - DELTA_HZ / 2, IM3_HZ + DELTA_HZ / 2)
+OUTER_HZ = (IM3_HZ - 3 * DELTA_HZ / 2, IM3_HZ + 3 * DELTA_HZ / 2)
+ENVELOPE_PERIOD = 2 / DELTA_HZ
+TWO_EARLY = (100e-9, 100e-9 + ENVELOPE_PERIOD)
+TWO_LATE = (100e-9 + ENVELOPE_PERIOD, 100e-9 + 2 * ENVELOPE_PERIOD)
+TWO_DRIVEN = (*PAIR_HZ, CW_HZ)
+DRIVE_TOLERANCE = 0.01
+FLAT_HZ = (BEAT_HZ - 3 * DELTA_HZ / 2, BEAT_HZ + 3 * DELTA_HZ / 2)
+FLAT_LIMIT_DB = 0.5
+
+# normalised envelope power variance of the two tones and of the WCDMA TX leakage, and the share of its regrowth
+# in the channel
+TWO_TONE_VARIANCE = 0.5
 ENVELOPE_VARIANCE = 0.1
 IN_CHANNEL = 0.6
-SQUARER_DEVICES = (r"\.xsq\.xma\d*\.", r"\.xsq\.xmb\d*\.")
 LOWER_PAIR = (r"\.xgil\.xml1\.", r"\.xgil\.xml2\.", r"\.xgil\.xrs1\.", r"\.xgil\.xrs2\.")
 DRIVEN = (TX_HZ, CW_HZ)
 
@@ -101,7 +119,11 @@ def noise(folder):
     path, vectors = load(folder, "noise_if.raw")
     total = np.abs(raw.vector(vectors, "onoise_spectrum", path)) ** 2
     squarer = sum(contribution(vectors, pattern, path) for pattern in SQUARER_DEVICES)
-    found = {f"if_{hz}": (total[raw.index(vectors, hz * 1e6, path)], squarer[raw.index(vectors, hz * 1e6, path)]) for hz in (80, 160)}
+    lines = sum(contribution(vectors, pattern, path) for pattern in GATE_LINES)
+    found = {}
+    for hz in (80, 160):
+        point = raw.index(vectors, hz * 1e6, path)
+        found[f"if_{hz}"] = (total[point], squarer[point], lines[point])
 
     path, vectors = load(folder, "noise_out.raw")
     found["out"] = np.abs(raw.vector(vectors, "onoise_spectrum", path))[raw.index(vectors, IM3_HZ, path)] ** 2
@@ -114,6 +136,43 @@ def noise(folder):
     for hz in (160, 4120):
         found[f"lower_{hz}"] = lower[raw.index(vectors, hz * 1e6, path)] / abs(gain[raw.index(transfer, hz * 1e6, transfer_path)]) ** 2
     return found
+
+
+def two_tone(folder):
+    """Inner and outer pair phasors at 2140 MHz of the two-tone run, the inner pair in both windows."""
+    path, vectors = load(folder, "tran_two.raw")
+    time = raw.vector(vectors, "time", path)
+
+    # a plain window reads the drive, whose tones are exact and one bin apart
+    drive = raw.vector(vectors, "v(rf_p)", path) - raw.vector(vectors, "v(rf_n)", path)
+    level = TX_V / math.sqrt(2)
+    for hertz, expected in ((PAIR_HZ[0], level), (PAIR_HZ[1], level), (TX_HZ, 0.0)):
+        found = abs(tones.phasor(time, drive, hertz, *TWO_LATE, driven=TWO_DRIVEN, hann=False))
+        if abs(found - expected) > DRIVE_TOLERANCE * level:
+            raise BenchError(f"{path}: the drive holds {found * 1e3:.4g} mV at {hertz / 1e6:g} MHz, "
+                             f"not {expected * 1e3:.4g} mV")
+
+    output = raw.vector(vectors, "i(vop)", path) - raw.vector(vectors, "i(von)", path)
+
+    def phasors(frequencies, span):
+        return [tones.phasor(time, output, hertz, *span, driven=TWO_DRIVEN) for hertz in frequencies]
+
+    return {"inner_early": phasors(INNER_HZ, TWO_EARLY), "inner": phasors(INNER_HZ, TWO_LATE),
+            "outer": phasors(OUTER_HZ, TWO_LATE)}
+
+
+def flatness(folder):
+    """The larger deviation in dB of the interstage gain at 80 MHz and three halves of delta either side from its
+    gain at 80 MHz."""
+    path = Path(folder) / "ac_flat.raw"
+    frequency, ratio = ifresp.response(folder, "ac_flat.raw")
+    points = {"frequency": frequency}
+
+    def gain(hertz):
+        return abs(ratio[raw.index(points, hertz, path)])
+
+    centre = gain(BEAT_HZ)
+    return max(abs(20 * math.log10(gain(hertz) / centre)) for hertz in FLAT_HZ)
 
 
 def operating_point(folder):
@@ -133,12 +192,15 @@ def gm_ratio(tone, rest):
 def carried_noise(tone, density, ratio):
     """Interstage densities at 80 and 160 MHz, and the density that the two conversions carry to 2140 MHz.
 
-    The squarer devices' share of the interstage noise rises with their mean transconductance. The CW blocker
-    carries the 80 MHz noise to 2140 MHz, and the TX leakage carries the 160 MHz noise and the lower pair's own
-    noise at 160 and 4120 MHz.
+    The channel noise of the squarer devices rises with their mean transconductance, and the noise of their gate
+    bias lines, which that transconductance carries, with its square. The CW blocker carries the 80 MHz noise to
+    2140 MHz, and the TX leakage carries the 160 MHz noise and the lower pair's own noise at 160 and 4120 MHz.
     """
-    if_80 = density["if_80"][0] + (ratio - 1) * density["if_80"][1]
-    if_160 = density["if_160"][0] + (ratio - 1) * density["if_160"][1]
+    def scaled(total, squarer, lines):
+        return total + (ratio - 1) * squarer + (ratio**2 - 1) * lines
+
+    if_80 = scaled(*density["if_80"])
+    if_160 = scaled(*density["if_160"])
     beat = abs(tone["beat"])
     cw_gain = abs(tone["im3"]) / beat
     tx_gain = abs(tone["tx_image"]) / beat
@@ -146,8 +208,8 @@ def carried_noise(tone, density, ratio):
 
 
 def figures(folder):
-    """name: value of every figure; only settle_error when the peak run has not settled, and no
-    compression figure when the low run has not."""
+    """name: value of every figure; only settle_error when the peak run has not settled, no im3_comp_db when
+    the low run has not, and no ier figure when the two-tone run has not or the interstage is not flat."""
     tone = conversion(folder)
     rest = operating_point(folder)
     settle = tones.settling(tone["early"], tone["im3"])
@@ -187,12 +249,29 @@ def figures(folder):
         "noise_share_out_pct": 100 * density["out"] * BANDWIDTH_HZ / noise_power,
     }
     if settle_low >= SETTLE_LIMIT:
-        return {**values, "settle_low_error": settle_low}
+        values["settle_low_error"] = settle_low
+    else:
+        # complex deviation from the cubic extrapolation, so that a rotation of the IM3 counts too
+        deviation = abs(1 - tone["im3"] / (tone["im3_low"] * 10 ** (3 * LOW_DB / 20)))
+        values["im3_comp_db"] = -20 * math.log10(1 - deviation) if deviation < 1 else math.inf
 
-    # complex deviation from the cubic extrapolation, so that a rotation of the IM3 counts too
-    deviation = abs(1 - tone["im3"] / (tone["im3_low"] * 10 ** (3 * LOW_DB / 20)))
-    error = ENVELOPE_VARIANCE * IN_CHANNEL * deviation**2
-    values["im3_comp_db"] = -20 * math.log10(1 - deviation) if deviation < 1 else math.inf
+    # compression error from the two-tone run
+    pair = two_tone(folder)
+    settle_two = max(tones.settling(early, late) for early, late in zip(pair["inner_early"], pair["inner"]))
+    flat = flatness(folder)
+    values["settle_two_pct"] = settle_two * 100
+    values["ier_flat_db"] = flat
+    if settle_two >= SETTLE_LIMIT:
+        values["settle_two_error"] = settle_two
+    if flat > FLAT_LIMIT_DB:
+        values["ier_flat_error"] = flat
+    if settle_two >= SETTLE_LIMIT or flat > FLAT_LIMIT_DB:
+        return values
+
+    outer = sum(abs(value) ** 2 for value in pair["outer"]) / sum(abs(value) ** 2 for value in pair["inner"])
+    error = outer * ENVELOPE_VARIANCE / TWO_TONE_VARIANCE * IN_CHANNEL
+    values["ier_outer_db"] = 10 * math.log10(outer)
+    values["ier_error_db"] = 10 * math.log10(error)
     values["ier_db"] = -10 * math.log10(1 / inr + error)
     return values
 

@@ -1,7 +1,7 @@
 blocking: peak blocking transient, noise and conversion of the cubic-term generator
 * post-processed by benches/blocking.py
 
-.param scale=1
+.param scale=1 single=1 pair=0 delta=2e6
 .param atx={0.178*scale} acw={0.020*scale}
 
 * supplies and reference
@@ -9,11 +9,16 @@ vsup vdd 0 {vdd}
 vref ref 0 {vdd}
 iref ref ibias 50u
 
-* TX leakage and CW blocker, half of each differential peak on each pin
-vp1 rf_p p1 dc 0 sin(0 {atx/2} 1980meg)
-vp2 p1 0 dc 0 sin(0 {acw/2} 2060meg)
-vn1 rf_n n1 dc 0 sin(0 {-atx/2} 1980meg)
-vn2 n1 0 dc 0 sin(0 {-acw/2} 2060meg)
+* TX leakage as one tone or as two tones delta apart of the same mean power, and the CW blocker,
+* half of each differential peak on each pin
+vp1 rf_p p1 dc 0 sin(0 {single*atx/2} 1980meg)
+vp2 p1 p2 dc 0 sin(0 {acw/2} 2060meg)
+vp3 p2 p3 dc 0 sin(0 {pair*atx/2/sqrt(2)} {1.98e9-delta/2})
+vp4 p3 0 dc 0 sin(0 {pair*atx/2/sqrt(2)} {1.98e9+delta/2})
+vn1 rf_n n1 dc 0 sin(0 {-single*atx/2} 1980meg)
+vn2 n1 n2 dc 0 sin(0 {-acw/2} 2060meg)
+vn3 n2 n3 dc 0 sin(0 {-pair*atx/2/sqrt(2)} {1.98e9-delta/2})
+vn4 n3 0 dc 0 sin(0 {-pair*atx/2/sqrt(2)} {1.98e9+delta/2})
 
 * outputs held at half the supply, their currents sensed for the noise analysis
 vop im3_p 0 {vdd/2}
@@ -25,6 +30,9 @@ xdut vdd 0 ibias rf_p rf_n im3_p im3_n ctg
 
 * test current into if_p, if_n for the lower pair transfer
 iif xdut.if_n xdut.if_p dc 0 ac 1u
+
+* test current between the squarer outputs for the interstage flatness, switched on for that analysis
+iinj xdut.sq_dummy xdut.sq_main dc 0 ac 0
 
 * replica of one squarer device on the gate and drain waveforms of xdut.xsq, 1 mV either side
 erp rep_gp 0 vol='v(xdut.xsq.g_p) + 1m'
@@ -58,6 +66,12 @@ write noise_lower.raw all
 ac lin 3 160meg 4120meg
 write ac_lower.raw v(xdut.if_p) v(xdut.if_n) v(xdut.xgil.d_p) v(xdut.xgil.d_n)
 
+* interstage gain at 80 MHz and 3 MHz either side, three halves of delta
+alter iif acmag=0
+alter iinj acmag=1u
+ac lin 3 77meg 83meg
+write ac_flat.raw v(xdut.sq_main) v(xdut.sq_dummy) v(xdut.if_p) v(xdut.if_n)
+
 * peak blocking, then both tones 10 dB lower
 tran 10p 200n 0 10p
 linearize i(vop) i(von) i(vsup) i(vrp) i(vrn) v(xdut.if_p) v(xdut.if_n) v(xdut.xsq.g_p) v(xdut.xbal.bg_p) v(xdut.xbal.bg_n)
@@ -67,5 +81,14 @@ reset
 tran 10p 200n 0 10p
 linearize i(vop) i(von) i(vsup) v(xdut.if_p) v(xdut.if_n)
 write tran_low.raw
+
+* peak blocking with the TX leakage as two tones, settled for 100 ns, then two envelope periods of 1 us
+alterparam scale=1
+alterparam single=0
+alterparam pair=1
+reset
+tran 10p 2100n 0 10p
+linearize i(vop) i(von) v(rf_p) v(rf_n)
+write tran_two.raw
 .endc
 .end

@@ -264,11 +264,20 @@ BLOCKING = {
     "gain": 0.01, "a1": 1.0, "a3": 0.0, "beat": 0.2, "beat_phase": 0.4,
     "residue": 0.0, "low_residue": 0.0, "low_db": 30.0, "low_degrees": 0.0,
     "vdd_ma": 9.0, "output_ma": (1.0, 1.0),
-    "replica_rest": 1e-3, "gm_ratio": 1.5, "gate": (0.0652, 0.0073), "balun_rest": 0.2e-3, "balun_shift": -0.3e-3,
+    "replica_rest": 1e-3, "gm_ratio": 1.5, "gate": (0.0652, 0.0073), "gate_phase": (2.2, -0.7),
+    "balun_rest": 0.2e-3, "balun_shift": -0.3e-3,
     "inr_db": 40.0, "shares": {"out": 0.25, "cw": 0.125, "tx": 0.5, "lower": 0.125},
+    "scaled_for": None, "squarer_share": (0.4, 0.2), "line_share": (0.1, 0.05),
+    "inner": (10e-6 * np.exp(0.3j), 8e-6 * np.exp(-2.1j)), "outer_db": -30.0, "outer_split": 0.7,
+    "two_residue": (0.0, 0.0), "two_drive": (TX_V / math.sqrt(2), TX_V / math.sqrt(2), 0.0), "flat_db": (-0.3, 0.1),
 }
-BLOCKING_FILES = ("op.raw", "noise_if.raw", "noise_out.raw", "noise_lower.raw", "ac_lower.raw", "tran_peak.raw",
-                  "tran_low.raw")
+BLOCKING_FILES = ("op.raw", "noise_if.raw", "noise_out.raw", "noise_lower.raw", "ac_lower.raw", "ac_flat.raw",
+                  "tran_peak.raw", "tran_low.raw", "tran_two.raw")
+PAIR_HZ = blocking.PAIR_HZ
+INNER_HZ = blocking.INNER_HZ
+OUTER_HZ = blocking.OUTER_HZ
+SEVENTH_HZ = (blocking.IM3_HZ - 5 * blocking.DELTA_HZ / 2, blocking.IM3_HZ + 5 * blocking.DELTA_HZ / 2)
+TWO_LATER_WINDOW_INDEX = round(blocking.TWO_LATE[0] / STEP)
 
 
 def rf_amplitudes(a1, a3):
@@ -304,16 +313,24 @@ def device_noise(name, power, parts=("_idid", "_flicker", "_igig")):
 
 
 def write_blocking_noise(folder, case):
+    """Noise files whose interstage densities give the case's shares once scaled for the ratio scaled_for."""
     cw, tx = conversions(case)
     shares = case["shares"]
     channel = abs(im3_phasor(case)) ** 2 / 2 / 10 ** (case["inr_db"] / 10) / BANDWIDTH_HZ
     interstage = np.array([shares["cw"] * channel / cw**2, shares["tx"] * channel / tx**2])
-    squarer = np.array([0.4, 0.2]) * interstage
-    total = interstage - (case["gm_ratio"] - 1) * squarer
+    squarer = np.array(case["squarer_share"]) * interstage
+    lines = np.array(case["line_share"]) * interstage
+    ratio = case["gm_ratio"] if case["scaled_for"] is None else case["scaled_for"]
+    total = interstage - (ratio - 1) * squarer - (ratio**2 - 1) * lines
 
     vectors = {"frequency": [80e6, 160e6], "inoise_spectrum": [1e-9, 1e-9]}
+    resistor_parts = ("_body thermal noise", "_end 1 resistance thermal noise", "_body 1/f noise")
     for device in ("xma1", "xma2", "xmb1", "xmb2"):
         vectors.update(device_noise(f"onoise_n.xdut.xsq.{device}.nsg13_lv_nmos", squarer / 4))
+    for device in ("xrp1", "xrp2", "xrp3", "xrp4", "xrn1", "xrn2", "xrn3", "xrn4"):
+        vectors.update(device_noise(f"onoise_n.xdut.xsq.{device}.nr1", lines / 8, resistor_parts))
+        vectors.update(device_noise(f"onoise_n.xdut.xdm.{device}.nr1", 0.1 * total, resistor_parts))
+    vectors.update(device_noise("onoise_n.xdut.xsq.xrl.nr1", 0.1 * total, resistor_parts))
     vectors.update(device_noise("onoise_n.xdut.xsq.xmk.nsg13_lv_nmos", 0.2 * total))
     vectors.update(device_noise("onoise_n.xdut.xdm.xmc1.nsg13_lv_nmos", 0.2 * total))
     vectors.update(device_noise("onoise_n.xdut.xist.xm1.nsg13_lv_nmos", 0.3 * total))
@@ -357,8 +374,8 @@ def write_blocking_transients(folder, case):
     into_p, into_n = (current * 1e-3 for current in case["output_ma"])
     supply = -case["vdd_ma"] * 1e-3 + 0.5e-3 * np.cos(2 * np.pi * 160e6 * time)
     replica = case["gm_ratio"] * case["replica_rest"] + 0.2e-3 * np.cos(2 * np.pi * 2 * TX_HZ * time)
-    gate_tx, gate_cw = case["gate"]
-    gate = 0.5 + gate_tx * np.cos(2 * np.pi * TX_HZ * time) + tone(time, gate_cw * np.exp(0.2j), CW_HZ)
+    (gate_tx, gate_cw), (phase_tx, phase_cw) = case["gate"], case["gate_phase"]
+    gate = 0.5 + tone(time, gate_tx * np.exp(1j * phase_tx), TX_HZ) + tone(time, gate_cw * np.exp(1j * phase_cw), CW_HZ)
     balun = case["balun_rest"] + case["balun_shift"] + 1e-3 * np.cos(2 * np.pi * 2 * TX_HZ * time)
     write_raw(folder / "tran_peak.raw", "Transient Analysis (linearized)", {
         "time": time, "i(von)": -into_n - output / 2, "i(vop)": -into_p + output / 2,
@@ -375,6 +392,39 @@ def write_blocking_transients(folder, case):
         "v(xdut.if_n)": 0.55 - intermediate / 2, "v(xdut.if_p)": 0.55 + intermediate / 2})
 
 
+def outer_phasors(case):
+    """Outer pair phasors whose power stands outer_db below the inner pair's, outer_split of it in the lower one."""
+    power = sum(abs(value) ** 2 for value in case["inner"]) * 10 ** (case["outer_db"] / 10)
+    split = case["outer_split"]
+    return math.sqrt(split * power) * np.exp(-0.9j), math.sqrt((1 - split) * power) * np.exp(1.4j)
+
+
+def write_two_tone(folder, case):
+    """The two-tone run: inner and outer pairs, a seventh-order pair, TX feedthrough and an early residue on
+    the inner pair, and the differential drive."""
+    time = record(blocking.TWO_LATE[1])
+    early = np.arange(len(time)) < TWO_LATER_WINDOW_INDEX
+    output = tone(time, 0.2e-6, SEVENTH_HZ[0]) + tone(time, 0.1e-6j, SEVENTH_HZ[1]) + tone(time, 3e-6, PAIR_HZ[0])
+    for hertz, phasor, residue in zip(INNER_HZ, case["inner"], case["two_residue"]):
+        output += tone(time, phasor, hertz) + early * tone(time, residue * phasor, hertz)
+    for hertz, phasor in zip(OUTER_HZ, outer_phasors(case)):
+        output += tone(time, phasor, hertz)
+
+    low, high, single = case["two_drive"]
+    drive = (tone(time, low * np.exp(0.4j), PAIR_HZ[0]) + tone(time, high * np.exp(-0.4j), PAIR_HZ[1])
+             + tone(time, single, TX_HZ) + tone(time, CW_V, CW_HZ))
+    write_raw(folder / "tran_two.raw", "Transient Analysis (linearized)", {
+        "time": time, "i(von)": -0.5e-3 - output / 2, "i(vop)": -0.5e-3 + output / 2, "v(rf_n)": 0.6 - drive / 2,
+        "v(rf_p)": 0.6 + drive / 2})
+
+
+def write_flatness(folder, case):
+    """Interstage response at 80 MHz and three halves of delta either side, off by flat_db at the sides."""
+    deviation_low, deviation_high = case["flat_db"]
+    gain = 8.0 * np.exp(1j * np.array([0.5, 0.1, -0.3])) * 10 ** (np.array([deviation_low, 0.0, deviation_high]) / 20)
+    write_ac(folder / "ac_flat.raw", [blocking.FLAT_HZ[0], BEAT_HZ, blocking.FLAT_HZ[1]], gain * 2e-3, main=1.5e-3, dummy=-0.5e-3)
+
+
 def blocking_folder(folder, **changes):
     """Every raw file of the blocking deck for an ideal multiplier with a cubic RF port."""
     case = dict(BLOCKING, **changes)
@@ -384,6 +434,8 @@ def blocking_folder(folder, **changes):
         "v(xdut.xbal.bg_p)": [0.45 + case["balun_rest"] / 2], "v(xdut.xbal.bg_n)": [0.45 - case["balun_rest"] / 2]})
     write_blocking_noise(folder, case)
     write_blocking_transients(folder, case)
+    write_two_tone(folder, case)
+    write_flatness(folder, case)
     return case
 
 
@@ -409,7 +461,8 @@ def test_blocking_withholds_compression_of_an_unsettled_low_run(tmp_path, direct
     blocking_folder(tmp_path, low_residue=0.0101 * direction)
     values = blocking.figures(tmp_path)
     assert values["settle_low_error"] == pytest.approx(0.0101, rel=1e-6)
-    assert "im3_comp_db" not in values and "ier_db" not in values
+    assert "im3_comp_db" not in values
+    assert "ier_db" in values
     assert values["inr_db"] == pytest.approx(40, abs=1e-6)
     assert values["idd_ma"] == pytest.approx(11, abs=1e-9)
 
@@ -469,7 +522,6 @@ def test_blocking_inr_of_a_hand_case(tmp_path):
     case = blocking_folder(tmp_path, gm_ratio=1.5, inr_db=40.0)
     values = blocking.figures(tmp_path)
     assert values["inr_db"] == pytest.approx(40, abs=1e-6)
-    assert values["ier_db"] == pytest.approx(40, abs=1e-6)
     assert values["noise_share_out_pct"] == pytest.approx(25, abs=1e-6)
     assert values["noise_share_tx_pct"] == pytest.approx(50, abs=1e-6)
     assert values["noise_share_lower_pct"] == pytest.approx(12.5, abs=1e-6)
@@ -481,13 +533,121 @@ def test_blocking_inr_of_a_hand_case(tmp_path):
     assert values["noise_if160_nv"] == pytest.approx(math.sqrt(0.5 * channel) / tx * 1e9, rel=1e-9)
 
 
-def test_blocking_ier_adds_the_compression_error(tmp_path):
-    blocking_folder(tmp_path, inr_db=34.0, low_db=29.0)
+def test_blocking_gate_lines_scale_by_the_square_of_the_ratio(tmp_path):
+    blocking_folder(tmp_path, gm_ratio=1.5, scaled_for=1.0, squarer_share=(0.4, 0.2), line_share=(0.3, 0.2))
     values = blocking.figures(tmp_path)
-    error = 0.1 * 0.6 * (1 - 10 ** (-1 / 20)) ** 2
+
+    # the rest noise is 0.25 output, 0.125 lower pair, 0.125 CW-carried and 0.5 TX-carried, and the ratio of 1.5
+    # raises the devices by 0.5 and the lines by 1.25
+    cw = 0.125 * (1 + 0.5 * 0.4 + 1.25 * 0.3)
+    tx = 0.5 * (1 + 0.5 * 0.2 + 1.25 * 0.2)
+    assert values["inr_db"] == pytest.approx(40 - 10 * math.log10(0.25 + 0.125 + cw + tx), abs=1e-6)
+
+    once = 0.25 + 0.125 + 0.125 * (1 + 0.5 * 0.4 + 0.5 * 0.3) + 0.5 * (1 + 0.5 * 0.2 + 0.5 * 0.2)
+    assert abs(values["inr_db"] - (40 - 10 * math.log10(once))) > 0.3
+
+
+def test_blocking_gate_lines_stand_at_a_ratio_of_one(tmp_path):
+    blocking_folder(tmp_path, gm_ratio=1.0, scaled_for=1.0, line_share=(0.5, 0.5))
+    values = blocking.figures(tmp_path)
+    assert values["inr_db"] == pytest.approx(40, abs=1e-6)
+
+
+@pytest.mark.parametrize("outer_db,split", [(-30.0, 0.7), (-30.0, 0.3), (-18.0, 0.5)],
+                         ids=["lower_larger", "upper_larger", "strong"])
+def test_blocking_ier_reads_the_outer_over_inner_power(tmp_path, outer_db, split):
+    blocking_folder(tmp_path, inr_db=38.0, outer_db=outer_db, outer_split=split)
+    values = blocking.figures(tmp_path)
+    assert abs(values["ier_outer_db"] - outer_db) < 0.1
+
+    error = 10 ** (outer_db / 10) * 0.1 / 0.5 * 0.6
+    assert values["ier_error_db"] == pytest.approx(10 * math.log10(error), abs=1e-6)
+    assert values["ier_db"] == pytest.approx(-10 * math.log10(10 ** -3.8 + error), abs=1e-6)
+
+
+def test_blocking_ier_does_not_need_the_low_run(tmp_path):
+    blocking_folder(tmp_path, low_db=29.0, outer_db=-30.0)
+    values = blocking.figures(tmp_path)
     assert values["im3_comp_db"] == pytest.approx(1, abs=1e-6)
-    assert values["ier_db"] == pytest.approx(-10 * math.log10(10 ** -3.4 + error), abs=1e-6)
-    assert 29 < values["ier_db"] < 30
+    assert values["ier_db"] == pytest.approx(-10 * math.log10(1e-4 + 1.2e-4), abs=1e-6)
+
+
+@pytest.mark.parametrize("windows", [((100e-9, 250e-9), (250e-9, 400e-9)), ((100e-9, 299e-9), (299e-9, 498e-9))],
+                         ids=["150_ns", "199_ns"])
+def test_blocking_refuses_a_two_tone_window_without_whole_periods(tmp_path, capsys, monkeypatch, windows):
+    blocking_folder(tmp_path)
+    monkeypatch.setattr(blocking, "TWO_EARLY", windows[0])
+    monkeypatch.setattr(blocking, "TWO_LATE", windows[1])
+    with pytest.raises(tones.ToneError, match="not a whole number"):
+        blocking.figures(tmp_path)
+    assert blocking.main([str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_blocking_refuses_a_two_tone_run_shorter_than_its_windows(tmp_path):
+    blocking_folder(tmp_path)
+    path = tmp_path / "tran_two.raw"
+    _, vectors = raw.read(path)
+    write_raw(path, "Transient Analysis (linearized)", {name: values[:45001] for name, values in vectors.items()})
+    with pytest.raises(tones.ToneError, match="outside the record"):
+        blocking.figures(tmp_path)
+
+
+@pytest.mark.parametrize("residue", [(0.0101, 0.005), (0.005, 0.0101), (0.0101j, 0.0)],
+                         ids=["lower", "upper", "quadrature"])
+def test_blocking_withholds_ier_of_an_unsettled_two_tone_run(tmp_path, residue):
+    blocking_folder(tmp_path, two_residue=residue)
+    values = blocking.figures(tmp_path)
+    assert values["settle_two_error"] == pytest.approx(0.0101, rel=1e-6)
+    assert values["settle_two_pct"] == pytest.approx(1.01, rel=1e-6)
+    assert not {"ier_db", "ier_outer_db", "ier_error_db"} & set(values)
+    assert values["inr_db"] == pytest.approx(40, abs=1e-6)
+    assert values["im3_comp_db"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("residue", [(0.0099, 0.005), (0.005, 0.0099)], ids=["lower", "upper"])
+def test_blocking_gives_ier_of_a_two_tone_run_just_settled(tmp_path, residue):
+    blocking_folder(tmp_path, two_residue=residue)
+    values = blocking.figures(tmp_path)
+    assert "settle_two_error" not in values
+    assert values["settle_two_pct"] == pytest.approx(0.99, rel=1e-6)
+    assert "ier_db" in values
+
+
+@pytest.mark.parametrize("flat_db", [(-0.501, 0.2), (0.2, 0.501), (0.3, -0.501)], ids=["lower", "upper", "falling"])
+def test_blocking_withholds_ier_when_the_interstage_is_not_flat(tmp_path, flat_db):
+    blocking_folder(tmp_path, flat_db=flat_db)
+    values = blocking.figures(tmp_path)
+    assert values["ier_flat_error"] == pytest.approx(0.501, abs=1e-9)
+    assert values["ier_flat_db"] == pytest.approx(0.501, abs=1e-9)
+    assert not {"ier_db", "ier_outer_db", "ier_error_db"} & set(values)
+    assert values["inr_db"] == pytest.approx(40, abs=1e-6)
+
+
+@pytest.mark.parametrize("flat_db", [(-0.499, 0.2), (0.2, 0.499), (-0.3, -0.499)], ids=["lower", "upper", "falling"])
+def test_blocking_gives_ier_when_the_interstage_is_just_flat(tmp_path, flat_db):
+    blocking_folder(tmp_path, flat_db=flat_db)
+    values = blocking.figures(tmp_path)
+    assert "ier_flat_error" not in values
+    assert values["ier_flat_db"] == pytest.approx(0.499, abs=1e-9)
+    assert "ier_db" in values
+
+
+@pytest.mark.parametrize("drive", [(1.0101, 1.0, 0.0), (1.0, 0.9899, 0.0), (1.0, 1.0, 0.0101), (0.0, 0.0, math.sqrt(2))],
+                         ids=["lower_high", "upper_low", "single_tone_left", "single_tone_only"])
+def test_blocking_refuses_a_two_tone_run_with_another_drive(tmp_path, capsys, drive):
+    level = TX_V / math.sqrt(2)
+    blocking_folder(tmp_path, two_drive=tuple(level * share for share in drive))
+    with pytest.raises(blocking.BenchError, match="the drive holds"):
+        blocking.figures(tmp_path)
+    assert blocking.main([str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_blocking_takes_a_two_tone_drive_within_one_percent(tmp_path):
+    level = TX_V / math.sqrt(2)
+    blocking_folder(tmp_path, two_drive=(1.0099 * level, 0.9901 * level, 0.0099 * level))
+    assert "ier_db" in blocking.figures(tmp_path)
 
 
 def test_blocking_noiseless_lower_pair_adds_nothing(tmp_path):
@@ -544,7 +704,7 @@ def test_blocking_main_prints_every_figure(tmp_path, capsys):
     assert blocking.main([str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     printed = dict(line.split(" = ") for line in lines)
-    assert len(printed) == len(lines) == 21
+    assert len(printed) == len(lines) == 25
     assert float(printed["inr_db"]) == pytest.approx(40, abs=1e-4)
 
 

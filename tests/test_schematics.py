@@ -63,13 +63,13 @@ def test_squarer_devices_agree_across_schematics_and_bench_replica():
         assert total(found) == expected
 
 
-def test_squarer_replica_is_one_eighth_of_a_device():
+def test_squarer_replica_is_one_quarter_of_a_device():
     bias = devices(subcircuits(CTG)["ctg_bias"])
     model, width, length, fingers = bias["XMRS"]
     device = total(units(subcircuits(CTG)["ctg_squarer"], "XMA"))
     assert (model, length) == (device[0], device[2])
-    assert microns(width) * 8 == pytest.approx(device[1])
-    assert fingers * 8 == device[3]
+    assert microns(width) * 4 == pytest.approx(device[1])
+    assert fingers * 4 == device[3]
 
 
 def test_named_nets_stay_in_the_top_cell():
@@ -94,7 +94,7 @@ def test_noise_shares_name_instances_of_the_generator():
     paths = []
     for instance, cell in re.findall(r"(?im)^(x\w+)\s.*\s(ctg_\w+)\s*$", generator["ctg"]):
         paths += [f"n.xdut.{instance.lower()}.{device.lower()}.n" for device in re.findall(r"(?im)^(x\w+)\s", generator[cell.lower()])]
-    for pattern in (*blocking.SQUARER_DEVICES, *blocking.LOWER_PAIR):
+    for pattern in (*blocking.SQUARER_DEVICES, *blocking.GATE_LINES, *blocking.LOWER_PAIR):
         assert any(re.search(pattern, path) for path in paths), pattern
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Compression term of the ier row, measured with a two-tone TX leakage, against the bench's formula.
+"""Compression error of the ier row from a two-tone TX leakage 2 MHz apart, against the blocking bench.
 
 usage: studies/ier_two_tone/run.py [--corner tt] [--folder build/ier_two_tone]
 """
@@ -18,9 +18,14 @@ import post  # noqa: E402
 import raw  # noqa: E402
 import tones  # noqa: E402
 
+# a 1 us window is one period of the envelope of two tones 2 MHz apart
+DELTA_HZ = 2e6
 WINDOW = (0.2e-6, 1.2e-6)
-DRIVEN = (1979e6, 1981e6, 2060e6)
+DRIVEN = (blocking.TX_HZ - DELTA_HZ / 2, blocking.TX_HZ + DELTA_HZ / 2, blocking.CW_HZ)
+INNER_HZ = (blocking.IM3_HZ - DELTA_HZ / 2, blocking.IM3_HZ + DELTA_HZ / 2)
+OUTER_HZ = (blocking.IM3_HZ - 3 * DELTA_HZ / 2, blocking.IM3_HZ + 3 * DELTA_HZ / 2)
 LOW_POWER = 10 ** (-blocking.LOW_DB / 10)
+AGREEMENT_DB = 0.5
 
 
 def main():
@@ -30,40 +35,55 @@ def main():
     args = parser.parse_args()
     folder = args.folder / args.corner
 
-    # signed deviation of the bench's peak IM3 from the cubic extrapolation of its low run
+    # the bench's own figures, and the signed deviation of its peak IM3 from the cubic extrapolation of its low run
     bench = folder / "bench"
     kit.run(HERE.parents[1] / "benches" / "blocking.sp", bench, args.corner)
+    figures = blocking.figures(bench)
+    if "inr_db" not in figures:
+        raise kit.StudyError(f"the blocking bench did not settle: {figures}")
     tone = blocking.conversion(bench)
     deviation = abs(tone["im3"]) / (abs(tone["im3_low"]) * 10 ** (3 * blocking.LOW_DB / 20))
 
-    # the IM3 gain taken as 1 - b P in the TX power, so the low run carries a tenth of the loss
+    # the earlier formula took the IM3 gain as 1 - b P in the TX power, so the low run carries a tenth of the loss
     loss = (1 - deviation) / (1 - LOW_POWER * deviation)
     predicted = (loss / 2) / (1 - 1.5 * loss)
+    formula = 0.5 * (1 - 10 ** (-abs(20 * math.log10(deviation)) / 20)) ** 2
 
     kit.run(HERE / "two_tone.sp", folder / "two_tone", args.corner)
-    plot, vectors = raw.read(folder / "two_tone" / "two_tone.raw")
-    time = vectors["time"]
-    output = vectors["i(vop)"] - vectors["i(von)"]
+    path = folder / "two_tone" / "two_tone.raw"
+    _, vectors = raw.read(path)
+    time = raw.vector(vectors, "time", path)
+    output = raw.vector(vectors, "i(vop)", path) - raw.vector(vectors, "i(von)", path)
 
-    def amplitude(hertz):
-        return abs(tones.phasor(time, output, hertz, *WINDOW, driven=DRIVEN))
+    def power(frequencies):
+        return sum(abs(tones.phasor(time, output, hertz, *WINDOW, driven=DRIVEN)) ** 2 for hertz in frequencies)
 
-    main_pair = math.hypot(amplitude(2139e6), amplitude(2141e6))
-    side_pair = math.hypot(amplitude(2137e6), amplitude(2143e6))
-    far_pair = math.hypot(amplitude(2135e6), amplitude(2145e6))
-    measured = side_pair / main_pair
+    outer = power(OUTER_HZ) / power(INNER_HZ)
+    error = outer * blocking.ENVELOPE_VARIANCE / blocking.TWO_TONE_VARIANCE * blocking.IN_CHANNEL
+    inr = 10 ** (figures["inr_db"] / 10)
+    ier_db = -10 * math.log10(1 / inr + error)
 
-    # the formula's error power for this envelope (variance 0.5), all of the regrowth counted
-    formula = 0.5 * (1 - 10 ** (-abs(20 * math.log10(deviation)) / 20)) ** 2
     print(f"corner = {args.corner}")
+    print(f"ier_outer_db = {10 * math.log10(outer):.2f}")
+    print(f"ier_error_db = {10 * math.log10(error):.2f}")
+    print(f"inr_db = {figures['inr_db']:.2f}")
+    print(f"ier_db = {ier_db:.2f}")
+
+    # the earlier finding: the formula's error against twice the outer pair's power, both for this envelope
     print(f"bench_deviation_db = {20 * math.log10(deviation):.4f}")
-    print(f"gain_loss_at_peak = {loss:.5f}")
     print(f"predicted_sideband_db = {20 * math.log10(abs(predicted)):.2f}")
-    print(f"measured_sideband_db = {20 * math.log10(measured):.2f}")
-    print(f"fifth_sideband_db = {20 * math.log10(far_pair / main_pair):.2f}")
-    print(f"im3_two_tone_ua = {main_pair * 1e6:.4f}")
     print(f"formula_error_db = {10 * math.log10(formula):.2f}")
-    print(f"sideband_error_db = {10 * math.log10(2 * measured**2):.2f}")
+    print(f"sideband_error_db = {10 * math.log10(2 * outer):.2f}")
+
+    if "ier_db" not in figures:
+        withheld = ", ".join(name for name in figures if name.endswith("_error"))
+        raise kit.StudyError(f"the bench printed no ier_db ({withheld}), so there is nothing to compare")
+    difference = figures["ier_db"] - ier_db
+    print(f"bench_ier_db = {figures['ier_db']:.2f}")
+    print(f"ier_difference_db = {difference:.2f}")
+    if abs(difference) > AGREEMENT_DB:
+        raise kit.StudyError(f"the bench's ier_db and this study's differ by {difference:.2f} dB, "
+                             f"more than {AGREEMENT_DB} dB")
 
 
 if __name__ == "__main__":
