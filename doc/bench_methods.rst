@@ -65,14 +65,20 @@ The deck runs, in one ngspice process at one corner:
    4120 MHz);
 3. an AC analysis with a test current into ``if_p``, ``if_n``, which gives
    the lower pair transfer from ``if_p``, ``if_n`` to its drains;
-4. a 200 ns transient at peak blocking and one with both tones 10 dB lower.
+4. an AC analysis with a test current between ``sq_main`` and
+   ``sq_dummy``, as in ``ifresp``, at 77, 80 and 83 MHz;
+5. a 200 ns transient at peak blocking and one with both tones 10 dB lower;
+6. a 2.1 us transient at peak blocking with the TX leakage as two tones.
+
+The two AC analyses drive one test current each, and the other is switched
+off.
 
 The 2140 MHz phasors of the windows 100 to 150 ns and 150 to 200 ns must
 differ by less than 1% of the later one. Otherwise the script prints
 ``settle_error`` and no other figure, so every blocking row fails. The same
 rule holds in ``feedthrough``. When only the run 10 dB lower has not
 settled, the script prints ``settle_low_error`` in place of
-``im3_comp_db`` and ``ier_db``, and the other figures stand.
+``im3_comp_db``, and the other figures stand.
 
 The CW conversion is the 2140 MHz output over the 80 MHz beat at ``if_p``,
 ``if_n``, and the TX conversion is the 1900 MHz output over the same beat,
@@ -86,8 +92,15 @@ of three terms:
 * the output current density at 2140 MHz.
 
 The squarer devices' share of the ``if_p``, ``if_n`` density is scaled by
-the ratio of the mean to the rest transconductance of a replica device. Two
-replicas of one squarer device, on nodes of their own, have their gates
+the ratio of the mean to the rest transconductance of a replica device,
+because their channel noise power follows their transconductance. The
+noise of the main squarer's gate bias lines (``xsq.xrp1`` to ``xrp4`` and
+``xsq.xrn1`` to ``xrn4``) reaches the interstage through the same mean
+transconductance, so its share is scaled by the square of the ratio. The
+dummy squarer keeps its rest transconductance, and none of its noise is
+scaled.
+
+Two replicas of one squarer device, on nodes of their own, have their gates
 driven by controlled sources with the waveform of ``g_p`` offset by 1 mV
 either way and their drains held at the voltage of the squarer drain node
 ``sd``, so they draw nothing from the circuit. Their current difference
@@ -115,7 +128,15 @@ lower pair is not counted twice.
    * - ``iout_dc_ma``
      - mean current entering ``im3_p`` and ``im3_n`` together
    * - ``ier_db``
-     - IM3 power over the noise and the compression error
+     - IM3 power over the noise and the compression error,
+       ``-10 log10(1/inr + error)``
+   * - ``ier_outer_db``
+     - power of the outer pair over the inner pair, two-tone run
+   * - ``ier_error_db``
+     - compression error of a WCDMA TX leakage
+   * - ``ier_flat_db``
+     - larger deviation of the interstage gain at 77 and 83 MHz from its
+       gain at 80 MHz
    * - ``cw_conv_ms``, ``tx_conv_ms``
      - measured conversions
    * - ``tx_conv_scaled_ms``
@@ -126,22 +147,54 @@ lower pair is not counted twice.
      - tones at ``g_p`` and their share of the single-ended pin level
    * - ``balun_gate_dc_mv``
      - DC difference between the balun gate nets, with blockers less without
-   * - ``settle_pct``
-     - difference of the two windows' IM3 phasors
+   * - ``settle_pct``, ``settle_two_pct``
+     - difference of the two windows' IM3 phasors, and the larger one of
+       the inner pair in the two-tone run
    * - ``noise_share_*_pct``
      - shares of the TX-carried interstage noise, the lower pair noise and
        the output noise in the channel
 
 The compression deviation d equals the fall of the IM3 magnitude for a pure
 compression and grows with any rotation of the phasor, so ``im3_comp_db``
-reads a pure compression of x dB as x dB. The compression error of the
-``ier`` row takes the IM3 gain as falling in proportion to the
-instantaneous TX power, with the fall at peak given by d. For a
-WCDMA-modulated TX leakage with a normalised envelope power variance of 0.1
-and 60% of the regrowth in the channel (finding R6 of the plan's review),
-the error power is 0.06 d2 relative to the IM3 power. A two-tone run of the
-SG13G2 design report shows that this formula reads the error 4 to 9 dB
-low.
+reads a pure compression of x dB as x dB.
+
+The compression error of the ``ier`` row is measured in the two-tone run.
+The TX leakage is driven as two equal tones at 1979 and 1981 MHz (Δ of
+2 MHz), each at the single tone's level divided by the square root of 2,
+so the mean power is that of the single tone, and the CW blocker is
+unchanged. The IM3 then lies at 2139 and 2141 MHz (the inner pair) and the
+compression products of the envelope at 2137 and 2143 MHz (the outer
+pair). Every tone and product lies on a 1 MHz grid, so a window of 1 us,
+one period of the envelope, holds whole periods of all of them. The
+products next to 2140 MHz lie at odd multiples of Δ/2 from it, so the bins
+between the four read frequencies hold only products of an order near 80.
+The windows are 100 ns to 1.1 us and 1.1 to 2.1 us, and the phasors of
+both inner tones must differ between them by less than 1% of the later
+one. Otherwise the script prints ``settle_two_error`` and no ``ier``
+figure. The script also reads the differential drive of the run with a
+plain window and refuses the run unless each tone of the pair lies within
+1% of its level and 1980 MHz holds less than 1% of it.
+
+The outer pair's power over the inner pair's, from the later window, is the
+error for the normalised envelope power variance of the two tones, 0.5. It
+is scaled by 0.1 / 0.5 to the envelope of a WCDMA-modulated TX leakage and
+by 0.6, the share of its regrowth that falls in the 3.84 MHz channel
+(finding R6 of the plan's review).
+
+Δ must keep the interstage gain at 80 MHz ± 3Δ/2 within 0.5 dB of its gain
+at 80 MHz, and its half must divide 20 MHz. The squarer also squares the
+two TX tones into a beat at Δ, which reaches ``if_p``, ``if_n`` through the
+interstage's rejection of low frequencies and which the lower pair mixes
+with the IM3 into the outer pair. A WCDMA envelope holds no power above
+3.84 MHz, so Δ is kept inside that band, where the interstage rejects the
+envelope as it rejects the real one: 2 MHz, the spacing of the one-off
+study of the design report. A 10 MHz spacing, the largest that the
+flatness allows, put the TX beat at ``if_p``, ``if_n`` at the level of the
+80 MHz beat and read the outer pair 17 to 25 dB higher (one-off runs on
+the schematic before its repairs). The bench checks the flatness at every
+run with its AC analysis at 77, 80 and 83 MHz and prints the larger
+deviation as ``ier_flat_db``. Above 0.5 dB it prints ``ier_flat_error``
+and no ``ier`` figure, so the row fails.
 
 cmrr
 ----

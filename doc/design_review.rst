@@ -327,13 +327,14 @@ then reviewed with the other changes below.
      - Covered by
    * - G1
      - With the TX leakage as two tones 2 MHz apart the IM3 sidebands stand
-       4 to 9 dB above what the `ier` formula predicts from
-       ``im3_comp_db``, so ``ier_db`` reads high: about 33.3 dB at ss_hot
-       against 36.1 dB printed.
+       above what the `ier` formula predicts from ``im3_comp_db``, so
+       ``ier_db`` read high: 34.6 dB measured at ss_hot against 36.1 dB
+       printed.
      - minor (stretch row)
-     - None yet. The formula is the plan's. A measurement of the error
-       with a modulated TX leakage in the blocking bench is open.
-     - ``studies/ier_two_tone/run.py``.
+     - The blocking bench measures the error with a two-tone TX (finding
+       P2 below).
+     - ``studies/ier_two_tone/run.py`` at ss_hot, which agrees with the
+       bench within 0.005 dB (SG13G2 design report).
    * - G2
      - The plan's 80 ns `cmrr` runs read the beat while the squarer's gate
        bias is still settling (a 3 mV step relaxing in about 100 ns), so
@@ -355,9 +356,9 @@ then reviewed with the other changes below.
        a 0.13 um device, so with each squarer device as one instance at
        about 0.35 mA, 5 of 16 mismatch samples read under 20 dB of CMRR.
      - serious
-     - The squarer current lowered to about 0.26 mA, each device kept as
-       one instance.
-     - ``cmrr_mismatch`` in ``signoff run``: 24.1 dB, worst of 20 samples.
+     - The squarer current set to 0.2 mA a device by ratio (finding D1),
+       each device kept as one instance.
+     - ``cmrr_mismatch`` in ``signoff run``: 25.7 dB, worst of 20 samples.
    * - G5
      - The IM3 current is about 1% of each output's DC current, and with
        ngspice's default reltol of 1e-3 an unrelated change to the deck
@@ -369,6 +370,131 @@ then reviewed with the other changes below.
        0.19%.
      - ``studies/bench_checks/run.py`` (IM3 with and without the
        replicas).
+
+Designer's check of the schematic and review of the bias change
+----------------------------------------------------------------
+
+A check of the schematic of c19cd06 at its three corners (findings D1 to
+D5) and the review of the plan's change that added its Bias and headroom
+section and the measured `ier` (findings P2 and P4) gave these cases. The
+headroom study, ``studies/headroom/run.py``, prints every margin and ratio
+that they name; its run of 2026-12-20 at 3fe49f5 finds no miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The squarer carried 235 to 290 uA a device for the 200 uA of its
+       width ratios, and 244 to 276 uA over 1.08 to 1.32 V at tt, because
+       the reference mirror's output sat 0.3 to 0.5 V above its diode.
+     - serious
+     - Mirror units of 64 um / 0.5 um whose diode sits at the tails' drain
+       voltage, cascoded feeds of the p-channel mirrors, cascoded
+       p-channel outputs and a mirror of 2 um units for the quad replica.
+     - Headroom study, ratio column: every mirrored current within 3.7% of
+       its ratio (squarer 1.5 to 3.2% over).
+   * - D2
+     - The replica cascode ``XMKS`` had 0 to 15 mV of margin, and the
+       replica's drain sat 20 to 29 mV under the squarer's.
+     - serious
+     - ``XMKS`` removed. The squarer replica's drain is set by a resistor
+       from its gate, and the squarer's cascode replica sits on it, so the
+       squarer's drain follows it within 4 to 11 mV.
+     - Headroom study: the replica ``XMRS`` 134 to 162 mV, the cascode
+       replica ``XMRC`` over 200 mV, the squarer within 3.2% of its
+       ratio.
+   * - D3
+     - ``XMPQ`` was 11 mV into triode at ss_hot and ``XMPC`` had 34 mV.
+     - serious
+     - The quad widened to 56 um, which lowers ``vq`` to 0.88 V at ss_hot,
+       and ``XMPC`` cascoded at the p-channel diode's drain voltage.
+     - Headroom study: ``XMPQ`` 60.4 mV at ss_hot, ``XMPC`` 70.1 mV or
+       more.
+   * - D4
+     - Under peak blocking at ss_hot the lower pair reached -21 mV, the quad
+       -6 mV and the interstage pair -7 mV.
+     - serious
+     - Stacks resized against the plan's budget (Bias and headroom): tail
+       Vdsat 0.14 V, lower pair and quad doubled, lighter degeneration,
+       lower loads with wider pairs.
+     - Headroom study, window column: the lower pair 10.2 mV at ff_cold,
+       the interstage pair 23.8 mV and the quad 34.2 mV at ss_hot.
+   * - D5
+     - The noise of the squarer's gate bias lines passes through the same
+       mean transconductance as the channel noise, so its power scales by
+       the square of the ratio. The bench did not scale it at all.
+     - minor
+     - Lines scaled by the square of ``gm_ratio``, the dummy's noise left
+       at rest.
+     - ``test_blocking_gate_lines_scale_by_the_square_of_the_ratio`` and
+       the case that refuses a single scaling.
+   * - P2
+     - With TX tones 2 MHz apart the in-channel sideband power of the
+       two-tone run was not defined.
+     - serious
+     - The outer pair over the inner pair, scaled by 0.1 / 0.5 and 0.6,
+       from windows one envelope period long, settled on two such windows.
+       Δ of 2 MHz (case H1 below).
+     - The blocking bench's cases: a window without whole periods refused,
+       a synthetic record read within 0.1 dB, the settling and flatness
+       refusals. ``ier`` printed at every corner (35.30 to 36.29 dB).
+   * - P4
+     - Both n-channel tails ran 5.4 to 8.7% under their ratio, and at ratio
+       currents the balun, interstage and Gilbert stacks were 12 to 43 mV
+       short of the margins at ss_hot.
+     - serious
+     - As D1 and D4.
+     - Headroom study: the tails within -3.7% at ff_cold, every margin at
+       rest 57 mV or more.
+
+Cases found while repairing the bias
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The largest Δ that keeps the interstage flat, 10 MHz, puts the
+       squarer's beat of the two TX tones at ``if_p``, ``if_n`` at the
+       level of the 80 MHz beat. The lower pair mixes it into the outer
+       pair, which then read 17 to 25 dB higher than at 2 MHz.
+     - serious (stretch row)
+     - Δ of 2 MHz, inside the 3.84 MHz band of a WCDMA envelope.
+     - ``ier_flat_db`` printed by the bench (0.03 dB or less) and the
+       study's agreement at ss_hot.
+   * - H2
+     - A low-voltage cascode on the reference cannot be saturated with
+       mirror units wide enough for a 0.14 V tail Vdsat: its cascode has
+       about 0.1 V across it against 0.14 V of Vdsat.
+     - serious
+     - The diode's own gate voltage (0.253 to 0.257 V) is the tails' drain
+       voltage, and a stacked diode biases the cascoded feeds.
+     - Headroom study: ``XM0`` and ``XMC0`` 111 mV or more at rest.
+   * - H3
+     - Under the common-mode drive of ``cmrr`` the balun gates step about
+       0.2 V down, and at 25 uA the balun replica took over 300 ns to
+       restore ``vbb``, so 6 of 16 mismatch samples printed no figure.
+     - serious
+     - Balun replica at 100 uA.
+     - ``cmrr_mismatch`` in ``signoff run``: all 20 samples settled.
+   * - H4
+     - The 2 um square MIM capacitors from the quad gates to ground lay
+       outside the kit model's range of 7 to 75 um.
+     - minor
+     - Removed; the quad's gate capacitance closes the divider.
+     - ``test_mim_capacitors_lie_in_the_model_range``.
 
 Review of the generator benches
 -------------------------------

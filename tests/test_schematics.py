@@ -72,6 +72,14 @@ def test_squarer_replica_is_one_quarter_of_a_device():
     assert fingers * 4 == device[3]
 
 
+def test_mim_capacitors_lie_in_the_model_range():
+    # the kit's cap_cmim model is valid from 7 um to 75 um in width and length
+    found = re.findall(r"(?im)^x\w+\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)\s*$", CTG.read_text())
+    assert len(found) > 20
+    for width, length in found:
+        assert 7 <= microns(width) <= 75 and 7 <= microns(length) <= 75, (width, length)
+
+
 def test_named_nets_stay_in_the_top_cell():
     top = subcircuits(CTG)["ctg"]
     for net in ("sq_main", "sq_dummy", "bal_p", "bal_n", "if_p", "if_n"):
