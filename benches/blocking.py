@@ -32,14 +32,15 @@ SETTLE_LIMIT = 0.01
 SQUARER_DEVICES = (r"\.xsq\.xma\d*\.", r"\.xsq\.xmb\d*\.")
 GATE_LINES = (r"\.xsq\.xrp\d+\.", r"\.xsq\.xrn\d+\.")
 
-# two-tone TX run, read over windows of one envelope period
+# two-tone TX run at 1980 MHz and delta above it, so that every tone and product lies on a grid of delta and a
+# window of one envelope period holds whole periods of all of them
 DELTA_HZ = 2e6
-PAIR_HZ = (TX_HZ - DELTA_HZ / 2, TX_HZ + DELTA_HZ / 2)
-INNER_HZ = (IM3_HZ - DELTA_HZ / 2, IM3_HZ + DELTA_HZ / 2)
-OUTER_HZ = (IM3_HZ - 3 * DELTA_HZ / 2, IM3_HZ + 3 * DELTA_HZ / 2)
-ENVELOPE_PERIOD = 2 / DELTA_HZ
-TWO_EARLY = (100e-9, 100e-9 + ENVELOPE_PERIOD)
-TWO_LATE = (100e-9 + ENVELOPE_PERIOD, 100e-9 + 2 * ENVELOPE_PERIOD)
+PAIR_HZ = (TX_HZ, TX_HZ + DELTA_HZ)
+INNER_HZ = (IM3_HZ - DELTA_HZ, IM3_HZ)
+OUTER_HZ = (IM3_HZ - 2 * DELTA_HZ, IM3_HZ + DELTA_HZ)
+ENVELOPE_PERIOD = 1 / DELTA_HZ
+TWO_EARLY = (200e-9, 200e-9 + ENVELOPE_PERIOD)
+TWO_LATE = (200e-9 + ENVELOPE_PERIOD, 200e-9 + 2 * ENVELOPE_PERIOD)
 TWO_DRIVEN = (*PAIR_HZ, CW_HZ)
 DRIVE_TOLERANCE = 0.01
 FLAT_HZ = (BEAT_HZ - 3 * DELTA_HZ / 2, BEAT_HZ + 3 * DELTA_HZ / 2)
@@ -143,10 +144,11 @@ def two_tone(folder):
     path, vectors = load(folder, "tran_two.raw")
     time = raw.vector(vectors, "time", path)
 
-    # a plain window reads the drive, whose tones are exact and one bin apart
+    # the products of the run lie in neighbouring bins, so every tone is read with a plain window, which a
+    # whole number of periods makes exact
     drive = raw.vector(vectors, "v(rf_p)", path) - raw.vector(vectors, "v(rf_n)", path)
     level = TX_V / math.sqrt(2)
-    for hertz, expected in ((PAIR_HZ[0], level), (PAIR_HZ[1], level), (TX_HZ, 0.0)):
+    for hertz, expected in ((PAIR_HZ[0], level), (PAIR_HZ[1], level)):
         found = abs(tones.phasor(time, drive, hertz, *TWO_LATE, driven=TWO_DRIVEN, hann=False))
         if abs(found - expected) > DRIVE_TOLERANCE * level:
             raise BenchError(f"{path}: the drive holds {found * 1e3:.4g} mV at {hertz / 1e6:g} MHz, "
@@ -155,7 +157,7 @@ def two_tone(folder):
     output = raw.vector(vectors, "i(vop)", path) - raw.vector(vectors, "i(von)", path)
 
     def phasors(frequencies, span):
-        return [tones.phasor(time, output, hertz, *span, driven=TWO_DRIVEN) for hertz in frequencies]
+        return [tones.phasor(time, output, hertz, *span, driven=TWO_DRIVEN, hann=False) for hertz in frequencies]
 
     return {"inner_early": phasors(INNER_HZ, TWO_EARLY), "inner": phasors(INNER_HZ, TWO_LATE),
             "outer": phasors(OUTER_HZ, TWO_LATE)}

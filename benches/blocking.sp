@@ -9,16 +9,16 @@ vsup vdd 0 {vdd}
 vref ref 0 {vdd}
 iref ref ibias 50u
 
-* TX leakage as one tone or as two tones delta apart of the same mean power, and the CW blocker,
+* TX leakage as one tone, or as two tones at 1980 MHz and delta above with the same mean power, and the CW blocker,
 * half of each differential peak on each pin
 vp1 rf_p p1 dc 0 sin(0 {single*atx/2} 1980meg)
 vp2 p1 p2 dc 0 sin(0 {acw/2} 2060meg)
-vp3 p2 p3 dc 0 sin(0 {pair*atx/2/sqrt(2)} {1.98e9-delta/2})
-vp4 p3 0 dc 0 sin(0 {pair*atx/2/sqrt(2)} {1.98e9+delta/2})
+vp3 p2 p3 dc 0 sin(0 {pair*atx/2/sqrt(2)} 1980meg)
+vp4 p3 0 dc 0 sin(0 {pair*atx/2/sqrt(2)} {1.98e9+delta})
 vn1 rf_n n1 dc 0 sin(0 {-single*atx/2} 1980meg)
 vn2 n1 n2 dc 0 sin(0 {-acw/2} 2060meg)
-vn3 n2 n3 dc 0 sin(0 {-pair*atx/2/sqrt(2)} {1.98e9-delta/2})
-vn4 n3 0 dc 0 sin(0 {-pair*atx/2/sqrt(2)} {1.98e9+delta/2})
+vn3 n2 n3 dc 0 sin(0 {-pair*atx/2/sqrt(2)} 1980meg)
+vn4 n3 0 dc 0 sin(0 {-pair*atx/2/sqrt(2)} {1.98e9+delta})
 
 * outputs held at half the supply, their currents sensed for the noise analysis
 vop im3_p 0 {vdd/2}
@@ -82,12 +82,12 @@ tran 10p 200n 0 10p
 linearize i(vop) i(von) i(vsup) v(xdut.if_p) v(xdut.if_n)
 write tran_low.raw
 
-* peak blocking with the TX leakage as two tones, settled for 100 ns, then two envelope periods of 1 us
+* peak blocking with the TX leakage as two tones, settled for 200 ns, then two envelope periods of 500 ns
 alterparam scale=1
 alterparam single=0
 alterparam pair=1
 reset
-tran 10p 2100n 0 10p
+tran 10p 1200n 0 10p
 linearize i(vop) i(von) v(rf_p) v(rf_n)
 write tran_two.raw
 .endc

@@ -276,7 +276,7 @@ BLOCKING_FILES = ("op.raw", "noise_if.raw", "noise_out.raw", "noise_lower.raw", 
 PAIR_HZ = blocking.PAIR_HZ
 INNER_HZ = blocking.INNER_HZ
 OUTER_HZ = blocking.OUTER_HZ
-SEVENTH_HZ = (blocking.IM3_HZ - 5 * blocking.DELTA_HZ / 2, blocking.IM3_HZ + 5 * blocking.DELTA_HZ / 2)
+SEVENTH_HZ = (blocking.OUTER_HZ[0] - blocking.DELTA_HZ, blocking.OUTER_HZ[1] + blocking.DELTA_HZ)
 TWO_LATER_WINDOW_INDEX = round(blocking.TWO_LATE[0] / STEP)
 
 
@@ -412,7 +412,7 @@ def write_two_tone(folder, case):
 
     low, high, single = case["two_drive"]
     drive = (tone(time, low * np.exp(0.4j), PAIR_HZ[0]) + tone(time, high * np.exp(-0.4j), PAIR_HZ[1])
-             + tone(time, single, TX_HZ) + tone(time, CW_V, CW_HZ))
+             + tone(time, single * np.exp(0.4j), TX_HZ) + tone(time, CW_V, CW_HZ))
     write_raw(folder / "tran_two.raw", "Transient Analysis (linearized)", {
         "time": time, "i(von)": -0.5e-3 - output / 2, "i(vop)": -0.5e-3 + output / 2, "v(rf_n)": 0.6 - drive / 2,
         "v(rf_p)": 0.6 + drive / 2})
@@ -572,12 +572,12 @@ def test_blocking_ier_does_not_need_the_low_run(tmp_path):
     assert values["ier_db"] == pytest.approx(-10 * math.log10(1e-4 + 1.2e-4), abs=1e-6)
 
 
-@pytest.mark.parametrize("windows", [((100e-9, 250e-9), (250e-9, 400e-9)), ((100e-9, 299e-9), (299e-9, 498e-9))],
-                         ids=["150_ns", "199_ns"])
-def test_blocking_refuses_a_two_tone_window_without_whole_periods(tmp_path, capsys, monkeypatch, windows):
+@pytest.mark.parametrize("share", [0.75, 0.995], ids=["three_quarters", "just_short"])
+def test_blocking_refuses_a_two_tone_window_without_whole_periods(tmp_path, capsys, monkeypatch, share):
     blocking_folder(tmp_path)
-    monkeypatch.setattr(blocking, "TWO_EARLY", windows[0])
-    monkeypatch.setattr(blocking, "TWO_LATE", windows[1])
+    start, length = blocking.TWO_EARLY[0], share * blocking.ENVELOPE_PERIOD
+    monkeypatch.setattr(blocking, "TWO_EARLY", (start, start + length))
+    monkeypatch.setattr(blocking, "TWO_LATE", (start + length, start + 2 * length))
     with pytest.raises(tones.ToneError, match="not a whole number"):
         blocking.figures(tmp_path)
     assert blocking.main([str(tmp_path)]) != 0
@@ -588,7 +588,8 @@ def test_blocking_refuses_a_two_tone_run_shorter_than_its_windows(tmp_path):
     blocking_folder(tmp_path)
     path = tmp_path / "tran_two.raw"
     _, vectors = raw.read(path)
-    write_raw(path, "Transient Analysis (linearized)", {name: values[:45001] for name, values in vectors.items()})
+    points = round((blocking.TWO_LATE[1] - 10e-9) / STEP) + 1
+    write_raw(path, "Transient Analysis (linearized)", {name: values[:points] for name, values in vectors.items()})
     with pytest.raises(tones.ToneError, match="outside the record"):
         blocking.figures(tmp_path)
 
@@ -646,7 +647,7 @@ def test_blocking_refuses_a_two_tone_run_with_another_drive(tmp_path, capsys, dr
 
 def test_blocking_takes_a_two_tone_drive_within_one_percent(tmp_path):
     level = TX_V / math.sqrt(2)
-    blocking_folder(tmp_path, two_drive=(1.0099 * level, 0.9901 * level, 0.0099 * level))
+    blocking_folder(tmp_path, two_drive=(1.0049 * level, 0.9901 * level, 0.0049 * level))
     assert "ier_db" in blocking.figures(tmp_path)
 
 

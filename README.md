@@ -13,7 +13,10 @@ an IM3-cancelling receiver, laid out on SG13G2 and SKY130. On SG13G2 the
 generator is designed at the schematic level (`schematics/sg13g2/ctg.spice`),
 and its benches meet every binding row of the specification on that schematic
 at the three corners and over the mismatch samples, apart from the three-tone
-rows, whose bench is not written. Its layout does not exist yet, so no row is
+rows, whose bench is not written. Every current of that schematic is a ratio
+of device units to the reference, and every transistor keeps the plan's
+headroom at rest and under peak blocking at the three corners
+(`studies/headroom/run.py`). Its layout does not exist yet, so no row is
 met after extraction. The squarer quad (`sqr`) and the cross-coupled quad of
 the Gilbert multiplier (`ccq`, two rows) are each drawn from one description
 (`descriptions/*.toml`) on both kits. In the library configurations
