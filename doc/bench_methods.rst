@@ -68,7 +68,7 @@ The deck runs, in one ngspice process at one corner:
 4. an AC analysis with a test current between ``sq_main`` and
    ``sq_dummy``, as in ``ifresp``, at 77, 80 and 83 MHz;
 5. a 200 ns transient at peak blocking and one with both tones 10 dB lower;
-6. a 2.1 us transient at peak blocking with the TX leakage as two tones.
+6. a 1.2 us transient at peak blocking with the TX leakage as two tones.
 
 The two AC analyses drive one test current each, and the other is switched
 off.
@@ -159,21 +159,22 @@ compression and grows with any rotation of the phasor, so ``im3_comp_db``
 reads a pure compression of x dB as x dB.
 
 The compression error of the ``ier`` row is measured in the two-tone run.
-The TX leakage is driven as two equal tones at 1979 and 1981 MHz (Δ of
+The TX leakage is driven as two equal tones at 1980 and 1982 MHz (Δ of
 2 MHz), each at the single tone's level divided by the square root of 2,
 so the mean power is that of the single tone, and the CW blocker is
-unchanged. The IM3 then lies at 2139 and 2141 MHz (the inner pair) and the
-compression products of the envelope at 2137 and 2143 MHz (the outer
-pair). Every tone and product lies on a 1 MHz grid, so a window of 1 us,
+unchanged. The IM3 then lies at 2138 and 2140 MHz (the inner pair) and the
+compression products of the envelope at 2136 and 2142 MHz (the outer
+pair). Every tone and product lies on a 2 MHz grid, so a window of 500 ns,
 one period of the envelope, holds whole periods of all of them. The
-products next to 2140 MHz lie at odd multiples of Δ/2 from it, so the bins
-between the four read frequencies hold only products of an order near 80.
-The windows are 100 ns to 1.1 us and 1.1 to 2.1 us, and the phasors of
-both inner tones must differ between them by less than 1% of the later
-one. Otherwise the script prints ``settle_two_error`` and no ``ier``
-figure. The script also reads the differential drive of the run with a
-plain window and refuses the run unless each tone of the pair lies within
-1% of its level and 1980 MHz holds less than 1% of it.
+products fill neighbouring bins, so every tone of this run is read with a
+plain window, which is exact for tones on the grid. The windows are 200 to
+700 ns and 700 ns to 1.2 us, and the phasors of both inner tones must
+differ between them by less than 1% of the later one. Otherwise the script
+prints ``settle_two_error`` and no ``ier`` figure. Windows from 100 ns read
+1.1% apart at ss_hot (a one-off run of 2026-12-20), so the run settles for
+200 ns first. The script also reads the differential drive of the run and
+refuses the run unless each tone of the pair lies within 1% of its level,
+which a single tone left on at 1980 MHz would break.
 
 The outer pair's power over the inner pair's, from the later window, is the
 error for the normalised envelope power variance of the two tones, 0.5. It
@@ -182,19 +183,22 @@ by 0.6, the share of its regrowth that falls in the 3.84 MHz channel
 (finding R6 of the plan's review).
 
 Δ must keep the interstage gain at 80 MHz ± 3Δ/2 within 0.5 dB of its gain
-at 80 MHz, and its half must divide 20 MHz. The squarer also squares the
-two TX tones into a beat at Δ, which reaches ``if_p``, ``if_n`` through the
-interstage's rejection of low frequencies and which the lower pair mixes
-with the IM3 into the outer pair. A WCDMA envelope holds no power above
-3.84 MHz, so Δ is kept inside that band, where the interstage rejects the
-envelope as it rejects the real one: 2 MHz, the spacing of the one-off
-study of the design report. A 10 MHz spacing, the largest that the
-flatness allows, put the TX beat at ``if_p``, ``if_n`` at the level of the
-80 MHz beat and read the outer pair 17 to 25 dB higher (one-off runs on
-the schematic before its repairs). The bench checks the flatness at every
-run with its AC analysis at 77, 80 and 83 MHz and prints the larger
-deviation as ``ier_flat_db``. Above 0.5 dB it prints ``ier_flat_error``
-and no ``ier`` figure, so the row fails.
+at 80 MHz, and the tones must share a grid whose period fits the window.
+The squarer also squares the two TX tones into a beat at Δ, which reaches
+``if_p``, ``if_n`` through the interstage's rejection of low frequencies
+and which the lower pair mixes with the IM3 into the outer pair. A WCDMA
+envelope holds no power above 3.84 MHz, so Δ is kept inside that band,
+where the interstage rejects the envelope as it rejects the real one:
+2 MHz, the spacing of the one-off study of the design report. A 10 MHz
+spacing, the largest that the flatness allows, put the TX beat at
+``if_p``, ``if_n`` at the level of the 80 MHz beat and read the outer pair
+17 to 25 dB higher (one-off runs on the schematic before its repairs).
+Placing the pair at 1980 MHz and Δ above, rather than about 1980 MHz, puts
+everything on a grid of Δ and halves the window, and with it the cost of
+the run. The bench checks the flatness at every run with its AC analysis
+at 77, 80 and 83 MHz and prints the larger deviation as ``ier_flat_db``.
+Above 0.5 dB it prints ``ier_flat_error`` and no ``ier`` figure, so the row
+fails.
 
 cmrr
 ----

@@ -358,7 +358,7 @@ then reviewed with the other changes below.
      - serious
      - The squarer current set to 0.2 mA a device by ratio (finding D1),
        each device kept as one instance.
-     - ``cmrr_mismatch`` in ``signoff run``: 25.7 dB, worst of 20 samples.
+     - ``cmrr_mismatch`` in ``signoff run``: 24.3 dB, worst of 20 samples.
    * - G5
      - The IM3 current is about 1% of each output's DC current, and with
        ngspice's default reltol of 1e-3 an unrelated change to the deck
@@ -378,7 +378,7 @@ A check of the schematic of c19cd06 at its three corners (findings D1 to
 D5) and the review of the plan's change that added its Bias and headroom
 section and the measured `ier` (findings P2 and P4) gave these cases. The
 headroom study, ``studies/headroom/run.py``, prints every margin and ratio
-that they name; its run of 2026-12-20 at 3fe49f5 finds no miss.
+that they name; its run of 2026-12-20 at 858fc72 finds no miss.
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +414,7 @@ that they name; its run of 2026-12-20 at 3fe49f5 finds no miss.
      - serious
      - The quad widened to 56 um, which lowers ``vq`` to 0.88 V at ss_hot,
        and ``XMPC`` cascoded at the p-channel diode's drain voltage.
-     - Headroom study: ``XMPQ`` 60.4 mV at ss_hot, ``XMPC`` 70.1 mV or
+     - Headroom study: ``XMPQ`` 57.6 mV at ss_hot, ``XMPC`` 62.0 mV or
        more.
    * - D4
      - Under peak blocking at ss_hot the lower pair reached -21 mV, the quad
@@ -423,8 +423,8 @@ that they name; its run of 2026-12-20 at 3fe49f5 finds no miss.
      - Stacks resized against the plan's budget (Bias and headroom): tail
        Vdsat 0.14 V, lower pair and quad doubled, lighter degeneration,
        lower loads with wider pairs.
-     - Headroom study, window column: the lower pair 10.2 mV at ff_cold,
-       the interstage pair 23.8 mV and the quad 34.2 mV at ss_hot.
+     - Headroom study, window column: the lower pair 8.8 mV at ff_cold,
+       the interstage pair 23.8 mV and the quad 31.9 mV at ss_hot.
    * - D5
      - The noise of the squarer's gate bias lines passes through the same
        mean transconductance as the channel noise, so its power scales by
@@ -443,7 +443,7 @@ that they name; its run of 2026-12-20 at 3fe49f5 finds no miss.
        Δ of 2 MHz (case H1 below).
      - The blocking bench's cases: a window without whole periods refused,
        a synthetic record read within 0.1 dB, the settling and flatness
-       refusals. ``ier`` printed at every corner (35.30 to 36.29 dB).
+       refusals. ``ier`` printed at every corner (35.30 to 36.28 dB).
    * - P4
      - Both n-channel tails ran 5.4 to 8.7% under their ratio, and at ratio
        currents the balun, interstage and Gilbert stacks were 12 to 43 mV
@@ -451,7 +451,7 @@ that they name; its run of 2026-12-20 at 3fe49f5 finds no miss.
      - serious
      - As D1 and D4.
      - Headroom study: the tails within -3.7% at ff_cold, every margin at
-       rest 57 mV or more.
+       rest 57.6 mV or more.
 
 Cases found while repairing the bias
 ------------------------------------
@@ -472,7 +472,7 @@ Cases found while repairing the bias
        pair, which then read 17 to 25 dB higher than at 2 MHz.
      - serious (stretch row)
      - Δ of 2 MHz, inside the 3.84 MHz band of a WCDMA envelope.
-     - ``ier_flat_db`` printed by the bench (0.03 dB or less) and the
+     - ``ier_flat_db`` printed by the bench (0.04 dB or less) and the
        study's agreement at ss_hot.
    * - H2
      - A low-voltage cascode on the reference cannot be saturated with
@@ -495,6 +495,78 @@ Cases found while repairing the bias
      - minor
      - Removed; the quad's gate capacitance closes the divider.
      - ``test_mim_capacitors_lie_in_the_model_range``.
+
+Review of the bias repair
+-------------------------
+
+One reviewer who had no part in the repair read the requirements, the plan
+and a summary of the change with the bias netlist, and ran ngspice on the
+bias netlist alone, including the corners with the resistor corner apart
+from the device corner. Its five findings were checked with the operating
+point and the headroom study; the fixes are in the schematic at 858fc72.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The tails' drain voltage is a resistor drop while the diode's is a
+       gate voltage, so with ss devices and bcs resistors the balun tail
+       read -4.9 to -5.3% of its ratio in the reviewer's bias-only model.
+     - medium
+     - Tried: the pair replicas over mirror units instead of resistors,
+       which held the tails within 2.3% at every pairing, but left ``vbb``
+       and ``vib`` over a current source and 3 of 20 mismatch samples of
+       ``cmrr`` unsettled, so it was not kept. Open.
+     - Operating point at the four cross pairings (design report,
+       Headroom): the balun tail at -4.8% with ss devices and bcs
+       resistors, inside the 5% that the plan sets at its three corners.
+   * - Q2
+     - The balun, interstage and quad replicas are diode connected, so
+       they do not sit under their devices' drain voltage; the quad's
+       source sat 7 to 27 mV below ``xq``.
+     - medium
+     - The quad replica has a drain resistor that puts it at the outputs'
+       level at ss_hot. The pair replicas stay diode connected, because the
+       pairs' drains follow the supply and no fixed drop matches them;
+       their error is in the tails' ratios.
+     - Operating point: the quad replica's drain at 0.50 to 0.54 V, the
+       lower pair's drain within 11 mV of ``xq``. Headroom study ratio
+       column.
+   * - Q3
+     - The p-channel diode's source-drain voltage was a 3.9 kohm drop, and
+       its spread over the resistor corners (38 mV) exceeded the
+       low-voltage cascode's window (31 mV at ss_hot): 32 mV of margin
+       with ss devices and bcs resistors.
+     - medium
+     - The cascode gate from a narrow diode (11.5 um / 0.5 um) whose gate
+       voltage exceeds the cascodes' by the diode's source-drain voltage,
+       with no resistor.
+     - Headroom study: ``XMP0`` 59.9 to 66.2 mV, ``XMPK0`` 64.7 mV or
+       more. Operating point at the cross pairings: every p-channel mirror
+       device above 50 mV but the cascode replica's source cascode
+       ``XMPKC`` (39 mV, ss devices with bcs resistors).
+   * - Q4
+     - The two-tone run at Δ of 2 MHz with 1 us windows costs about twice
+       the plan's estimate for the ier run.
+     - medium
+     - The tones at 1980 and 1982 MHz, on a 2 MHz grid, read over 500 ns
+       windows from 200 ns: a 1.2 us run in place of 2.1 us.
+     - ``studies/bench_cost/run.py`` (design report, Simulation budget).
+   * - Q5
+     - Δ of 10 MHz also meets the plan's rule for Δ and reads the outer
+       pair 17 to 25 dB higher, so the stretch row's figure rests on the
+       choice of Δ.
+     - low
+     - Δ of 2 MHz inside the WCDMA envelope band, with its reason in the
+       bench methods page. The plan's rule for Δ is the lead's to amend.
+     - The ier study at 1 us windows about 1980 MHz against the bench at
+       500 ns windows from 1980 MHz, within 0.5 dB at ss_hot.
 
 Review of the generator benches
 -------------------------------
