@@ -209,6 +209,13 @@ def carried_noise(tone, density, ratio):
     return if_80, if_160, cw_gain**2 * if_80 + tx_gain**2 * (if_160 + density["lower_160"] + density["lower_4120"])
 
 
+def interference_to_error(inr, outer):
+    """Compression error of a WCDMA TX leakage and the IER in dB, from the linear INR and the two-tone run's outer
+    over inner pair power."""
+    error = outer * ENVELOPE_VARIANCE / TWO_TONE_VARIANCE * IN_CHANNEL
+    return error, -10 * math.log10(1 / inr + error)
+
+
 def figures(folder):
     """name: value of every figure; only settle_error when the peak run has not settled, no im3_comp_db when
     the low run has not, and no ier figure when the two-tone run has not or the interstage is not flat."""
@@ -271,10 +278,10 @@ def figures(folder):
         return values
 
     outer = sum(abs(value) ** 2 for value in pair["outer"]) / sum(abs(value) ** 2 for value in pair["inner"])
-    error = outer * ENVELOPE_VARIANCE / TWO_TONE_VARIANCE * IN_CHANNEL
+    error, ier_db = interference_to_error(inr, outer)
     values["ier_outer_db"] = 10 * math.log10(outer)
     values["ier_error_db"] = 10 * math.log10(error)
-    values["ier_db"] = -10 * math.log10(1 / inr + error)
+    values["ier_db"] = ier_db
     return values
 
 

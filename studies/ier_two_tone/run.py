@@ -59,9 +59,7 @@ def main():
         return sum(abs(tones.phasor(time, output, hertz, *WINDOW, driven=DRIVEN)) ** 2 for hertz in frequencies)
 
     outer = power(OUTER_HZ) / power(INNER_HZ)
-    error = outer * blocking.ENVELOPE_VARIANCE / blocking.TWO_TONE_VARIANCE * blocking.IN_CHANNEL
-    inr = 10 ** (figures["inr_db"] / 10)
-    ier_db = -10 * math.log10(1 / inr + error)
+    error, ier_db = blocking.interference_to_error(10 ** (figures["inr_db"] / 10), outer)
 
     print(f"corner = {args.corner}")
     print(f"ier_outer_db = {10 * math.log10(outer):.2f}")
