@@ -37,15 +37,21 @@ pictures: $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/$(cell).png
 build/%.png: build/%.gds holquad/picture.py $(wildcard holquad/kits/*.py)
 	$(RUN) -m holquad.picture $< --kit $(patsubst %/,%,$(dir $*)) --cell $(notdir $*) --out $@
 
-# the rule writes to a file rather than a pipe to keep its exit status, and
-# expect_results.py fails the target when a listed group printed no result
+# the rule and expect_results.py write to files rather than pipes to keep their
+# exit statuses. expect_results.py fails the target when a listed group printed
+# no result, and the target also requires its groups_passed line, because a
+# script that loses its entry point exits 0 without printing anything
 guard-ring: layouts
 	$(foreach kit,$(KITS),$(foreach cell,$(CELLS),{ $(RUN) rules/guard_ring.py --kit $(kit) \
 	    --gds build/$(kit)/$(cell).gds --schematic schematics/$(kit)/$(cell).spice \
 	    --cell $(cell) --config rules/guard_ring.toml > build/$(kit)/$(cell).guard_ring.txt; \
 	    status=$$?; cat build/$(kit)/$(cell).guard_ring.txt; test $$status -eq 0; } && \
-	    $(RUN) rules/expect_results.py --config rules/guard_ring.toml --cell $(cell) \
-	    --results build/$(kit)/$(cell).guard_ring.txt &&)) true
+	    { $(RUN) rules/expect_results.py --config rules/guard_ring.toml --cell $(cell) \
+	    --results build/$(kit)/$(cell).guard_ring.txt > build/$(kit)/$(cell).guard_ring_expect.txt; \
+	    status=$$?; cat build/$(kit)/$(cell).guard_ring_expect.txt; test $$status -eq 0; } && \
+	    { grep -Eqx 'guard_ring\.$(cell)\.groups_passed = [1-9][0-9]*' build/$(kit)/$(cell).guard_ring_expect.txt || \
+	    { echo "guard-ring: expect_results.py printed no guard_ring.$(cell).groups_passed line for $(kit)" >&2; \
+	    false; }; } &&)) true
 
 # the centroid report of every matched group, on every layout
 centroid: layouts

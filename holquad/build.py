@@ -5,8 +5,8 @@ from pathlib import Path
 
 from holquad import description as descriptions
 from holquad import kits, netlist
-from holquad.patterns import DUMMY_UNIT
-from holquad.structures import quad
+from holquad import structures
+from holquad.patterns import DUMMIES
 
 
 class SizesError(ValueError):
@@ -31,7 +31,7 @@ def load_sizes(path, cell):
 
 
 def draw(description, kit, sizes, out_path):
-    canvas, top, report = quad.draw(description, kit, sizes)
+    canvas, top, report = structures.module(description.structure).draw(description, kit, sizes)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(out_path))
@@ -88,7 +88,7 @@ def main(argv=None):
         print(f"holquad: {error}", file=sys.stderr)
         return 1
     for name, (x, y) in report["devices"].items():
-        if name == DUMMY_UNIT:
+        if name in DUMMIES:
             continue
         print(f"pattern.{name} = {float(x):.3f} {float(y):.3f}")
     for group, sets in report["sets"].items():

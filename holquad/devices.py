@@ -162,7 +162,7 @@ def oriented(box, vertical):
     return (y1, x1, y2, x2) if vertical else box
 
 
-def mos_geometry(kit, width, length, fingers, strap):
+def mos_geometry(kit, width, length, fingers, strap, kind="nmos"):
     """Coordinates shared by the drawing, the templates and the structures (nm), with the
     diffusion from y = 0 to width and column k at x = k * pitch."""
     pitch = finger_pitch(kit, length)
@@ -175,6 +175,9 @@ def mos_geometry(kit, width, length, fingers, strap):
     middle = width + contact // 2 + max(
         rule(kit, "contact.poly_active_space"),
         rule(kit, "poly.active_space") + rule(kit, "contact.poly_enclosure"))
+    if f"{kind}.implant_poly_contact_space" in kit.rules:
+        middle = max(middle, width + contact // 2 + rule(kit, f"{kind}.implant_enclosure")
+                     + rule(kit, f"{kind}.implant_poly_contact_space"))
     for k, level in enumerate(columns):
         size = level["size"]
         row_half = max(bar_half, via_reach(kit)) if k == len(columns) - 1 else level["half"]
@@ -198,15 +201,17 @@ def mos_geometry(kit, width, length, fingers, strap):
         "gate_y": middle,
         "gate_metal": (middle - bar_half, middle + bar_half),
         "poly_bottom": -rule(kit, "poly.endcap"),
+        "kind": kind,
     }
 
 
-def draw_mos(canvas, name, width, length, fingers, strap):
-    """One unit of an n-channel row: fingers gates, a contacted poly bar above them,
-    and a contact column with a metal1 strap on every source and drain column.
-    Column k sits at x = k * pitch, so units of a row abut on a shared column."""
+def draw_mos(canvas, name, width, length, fingers, strap, kind="nmos"):
+    """One unit of a row of n-channel or p-channel devices: fingers gates, a contacted
+    poly bar above them, and a contact column with a metal1 strap on every source and
+    drain column. Column k sits at x = k * pitch, so units of a row abut on a shared
+    column. The n-well of a p-channel row belongs to its structure."""
     kit = canvas.kit
-    geometry = mos_geometry(kit, width, length, fingers, strap)
+    geometry = mos_geometry(kit, width, length, fingers, strap, kind)
     cell = canvas.cell(name)
     pitch = geometry["pitch"]
     half = geometry["half_column"]
@@ -214,9 +219,10 @@ def draw_mos(canvas, name, width, length, fingers, strap):
 
     # diffusion, shared half columns at both ends
     canvas.box(cell, "active", -half, 0, end, width)
-    if kit.nmos_implant:
-        grow = rule(kit, "nmos.implant_enclosure")
-        canvas.box(cell, kit.nmos_implant, -half - grow, -grow, end + grow, width + grow)
+    implant = kit.nmos_implant if kind == "nmos" else kit.pmos_implant
+    if implant:
+        grow = rule(kit, f"{kind}.implant_enclosure")
+        canvas.box(cell, implant, -half - grow, -grow, end + grow, width + grow)
 
     # gates and the poly bar
     bar_bottom, bar_top = geometry["poly_bar"]
@@ -258,15 +264,18 @@ def draw_via1(canvas, name):
     return cell
 
 
-def draw_tap(canvas, cell, box, abutting=False):
-    """Substrate tap: diffusion under the tap implant, covered by every landing layer
-    of the kit, with a row of cuts of each contact level along its long side. The
-    cuts of a tap that abuts others at its short ends keep their own spacing from those ends."""
+def draw_tap(canvas, cell, box, abutting=False, well=False):
+    """Substrate tap, or with well set the n-well's own tap: diffusion under the tap's
+    implant, covered by every landing layer of the kit, with a row of cuts of each
+    contact level along its long side. The cuts of a tap that abuts others at its
+    short ends keep their own spacing from those ends."""
     kit = canvas.kit
     x1, y1, x2, y2 = box
     canvas.box(cell, "tap", x1, y1, x2, y2)
-    grow = rule(kit, "tap.implant_enclosure")
-    canvas.box(cell, kit.tap_implant, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    implant, key = (kit.well_tap_implant, "well_tap") if well else (kit.tap_implant, "tap")
+    if implant:
+        grow = rule(kit, f"{key}.implant_enclosure")
+        canvas.box(cell, implant, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
 
     horizontal = x2 - x1 >= y2 - y1
     middle = (y1 + y2) // 2 if horizontal else (x1 + x2) // 2
@@ -284,13 +293,32 @@ def draw_tap(canvas, cell, box, abutting=False):
         below = land
 
 
-def draw_tap_ring(canvas, cell, outer, side_width):
-    """Closed substrate-tap ring of four taps; outer is (x1, y1, x2, y2) of the diffusion.
-    The bottom and top taps run the full width and the side taps fill between them."""
+def draw_tap_ring(canvas, cell, outer, side_width, well=False):
+    """Closed ring of four taps, on the substrate or, with well set, in the n-well;
+    outer is (x1, y1, x2, y2) of the diffusion. The bottom and top taps run the full
+    width and the side taps fill between them."""
     x1, y1, x2, y2 = outer
-    draw_tap(canvas, cell, (x1, y1, x2, y1 + side_width))
-    draw_tap(canvas, cell, (x1, y2 - side_width, x2, y2))
+    draw_tap(canvas, cell, (x1, y1, x2, y1 + side_width), well=well)
+    draw_tap(canvas, cell, (x1, y2 - side_width, x2, y2), well=well)
     for left in (x1, x2 - side_width):
         draw_tap(canvas, cell, (left, y1 + side_width, left + side_width, y2 - side_width),
-                 abutting=True)
+                 abutting=True, well=well)
     return (x1 + side_width, y1 + side_width, x2 - side_width, y2 - side_width)
+
+
+def ring_margins(kit, kind):
+    """(outer, inner) margins in nm of a structure's ring: from the ring's tap to the
+    structure's edge (implant or n-well), and from the ring's inner edge to the row."""
+    if kind == "pmos":
+        outer = rule(kit, "nwell.tap_enclosure")
+        if kit.well_tap_implant:
+            outer = max(outer, rule(kit, "well_tap.implant_enclosure"))
+        return outer, plan(kit, "well_ring.row_space")
+    return rule(kit, "tap.implant_enclosure"), plan(kit, "ring.row_space")
+
+
+def ring_gate_space(kit, kind):
+    """Space from the ring's inner edge to a row's diffusion across its gates."""
+    if kind == "pmos":
+        return rule(kit, "pmos.implant_enclosure") + rule(kit, "pmos.implant_tap_space")
+    return rule(kit, "tap.implant_gate_space") + rule(kit, "tap.implant_enclosure")

@@ -1,6 +1,6 @@
 import re
 
-from holquad.patterns import DUMMY_UNIT, place_rows
+from holquad.patterns import DUMMY_UNIT, SEPARATOR_UNIT, place_rows
 
 
 def logical_lines(text, where):
@@ -40,10 +40,11 @@ def ports(description):
 def write(description, kit, sizes, name=None):
     """Schematic netlist of a description at the given sizes, written from the description
     and its pattern without the drawing code: each device as the units that the pattern
-    places, and the end dummies, gates on the body and columns on the net of the row end
-    that they continue, as one device for each such net."""
+    places, the end dummies, gates on the body and columns on the net of the row end
+    that they continue, as one device for each such net, and the separators, gates on
+    the body between two nets of the row, as one device for each pair of nets."""
     name = name or description.name
-    model = kit.models["nmos"]
+    model = kit.models[description.kind]
     fingers_key, unit = kit.netlist["fingers"], kit.netlist["unit"]
     size = sizes[next(iter(description.devices.values())).size]
     length = f"l={number(size['length'])}{unit}"
@@ -66,6 +67,19 @@ def write(description, kit, sizes, name=None):
     for k, (net, fingers) in enumerate(dummies.items()):
         label = "XME" if len(dummies) == 1 else f"XME{k + 1}"
         lines.append(f"{label} {net} {body} {net} {body} {model} "
+                     f"w={number(size['finger_width'] * fingers)}{unit} {length} "
+                     f"{fingers_key}={fingers}")
+
+    # separators, by the pair of nets on either side of each finger
+    separators = {}
+    for row in rows:
+        for item in row:
+            if item.name == SEPARATOR_UNIT:
+                for left, right in zip(item.nets, item.nets[1:]):
+                    key = tuple(sorted((left, right)))
+                    separators[key] = separators.get(key, 0) + 1
+    for k, ((left, right), fingers) in enumerate(sorted(separators.items())):
+        lines.append(f"XMSEP{k + 1} {left} {body} {right} {body} {model} "
                      f"w={number(size['finger_width'] * fingers)}{unit} {length} "
                      f"{fingers_key}={fingers}")
     lines.append(".ends")

@@ -2,6 +2,8 @@ from dataclasses import dataclass
 from fractions import Fraction
 
 DUMMY_UNIT = "end"
+SEPARATOR_UNIT = "sep"
+DUMMIES = (DUMMY_UNIT, SEPARATOR_UNIT)
 
 
 class RowError(ValueError):
@@ -25,10 +27,18 @@ def device_columns(device, flipped):
     return nets[::-1] if flipped else nets
 
 
+def separator(description, left, right):
+    """Two dummy fingers between units that end on different nets, their middle column
+    on the body."""
+    return Unit(SEPARATOR_UNIT, 2, [left, description.body, right])
+
+
 def orient_row(description, letters, number):
     """Units of one row, each turned so that it shares its end columns with its
-    neighbours, the first one unturned where the row allows."""
+    neighbours, the first one unturned where the row allows. A pair or a mirror puts
+    a separator between units that share no column; a quad refuses them."""
     devices = description.devices
+    separate = description.structure != "quad"
     failure = None
     for first_flip in (False, True):
         units = []
@@ -40,6 +50,11 @@ def orient_row(description, letters, number):
                     units.append(Unit(letter, device.fingers, nets, flip))
                     break
             else:
+                if separate:
+                    nets = device_columns(device, False)
+                    units.append(separator(description, units[-1].nets[-1], nets[0]))
+                    units.append(Unit(letter, device.fingers, nets, False))
+                    continue
                 failure = (f"{description.name}: row {number} cannot share a column between "
                            f"units {units[-1].name} and {letter}: {units[-1].name} ends on "
                            f"{units[-1].nets[-1]}, {letter} has {device.source} and "
@@ -70,11 +85,12 @@ def place_rows(description):
         raise RowError(f"{description.name}: the rows of pattern '{description.pattern}' differ "
                        f"in finger count, so their columns cannot line up")
     report = centroids([[unit.name for unit in row] for row in rows],
-                                {unit.name: unit.fingers for row in rows for unit in row},
-                                description.match)
+                       {unit.name: unit.fingers for row in rows for unit in row},
+                       {**description.match, **description.mirror})
     for group, sets in report["sets"].items():
         if len(set(sets.values())) > 1:
-            raise RowError(f"{description.name}: pattern '{description.pattern}' gives matched "
+            kind = "mirror" if group in description.mirror else "matched"
+            raise RowError(f"{description.name}: pattern '{description.pattern}' gives {kind} "
                            f"group '{group}' no common centroid: " + ", ".join(
                                f"{name} at ({float(x):.2f}, {float(y):.2f})"
                                for name, (x, y) in sets.items()))
@@ -104,3 +120,26 @@ def centroids(rows, fingers, match):
             for group, members_of in match.items()}
     return {"columns": [sum(fingers[name] for name in row) for row in rows],
             "devices": devices, "sets": sets}
+
+
+def spread(counts):
+    """Names in an order that spreads the units of each evenly, the first names of
+    counts winning ties."""
+    total = sum(counts.values())
+    placed = dict.fromkeys(counts, 0)
+    order = []
+    for k in range(total):
+        name = max(counts, key=lambda n: Fraction(counts[n] * (k + 1), total) - placed[n])
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def symmetric_row(counts):
+    """A row that reads the same from both ends, with the units of each name spread over
+    it; None where more than one name has an odd count."""
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        return None
+    outward = spread({name: count // 2 for name, count in counts.items() if count // 2})
+    return list(reversed(outward)) + odd + outward

@@ -4,13 +4,15 @@ import os
 import re
 import sys
 from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
+from fractions import Fraction
 from pathlib import Path
 
 from holquad.description import DescriptionError, load
 from holquad.netlist import logical_lines
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+POWER = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+PCT_DECIMALS = 3
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+))(e[+-]?\d+)?(meg|[tgkmunpf])?(f)?", re.IGNORECASE)
 
 
@@ -22,7 +24,7 @@ class WiringError(Exception):
 class Capacitor:
     first: str
     second: str
-    farads: float
+    farads: Fraction
 
 
 def farads(text):
@@ -33,8 +35,18 @@ def farads(text):
     # refuse 1e-14f: SPICE reads the f as femto, so a value meant in farads would shrink by 1e15
     if exponent and scale:
         return None
-    value = float(mantissa + (exponent or "")) * SCALE.get((scale or "").lower(), 1.0)
-    return value if math.isfinite(value) else None
+    power = POWER.get((scale or "").lower(), 0)
+    try:
+        number = Decimal(mantissa + (exponent or ""))
+    except InvalidOperation:
+        return None
+    # bound the exponent, because a garbled one would make the exact value below huge
+    if not -400 < number.adjusted() + power < 400:
+        return None
+
+    # exact, so the mismatch is rounded up from its exact value rather than from a float
+    value = Fraction(number) * Fraction(10) ** power
+    return value if abs(value) <= sys.float_info.max else None
 
 
 def parse_capacitor(line, where):
@@ -106,7 +118,7 @@ def wiring(capacitors, net, where):
         raise WiringError(f"{where}: net {net} is in no capacitor")
     total = sum(c.farads for c in touching)
     if total <= 0:
-        raise WiringError(f"{where}: wiring of net {net} is {total:.4g} F, not positive")
+        raise WiringError(f"{where}: wiring of net {net} is {float(total):.4g} F, not positive")
     return total
 
 
@@ -135,11 +147,16 @@ def measure(description_path, netlist_path):
     figures = {}
     for first, second in pairs:
         values = [wiring(capacitors, net, netlist_path) for net in (first, second)]
-        figures[figure_name(first, "ff")] = values[0] * 1e15
-        figures[figure_name(second, "ff")] = values[1] * 1e15
-        figures[figure_name(first, second, "ff")] = coupling(capacitors, first, second) * 1e15
+        figures[figure_name(first, "ff")] = float(values[0] * 10**15)
+        figures[figure_name(second, "ff")] = float(values[1] * 10**15)
+        figures[figure_name(first, second, "ff")] = float(coupling(capacitors, first, second) * 10**15)
         figures[figure_name(first, second, "pct")] = 100 * abs(values[0] - values[1]) / min(values)
     return figures
+
+
+def rounded_up(value, decimals):
+    whole, part = divmod(math.ceil(value * 10**decimals), 10**decimals)
+    return f"{whole}.{part:0{decimals}d}"
 
 
 class Parser(argparse.ArgumentParser):
@@ -154,7 +171,8 @@ def main(argv=None):
                     "Each net's figure (NET_ff) sums every capacitor with exactly one terminal "
                     "on it, so the capacitance between the two nets (A_B_ff) counts in both. "
                     "The mismatch A_B_pct is 100 |a - b| / min(a, b), relative to the smaller "
-                    "net, which is the stricter of the two references.")
+                    "net, which is the stricter of the two references. It is rounded up to "
+                    f"{PCT_DECIMALS} decimals, so the printed figure is never below the exact one.")
     parser.add_argument("--description", required=True, help="layout description (TOML)")
     parser.add_argument("--netlist", help="extracted SPICE netlist (default: $SIGNOFF_NETLIST)")
     options = parser.parse_args(argv)
@@ -169,8 +187,8 @@ def main(argv=None):
         return 1
 
     for name, value in figures.items():
-        decimals = 2 if name.endswith("_pct") else 3
-        print(f"{name} = {value:.{decimals}f}")
+        text = rounded_up(value, PCT_DECIMALS) if name.endswith("_pct") else f"{value:.3f}"
+        print(f"{name} = {text}")
     return 0
 
 

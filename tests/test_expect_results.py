@@ -12,6 +12,7 @@ CONFIG = ROOT / "rules" / "guard_ring.toml"
 PAIRS = {"listed": CASES / "guard_ring_pairs.toml",
          "reversed": CASES / "guard_ring_pairs_reversed.toml"}
 NO_ENTRY_POINT = ROOT / "tests" / "faults" / "guard_ring_no_entry_point.patch"
+CHECK_NO_ENTRY_POINT = ROOT / "tests" / "faults" / "expect_results_no_entry_point.patch"
 
 QUAD_PASS = ["guard_ring.sqr.gates = 132", "guard_ring.sqr.rings = 1",
              "guard_ring.sqr.quad.gates = 132", "guard_ring.sqr.quad = pass"]
@@ -118,7 +119,7 @@ def make(copy, venv, *targets):
                           capture_output=True, text=True, timeout=600)
 
 
-def test_guard_ring_target_fails_when_the_rule_prints_nothing(tmp_path):
+def passing_copy(tmp_path):
     venv = (ROOT / ".venv").resolve()
     assert (venv / "bin" / "python").exists(), f"no venv at {venv}"
     copy = tmp_path / "project"
@@ -130,12 +131,31 @@ def test_guard_ring_target_fails_when_the_rule_prints_nothing(tmp_path):
     clean = make(copy, venv, "guard-ring")
     assert clean.returncode == 0, clean.stdout + clean.stderr
     assert clean.stdout.count("guard_ring.sqr.quad = pass") == 2
+    assert clean.stdout.count("guard_ring.sqr.groups_passed = 1") == 2
+    return copy, venv
 
-    with open(NO_ENTRY_POINT) as stream:
+
+def plant(copy, fault):
+    with open(fault) as stream:
         patched = subprocess.run(["patch", "-p1"], cwd=copy, stdin=stream,
                                  capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
+
+
+def test_guard_ring_target_fails_when_the_rule_prints_nothing(tmp_path):
+    copy, venv = passing_copy(tmp_path)
+    plant(copy, NO_ENTRY_POINT)
     done = make(copy, venv, "guard-ring")
     assert done.returncode != 0
     assert "group 'quad' printed no result line" in done.stderr
     assert "guard_ring.sqr.quad =" not in done.stdout
+
+
+def test_guard_ring_target_fails_when_the_results_check_prints_nothing(tmp_path):
+    copy, venv = passing_copy(tmp_path)
+    plant(copy, CHECK_NO_ENTRY_POINT)
+    done = make(copy, venv, "guard-ring")
+    assert done.returncode != 0
+    assert "guard_ring.sqr.quad = pass" in done.stdout
+    assert not [line for line in done.stdout.splitlines() if line.startswith("guard_ring.sqr.groups_passed")]
+    assert "expect_results.py printed no guard_ring.sqr.groups_passed line" in done.stderr

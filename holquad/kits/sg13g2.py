@@ -65,6 +65,15 @@ rules = {
     "latchup.tap_distance": (20.0, "LU.b"),
     "nmos.min_length": (0.13, "Gat.a1"),
     "nmos.min_width": (0.15, "Act.a"),
+    "pmos.min_length": (0.13, "Gat.a1"),
+    "pmos.min_width": (0.15, "Act.a"),
+    "pmos.implant_enclosure": (0.30, "pSD.i"),
+    "pmos.implant_tap_space": (0.03, "pSD.d1"),
+    "pmos.implant_space": (0.31, "pSD.b"),
+    "nwell.width": (0.62, "NW.a"),
+    "nwell.active_enclosure": (0.31, "NW.c"),
+    "nwell.tap_enclosure": (0.24, "NW.e"),
+    "nwell.active_space": (0.31, "NW.d"),
 }
 
 # cuts from diffusion or poly up to metal1, each with the layer that lands on it
@@ -75,12 +84,18 @@ tap_implant = "pplus"
 nmos_implant = None
 poly_contact_implant = None
 
+# p-channel diffusion carries the p implant inside the n-well, and the well's own tap
+# ring is active in the n-well outside the p implant
+pmos_implant = "pplus"
+well_tap_implant = None
+
 # layout choices in um, each beside the rule that it serves
 plan = {
     "ring.width": (0.36, "Cnt.c"),
     "ring.row_space": (0.30, "pSD.j"),
     "gate_bar.width": (0.20, "M1.a"),
     "ring.metal1_space": (0.22, "M1.e"),
+    "well_ring.row_space": (0.36, "pSD.i"),
 }
 
 # instance parameters of the schematic netlists

@@ -74,6 +74,18 @@ rules = {
     "latchup.tap_distance": (15.0, "LU.2"),
     "nmos.min_length": (0.15, "poly.1a"),
     "nmos.min_width": (0.42, "difftap.2"),
+    "pmos.min_length": (0.15, "poly.1a"),
+    "pmos.min_width": (0.42, "difftap.2"),
+    "pmos.implant_enclosure": (0.125, "psd.5a"),
+    "pmos.implant_tap_space": (0.125, "nsd.5b"),
+    "pmos.implant_space": (0.38, "psdm.1"),
+    "nmos.implant_space": (0.38, "nsdm.1"),
+    "pmos.implant_poly_contact_space": (0.11, "licon.9"),
+    "well_tap.implant_enclosure": (0.125, "nsd.5b"),
+    "nwell.width": (0.84, "nwell.1"),
+    "nwell.active_enclosure": (0.18, "difftap.8"),
+    "nwell.tap_enclosure": (0.18, "difftap.10"),
+    "nwell.active_space": (0.34, "difftap.9"),
 }
 
 # cuts from diffusion or poly up to metal1, each with the layer that lands on it
@@ -85,12 +97,18 @@ tap_implant = "psdm"
 nmos_implant = "nsdm"
 poly_contact_implant = "npc"
 
+# p-channel diffusion carries the p implant inside the n-well, and the well's own tap
+# ring is tap under the n implant
+pmos_implant = "psdm"
+well_tap_implant = "nsdm"
+
 # layout choices in um, each beside the rule that it serves
 plan = {
     "ring.width": (0.36, "licon.7"),
     "ring.row_space": (0.30, "difftap.3"),
     "gate_bar.width": (0.23, "m1.4"),
     "ring.metal1_space": (0.14, "m1.2"),
+    "well_ring.row_space": (0.30, "difftap.3"),
 }
 
 # instance parameters of the schematic netlists; sizes carry no unit, because the

@@ -16,7 +16,6 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 from holquad.description import DescriptionError, load  # noqa: E402
-from holquad.wiring import matched_pairs  # noqa: E402
 
 LIMIT_PCT = 0.1
 
@@ -83,7 +82,7 @@ def main():
     lines = capacitor_lines(args.netlist)
     script = script_figures(args.description, args.netlist)
     worst = 0.0
-    for pair in matched_pairs(load(args.description)):
+    for pair in load(args.description).matched_pairs():
         for net in pair:
             simulated = simulate(lines, net.lower(), args.folder)
             figure = script[f"{net}_ff"]
