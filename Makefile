@@ -3,6 +3,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 KITS := sg13g2 sky130
 CELLS := sqr ccq
+STRUCTURES := dp_balun dp_interstage dp_lower nmirror ncascode pmirror pmirror_quad
 
 LAYOUTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/$(cell).gds))
 LIBRARY := $(foreach kit,$(KITS),build/lib/$(kit)/built)
@@ -32,30 +33,39 @@ build/lib/%/built: $(VENV)/ready $(SOURCES) descriptions/*.toml tests/cases/sqr_
 	touch $@
 
 # needs PDK_ROOT for the kit's layer properties
-pictures: $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/$(cell).png))
+pictures: $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/$(cell).png) \
+	    $(foreach cell,$(STRUCTURES),build/lib/$(kit)/$(cell).png))
+
+build/lib/%.png: $(LIBRARY) holquad/picture.py $(wildcard holquad/kits/*.py)
+	$(RUN) -m holquad.picture build/lib/$*.gds --kit $(patsubst %/,%,$(dir $*)) --cell $(notdir $*) --out $@
 
 build/%.png: build/%.gds holquad/picture.py $(wildcard holquad/kits/*.py)
 	$(RUN) -m holquad.picture $< --kit $(patsubst %/,%,$(dir $*)) --cell $(notdir $*) --out $@
 
-# the rule and expect_results.py write to files rather than pipes to keep their
+# one cell through the rule and the results check (kit, cell, layout, schematic, folder).
+# The rule and expect_results.py write to files rather than pipes to keep their
 # exit statuses. expect_results.py fails the target when a listed group printed
 # no result, and the target also requires its groups_passed line, because a
 # script that loses its entry point exits 0 without printing anything
-guard-ring: layouts
-	$(foreach kit,$(KITS),$(foreach cell,$(CELLS),{ $(RUN) rules/guard_ring.py --kit $(kit) \
-	    --gds build/$(kit)/$(cell).gds --schematic schematics/$(kit)/$(cell).spice \
-	    --cell $(cell) --config rules/guard_ring.toml > build/$(kit)/$(cell).guard_ring.txt; \
-	    status=$$?; cat build/$(kit)/$(cell).guard_ring.txt; test $$status -eq 0; } && \
-	    { $(RUN) rules/expect_results.py --config rules/guard_ring.toml --cell $(cell) \
-	    --results build/$(kit)/$(cell).guard_ring.txt > build/$(kit)/$(cell).guard_ring_expect.txt; \
-	    status=$$?; cat build/$(kit)/$(cell).guard_ring_expect.txt; test $$status -eq 0; } && \
-	    { grep -Eqx 'guard_ring\.$(cell)\.groups_passed = [1-9][0-9]*' build/$(kit)/$(cell).guard_ring_expect.txt || \
-	    { echo "guard-ring: expect_results.py printed no guard_ring.$(cell).groups_passed line for $(kit)" >&2; \
-	    false; }; } &&)) true
+guard_ring = { $(RUN) rules/guard_ring.py --kit $(1) --gds $(3) --schematic $(4) \
+	    --cell $(2) --config rules/guard_ring.toml > $(5)/$(2).guard_ring.txt; \
+	    status=$$?; cat $(5)/$(2).guard_ring.txt; test $$status -eq 0; } && \
+	    { $(RUN) rules/expect_results.py --config rules/guard_ring.toml --cell $(2) \
+	    --results $(5)/$(2).guard_ring.txt > $(5)/$(2).guard_ring_expect.txt; \
+	    status=$$?; cat $(5)/$(2).guard_ring_expect.txt; test $$status -eq 0; } && \
+	    { grep -Eqx 'guard_ring\.$(2)\.groups_passed = [1-9][0-9]*' $(5)/$(2).guard_ring_expect.txt || \
+	    { echo "guard-ring: expect_results.py printed no guard_ring.$(2).groups_passed line for $(1)" >&2; \
+	    false; }; }
 
-# the centroid report of every matched group, on every layout
-centroid: layouts
+guard-ring: layouts library
+	@$(foreach kit,$(KITS),$(foreach cell,$(CELLS),$(call guard_ring,$(kit),$(cell),build/$(kit)/$(cell).gds,schematics/$(kit)/$(cell).spice,build/$(kit)) &&) \
+	    $(foreach cell,$(STRUCTURES),$(call guard_ring,$(kit),$(cell),build/lib/$(kit)/$(cell).gds,build/lib/$(kit)/$(cell).spice,build/lib/$(kit)) &&)) true
+
+# the centroid report of every matched and mirror group, on every layout
+centroid: layouts library
 	$(foreach kit,$(KITS),$(foreach cell,$(CELLS),$(RUN) -m holquad.centroid build/$(kit)/$(cell).gds \
+	    --kit $(kit) --description descriptions/$(cell).toml &&) \
+	    $(foreach cell,$(STRUCTURES),$(RUN) -m holquad.centroid build/lib/$(kit)/$(cell).gds \
 	    --kit $(kit) --description descriptions/$(cell).toml &&)) true
 
 test: all

@@ -1,4 +1,5 @@
 import argparse
+import fnmatch
 import re
 import sys
 import tomllib
@@ -17,6 +18,15 @@ OASIS_MAGIC = b"%SEMI-OASIS\r\n"
 # one missing contact in a minimum-pitch row is tolerated, two are not
 MAX_CONTACT_GAP_UM = 0.6
 
+# transistor kinds and the words of their findings
+KINDS = ("nmos", "pmos")
+TAP_NAME = {"nmos": "substrate tap", "pmos": "n-well tap"}
+OTHER_GATES = {"nmos": "inside nwell", "pmos": "outside nwell"}
+
+# result lines of the rule itself, beside the lines of each group
+RESULT_LINES = ("gates", "rings")
+GROUP_NAME = re.compile(r"[A-Za-z0-9_-]+")
+
 
 class RuleError(Exception):
     def __init__(self, message):
@@ -28,9 +38,28 @@ class RuleError(Exception):
 
 def load_kit(name):
     try:
-        return kits.load(name)
+        kit = kits.load(name)
     except kits.UnknownKitError as error:
         raise RuleError(f"guard ring: {error}") from None
+    check_kit(kit)
+    return kit
+
+
+def check_kit(kit):
+    """Refuse a kit module whose implant names are missing or point at no layer of its
+    table. A layer missing from the table reads as an empty region and would pass."""
+    keys = ["active", "tap", "poly", "nwell"]
+    keys += [key for level in kit.contact_levels for key in level]
+    for attribute in ("tap_implant", "pmos_implant", "well_tap_implant"):
+        if not hasattr(kit, attribute):
+            raise RuleError(f"guard ring: kit {kit.name} does not name its {attribute}")
+        value = getattr(kit, attribute)
+        if value is not None or attribute != "well_tap_implant":
+            keys.append(value)
+    missing = [str(key) for key in keys if key not in kit.layers]
+    if missing:
+        raise RuleError(f"guard ring: kit {kit.name}: no layer {', '.join(missing)} "
+                        f"in its layer table")
 
 
 @dataclass
@@ -38,6 +67,7 @@ class Group:
     name: str
     devices: list
     gates: int = 0
+    kind: str = ""
 
 
 def load_config(path, cell):
@@ -66,10 +96,16 @@ def load_config(path, cell):
         name, devices = entry.get("name"), entry.get("devices")
         if not isinstance(name, str) or not name:
             raise RuleError(f"{where}: [{cell}] group {k + 1} needs a 'name'")
+        if name in RESULT_LINES:
+            raise RuleError(f"{where}: [{cell}] group '{name}' has the name of the rule's own "
+                            f"result line {RULE}.{cell}.{name}; rename the group")
+        if not GROUP_NAME.fullmatch(name):
+            raise RuleError(f"{where}: [{cell}] group '{name}' may hold only letters, digits, "
+                            f"'_' and '-', because it names the result line {RULE}.{cell}.NAME")
         if (not isinstance(devices, list) or not devices
                 or not all(isinstance(d, str) and d for d in devices)):
             raise RuleError(f"{where}: [{cell}] group '{name}' needs a non-empty list "
-                            f"of instance names 'devices'")
+                            f"of instance names or patterns of them (XM*) 'devices'")
         if any(g.name == name for g in result):
             raise RuleError(f"{where}: [{cell}] group '{name}' is named twice")
         for device in devices:
@@ -88,6 +124,7 @@ class Instance:
     name: str
     model: str
     gates: int
+    kind: str = ""
 
 
 def _count(value, key, instance, where):
@@ -145,7 +182,8 @@ def parse_schematic(text, cell, where="schematic"):
 
 
 def read_schematic(path, cell, kit):
-    """NMOS instances of the kit (kit.models['nmos']) in subcircuit `cell`."""
+    """Transistors of the kit (kit.models['nmos'] and kit.models['pmos']) in subcircuit
+    `cell`, each with its kind."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -154,25 +192,61 @@ def read_schematic(path, cell, kit):
     except UnicodeDecodeError:
         raise RuleError(f"guard ring: schematic {path}: garbled, not a text netlist") from None
     instances = parse_schematic(text, cell, str(path))
-    model = kit.models["nmos"].lower()
-    nmos = {key: item for key, item in instances.items() if item.model == model}
-    if not nmos:
-        raise RuleError(f"guard ring: schematic {path}: no {kit.models['nmos']} instance in "
-                        f"cell {cell} (garbled, or a schematic of another kit)")
-    return nmos
+    kinds = {kit.models[kind].lower(): kind for kind in KINDS}
+    devices = {}
+    for key, item in instances.items():
+        if item.model in kinds:
+            item.kind = kinds[item.model]
+            devices[key] = item
+    if not devices:
+        raise RuleError(f"guard ring: schematic {path}: no {kit.models['nmos']} or "
+                        f"{kit.models['pmos']} instance in cell {cell} (garbled, or a "
+                        f"schematic of another kit)")
+    return devices
 
 
-def group_gates(groups, nmos, schematic):
-    """Fill each group's expected gate count; a fault for a device not in the schematic."""
+def group_gates(groups, devices, schematic, kit):
+    """Fill each group's kind and expected gate count, a pattern (XM*) standing for every
+    instance whose name it matches; a fault for a device not in the schematic, a pattern
+    that matches none, a device in two groups and a group of both kinds."""
     faults = []
+    owner = {}
     for group in groups:
-        missing = [d for d in group.devices if d.upper() not in nmos]
+        group.gates, group.kind = 0, ""
+        named = []
+        for entry in group.devices:
+            if not any(mark in entry for mark in "*?["):
+                named.append(entry)
+                continue
+            found = sorted(key for key in devices if fnmatch.fnmatchcase(key, entry.upper()))
+            if not found:
+                faults.append(f"guard ring: group '{group.name}' names {entry}, which matches "
+                              f"no instance of schematic {schematic}")
+            named += found
+        for device in named:
+            if device.upper() in owner and owner[device.upper()] != group.name:
+                faults.append(f"guard ring: device {device} is in groups "
+                              f"'{owner[device.upper()]}' and '{group.name}'; one guard ring each")
+            owner[device.upper()] = group.name
+        named = list(dict.fromkeys(named))
+        if not named:
+            continue
+        missing = [d for d in named if d.upper() not in devices]
         if missing:
             faults.append(f"guard ring: group '{group.name}' names {', '.join(missing)}, "
-                          f"not an NMOS instance of schematic {schematic}")
-            group.gates = 0
-        else:
-            group.gates = sum(nmos[d.upper()].gates for d in group.devices)
+                          f"not a {kit.models['nmos']} or {kit.models['pmos']} instance of "
+                          f"schematic {schematic}")
+            continue
+        kinds = {kind: [d for d in named if devices[d.upper()].kind == kind]
+                 for kind in KINDS}
+        if all(kinds.values()):
+            faults.append(f"guard ring: group '{group.name}' holds n-channel "
+                          f"({', '.join(kinds['nmos'])}) and p-channel "
+                          f"({', '.join(kinds['pmos'])}) devices; a substrate-tap ring and an "
+                          f"n-well tap ring serve one kind each, so split the group")
+            continue
+        group.kind = next(kind for kind in KINDS if kinds[kind])
+        group.gates = sum(devices[d.upper()].gates for d in named)
     return faults
 
 
@@ -212,12 +286,12 @@ def layer_region(layout, cell, kit, key):
 
 
 def find_gates(layout, cell, kit):
-    """(NMOS gates outside nwell, gates inside nwell), merged, one polygon per finger."""
+    """Gates by kind, merged, one polygon per finger: NMOS outside nwell, PMOS inside."""
     active = layer_region(layout, cell, kit, "active")
     poly = layer_region(layout, cell, kit, "poly")
     nwell = layer_region(layout, cell, kit, "nwell")
     gates = (active & poly).merged()
-    return (gates - nwell).merged(), (gates & nwell).merged()
+    return {"nmos": (gates - nwell).merged(), "pmos": (gates & nwell).merged()}
 
 
 @dataclass
@@ -234,12 +308,23 @@ class Ring:
         return ",".join(f"{v * dbu:.3f}" for v in (box.left, box.bottom, box.right, box.top))
 
 
-def find_rings(layout, cell, kit):
-    """Every hole of the merged substrate-tap region (tap diffusion AND tap implant,
-    outside nwell, where the same layers make p-channel diffusion) as a Ring."""
-    taps = ((layer_region(layout, cell, kit, "tap")
-             & layer_region(layout, cell, kit, kit.tap_implant))
-            - layer_region(layout, cell, kit, "nwell")).merged()
+def tap_region(layout, cell, kit, kind):
+    """The substrate tap for NMOS (tap AND tap implant, outside nwell, where the same
+    layers make p-channel diffusion), or the n-well tap for PMOS (tap inside nwell, under
+    the kit's n implant where it has one, never under the p-channel implant)."""
+    if kind == "nmos":
+        return ((layer_region(layout, cell, kit, "tap")
+                 & layer_region(layout, cell, kit, kit.tap_implant))
+                - layer_region(layout, cell, kit, "nwell")).merged()
+    taps = layer_region(layout, cell, kit, "tap") & layer_region(layout, cell, kit, "nwell")
+    if kit.well_tap_implant:
+        taps &= layer_region(layout, cell, kit, kit.well_tap_implant)
+    return (taps - layer_region(layout, cell, kit, kit.pmos_implant)).merged()
+
+
+def find_rings(layout, cell, kit, kind="nmos"):
+    """Every hole of the merged tap region of a kind as a Ring."""
+    taps = tap_region(layout, cell, kit, kind)
     rings = []
     for polygon in taps.each():
         for k in range(polygon.holes()):
@@ -295,10 +380,10 @@ def missing_ring(name):
     return f"group '{name}' has no guard ring"
 
 
-def assign(groups, rings, outside=0):
-    """Give each group an innermost ring holding exactly its gate count and no nwell gate.
-    outside is the number of gates in no ring. Returns the faults; sets ring.group on the
-    rings given."""
+def assign(groups, rings, outside=0, kind="nmos"):
+    """Give each group of a kind an innermost ring of that kind's tap holding exactly its
+    gate count and no gate of the other kind. outside is the number of gates in no ring.
+    Returns the faults; sets ring.group on the rings given."""
     faults = []
     counts = sorted({g.gates for g in groups if g.gates > 0})
     for count in counts:
@@ -319,11 +404,11 @@ def assign(groups, rings, outside=0):
         for group in unringed:
             if exact:
                 faults.append(f"guard ring: group '{group.name}' ({count} gates): its innermost "
-                              f"guard ring also holds {exact[0].foreign} gate(s) inside nwell, "
-                              f"devices of another group")
+                              f"guard ring also holds {exact[0].foreign} gate(s) "
+                              f"{OTHER_GATES[kind]}, devices of another group")
             elif not rings:
-                faults.append(f"guard ring: {missing_ring(group.name)}: the substrate tap has "
-                              f"no closed ring around its {count} gates "
+                faults.append(f"guard ring: {missing_ring(group.name)}: the {TAP_NAME[kind]} "
+                              f"has no closed ring around its {count} gates "
                               f"({', '.join(group.devices)})")
             elif not outside:
                 # every gate is in some ring, so the innermost ring around the group also
@@ -341,7 +426,7 @@ def assign(groups, rings, outside=0):
 
 
 
-def check_layout(kit, gds, schematic, cell, groups, nmos, values, faults):
+def check_layout(kit, gds, schematic, cell, groups, devices, values, faults):
     """Check the GDS, adding to values and faults. Returns {group name: ring box in um}
     for the groups whose own ring was found closed."""
     prefix = f"{RULE}.{cell}"
@@ -350,37 +435,43 @@ def check_layout(kit, gds, schematic, cell, groups, nmos, values, faults):
     except RuleError as error:
         faults.append(str(error))
         return {}
-    gates, foreign = find_gates(layout, top, kit)
-    values[f"{prefix}.gates"] = gates.count()
-    if gates.is_empty():
-        faults.append(f"guard ring: GDS {gds}: no gates (poly AND active outside nwell) in "
+    gates = find_gates(layout, top, kit)
+    values[f"{prefix}.gates"] = sum(gates[kind].count() for kind in KINDS)
+    if values[f"{prefix}.gates"] == 0:
+        faults.append(f"guard ring: GDS {gds}: no gates (poly AND active) in "
                       f"cell {cell}; it may be a GDS of another kit or a wrong layer table "
                       f"(kit {kit.name}: active {kit.layers['active']}, poly {kit.layers['poly']})")
         return {}
-    rings = fill_rings(find_rings(layout, top, kit), gates, foreign)
-    values[f"{prefix}.rings"] = len(rings)
-    if nmos is None:
+    rings = {kind: fill_rings(find_rings(layout, top, kit, kind), gates[kind],
+                              gates[other]) for kind, other in zip(KINDS, reversed(KINDS))}
+    values[f"{prefix}.rings"] = sum(len(rings[kind]) for kind in KINDS)
+    if devices is None:
         return {}
 
     # rings are matched to groups by gate count, which means nothing once the counts differ
-    expected = sum(item.gates for item in nmos.values())
-    if gates.count() != expected:
-        faults.append(f"guard ring: cell {cell} has {gates.count()} NMOS gates in the GDS, "
-                      f"the schematic {schematic} has {expected} "
-                      f"({kit.models['nmos']}, ng times m); rings not matched to groups")
-        return {}
-    if groups is None:
+    differ = False
+    for kind in KINDS:
+        expected = sum(item.gates for item in devices.values() if item.kind == kind)
+        if gates[kind].count() != expected:
+            differ = True
+            faults.append(f"guard ring: cell {cell} has {gates[kind].count()} {kind.upper()} "
+                          f"gates in the GDS, the schematic {schematic} has {expected} "
+                          f"({kit.models[kind]}, {kit.netlist['fingers']} times m); rings "
+                          f"not matched to groups")
+    if differ or groups is None:
         return {}
 
-    outside = gates.count() - sum(ring.gates for ring in rings)
-    faults += assign([g for g in groups if g.gates > 0], rings, outside)
     closed = {}
-    for ring in rings:
-        if ring.group:
-            opened = open_stretches(layout, top, kit, ring, ring.group)
-            faults += opened
-            if not opened:
-                closed[ring.group] = ring.box_um(layout.dbu)
+    for kind in KINDS:
+        outside = gates[kind].count() - sum(ring.gates for ring in rings[kind])
+        faults += assign([g for g in groups if g.gates > 0 and g.kind == kind], rings[kind],
+                         outside, kind)
+        for ring in rings[kind]:
+            if ring.group:
+                opened = open_stretches(layout, top, kit, ring, ring.group)
+                faults += opened
+                if not opened:
+                    closed[ring.group] = ring.box_um(layout.dbu)
     return closed
 
 
@@ -390,7 +481,7 @@ def check(kit_name, gds, schematic, cell, config):
     'guard ring'; clean when faults is empty."""
     values, faults = {}, []
     prefix = f"{RULE}.{cell}"
-    groups = nmos = None
+    groups = devices = None
     try:
         groups = load_config(config, cell)
     except RuleError as error:
@@ -403,16 +494,16 @@ def check(kit_name, gds, schematic, cell, config):
         faults.append(str(error))
     else:
         try:
-            nmos = read_schematic(schematic, cell, kit)
+            devices = read_schematic(schematic, cell, kit)
         except RuleError as error:
             faults.append(str(error))
-        if groups is not None and nmos is not None:
-            faults += group_gates(groups, nmos, schematic)
-        closed = check_layout(kit, gds, schematic, cell, groups, nmos, values, faults)
+        if groups is not None and devices is not None:
+            faults += group_gates(groups, devices, schematic, kit)
+        closed = check_layout(kit, gds, schematic, cell, groups, devices, values, faults)
 
     # a line for every group, so that a group left unchecked still shows
     for group in groups or []:
-        if nmos is not None:
+        if devices is not None:
             values[f"{prefix}.{group.name}.gates"] = group.gates
         if group.name in closed:
             values[f"{prefix}.{group.name}.ring_um"] = closed[group.name]
@@ -423,7 +514,8 @@ def check(kit_name, gds, schematic, cell, config):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="guard_ring.py",
-        description="each configured device group sits in its own closed substrate-tap ring")
+        description="each configured device group sits in its own closed guard ring: "
+                    "a substrate-tap ring for NMOS, an n-well tap ring for PMOS")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--gds", required=True)
     parser.add_argument("--schematic", required=True)

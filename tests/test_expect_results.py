@@ -125,13 +125,15 @@ def passing_copy(tmp_path):
     copy = tmp_path / "project"
     for name in ["rules", "holquad", "descriptions", "sizes", "schematics"]:
         shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-    for name in ["Makefile", "pyproject.toml"]:
+    for name in ["Makefile", "pyproject.toml", "tests/cases/sqr_tail.toml"]:
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, copy / name)
 
     clean = make(copy, venv, "guard-ring")
     assert clean.returncode == 0, clean.stdout + clean.stderr
     assert clean.stdout.count("guard_ring.sqr.quad = pass") == 2
     assert clean.stdout.count("guard_ring.sqr.groups_passed = 1") == 2
+    assert clean.stdout.count("guard_ring.pmirror.mirror = pass") == 2
     return copy, venv
 
 

@@ -1,8 +1,10 @@
 import importlib.util
 import os
+import shutil
 import subprocess
 import sys
 import tomllib
+import types
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,7 +12,9 @@ import klayout.db as kdb
 import pytest
 
 from holquad import kits
-from holquad.build import build
+from holquad.build import build, load_sizes
+from holquad.description import load
+from holquad.netlist import write as write_netlist
 from holquad.devices import Canvas, draw_mos, draw_tap_ring, nm, rule as kit_rule, strap_width
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +26,8 @@ PRODUCT_CONFIG = ROOT / "rules" / "guard_ring.toml"
 CONFIG = CASES / "guard_ring_acbddbca.toml"
 DESCRIPTION = CASES / "sqr_acbddbca.toml"
 NO_RING = CASES / "sqr_no_ring.toml"
+MIRROR_CONFIG = CASES / "guard_ring_mirror.toml"
+NWELL_ADDED = ROOT / "tests" / "faults" / "guard_ring_nwell_added_to_taps.patch"
 SIGNOFF = [ROOT / "signoff" / "ctg_sg13g2.toml", ROOT / "signoff" / "ctg_sky130.toml"]
 KIT_NAMES = ["sg13g2", "sky130"]
 
@@ -35,6 +41,9 @@ SCHEMATIC_CASES = {
         "bad_fingers": "guard_ring_bad_ng.spice",
         "short_dummies": "guard_ring_sqr_short_dummies.spice",
         "first_order": "guard_ring_sqr_acbddbca.spice",
+        "mirror": "guard_ring_mirror.spice",
+        "mirror_bad_fingers": "guard_ring_mirror_bad_ng.spice",
+        "mirror_nmos": "guard_ring_mirror_nmos.spice",
     },
     "sky130": {
         "block": "guard_ring_sky130_sqr_block.spice",
@@ -44,6 +53,9 @@ SCHEMATIC_CASES = {
         "bad_fingers": "guard_ring_sky130_bad_nf.spice",
         "short_dummies": "guard_ring_sky130_sqr_short_dummies.spice",
         "first_order": "guard_ring_sky130_sqr_acbddbca.spice",
+        "mirror": "guard_ring_sky130_mirror.spice",
+        "mirror_bad_fingers": "guard_ring_sky130_mirror_bad_nf.spice",
+        "mirror_nmos": "guard_ring_sky130_mirror_nmos.spice",
     },
 }
 
@@ -135,9 +147,9 @@ def no_ring(kit, builds):
 
 # helpers
 
-def run(gds, kit, schematic=None, config=CONFIG, cell="sqr", kit_name=None):
-    return guard_ring.check(kit_name or kit.name, str(gds), str(schematic or kit.schematic),
-                            cell, str(config))
+def run(gds, kit, schematic=None, config=CONFIG, cell="sqr", kit_name=None, rule=guard_ring):
+    return rule.check(kit_name or kit.name, str(gds), str(schematic or kit.schematic),
+                      cell, str(config))
 
 
 def assert_clean(result):
@@ -370,9 +382,11 @@ def quad_and_pmos_in_block_ring(tmp_path, kit, quad_gds, name):
 
 
 def test_block_ring_with_quad_ring_and_other_group_between_passes(tmp_path, kit, quad):
-    # the p-channel unit sits in the block ring, outside the quad ring
+    # the p-channel unit sits in the block ring, outside the quad ring; its two gates are
+    # counted against XMP of the schematic, which is in no group and so needs no ring
     gds = quad_and_pmos_in_block_ring(tmp_path, kit, quad, "block_pmos")
     values = assert_clean(run(gds, kit, schematic=kit.case("pmos")))
+    assert values["guard_ring.sqr.gates"] == 134
     assert values["guard_ring.sqr.rings"] == 2
 
 
@@ -380,6 +394,91 @@ def test_p_channel_device_in_the_quad_innermost_ring_fails(tmp_path, kit, no_rin
     # the block ring holds exactly the quad's 132 n-channel gates, plus a p-channel unit
     gds = quad_and_pmos_in_block_ring(tmp_path, kit, no_ring, "quad_pmos")
     assert_fault(run(gds, kit, schematic=kit.case("pmos")), "'quad'", "nwell")
+
+
+# n-well against the substrate tap
+
+def nwell_over_ring(tmp_path, kit, quad_gds):
+    """The quad with an n-well across the left side of its own ring, 2 um long, from
+    outside the ring's implant up to the ring's inner edge."""
+    module = kit.module
+    layout, top = read_flat(quad_gds)
+    hole = guard_ring.find_rings(layout, top, module)[0].hole.bbox()
+    middle = hole.center().y
+    reach = kit.ring_width + kit_rule(module, "tap.implant_enclosure") + nm(0.5)
+    well = layout.layer(kdb.LayerInfo(*module.layers["nwell"]))
+    top.shapes(well).insert(kdb.Box(hole.left - reach, middle - nm(1.0), hole.left,
+                                    middle + nm(1.0)))
+    gds = tmp_path / "nwell_over_ring.gds"
+    layout.write(str(gds))
+    return gds
+
+
+def nwell_pocket(tmp_path, kit, no_ring_gds):
+    """The quad without its own ring and an n-channel unit of another group (XMF of the
+    block schematic) in one block ring, the unit walled in on three sides by an n-well
+    whose two arms end on the ring's inner edge. The well covers no gate."""
+    canvas = Canvas(kit.module)
+    top = canvas.cell("sqr")
+    box = paste(canvas, top, no_ring_gds)
+    unit = add_unit(canvas, top, kit, "other_nf2", box.right + nm(2.0), box.bottom + nm(1.5))
+    box += unit
+    margin = nm(1.0)
+    block_ring(canvas, top, box, kit.ring_width, margin)
+    inner_right = box.right + margin
+    gap, width = nm(0.6), nm(0.6)
+    left, bottom, upper = unit.left - gap, unit.bottom - gap, unit.top + gap
+    canvas.box(top, "nwell", left - width, bottom - width, inner_right, bottom)
+    canvas.box(top, "nwell", left - width, upper, inner_right, upper + width)
+    canvas.box(top, "nwell", left - width, bottom, left, upper)
+    assert box.left - margin < left - width and box.right > left
+    assert box.bottom - margin < bottom - width and upper + width < box.top + margin
+    return write(canvas, tmp_path / "nwell_pocket.gds")
+
+
+NWELL_CASES = {
+    # the well cuts the quad's only ring
+    "over_ring": (lambda tmp_path, kit, builds: nwell_over_ring(tmp_path, kit, builds.get(kit)),
+                  "first_order", ("'quad'", "no closed ring")),
+    # the block ring still holds the quad's 132 gates and the unit's 2
+    "pocket": (lambda tmp_path, kit, builds: nwell_pocket(tmp_path, kit, builds.get(kit, NO_RING)),
+               "block", (guard_ring.missing_ring("quad"), "of its own", "rings hold: 134")),
+}
+
+
+@pytest.mark.parametrize("case", NWELL_CASES)
+def test_nwell_against_the_ring_fails(tmp_path, kit, builds, case):
+    draw, schematic, words = NWELL_CASES[case]
+    gds = draw(tmp_path, kit, builds)
+    faults = assert_fault(run(gds, kit, schematic=kit.case(schematic)), *words)
+    assert len(faults) == 1
+
+
+def patched_rule(tmp_path, patch):
+    """The rule module from a copy of rules/guard_ring.py with a fault patch applied."""
+    copy = tmp_path / "copy"
+    (copy / "rules").mkdir(parents=True)
+    shutil.copy2(RULE_PATH, copy / "rules" / "guard_ring.py")
+    with open(patch) as stream:
+        done = subprocess.run(["patch", "-p1"], cwd=copy, stdin=stream, capture_output=True,
+                              text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    spec = importlib.util.spec_from_file_location(f"guard_ring_{patch.stem}",
+                                                  copy / "rules" / "guard_ring.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("case", NWELL_CASES)
+def test_nwell_cases_catch_the_well_added_to_the_tap(tmp_path, kit, builds, case):
+    mutant = patched_rule(tmp_path, NWELL_ADDED)
+    draw, schematic, words = NWELL_CASES[case]
+    gds = draw(tmp_path, kit, builds)
+    schematic = kit.case(schematic)
+    assert_fault(run(gds, kit, schematic=schematic), *words)
+    values = assert_clean(run(gds, kit, schematic=schematic, rule=mutant))
+    assert values["guard_ring.sqr.quad"] == "pass"
 
 
 # two groups
@@ -413,6 +512,186 @@ def test_two_groups_swapped_between_equal_rings_fail(tmp_path, kit, builds):
     gds = two_rows(tmp_path, kit, builds.pair(kit, "A", "C", ring=True),
                    builds.pair(kit, "B", "D", ring=True))
     assert_fault(run(gds, kit, **pairs(kit)), "guard ring")
+
+
+# p-channel groups
+
+def well_tap_ring(canvas, cell, kit, box, well="full", margin=nm(1.0), name="well_tap_ring"):
+    """An n-well tap ring around box: the taps of draw_tap_ring with the kit's n implant
+    (none on sg13g2) in place of its p implant. well is "full" for an n-well over the ring
+    and all inside it, "band" for an n-well over the ring's band only, or None.
+    Returns the ring's outer box."""
+    module = kit.module
+    width = kit.ring_width
+    outer = kdb.Box(box.left - margin - width, box.bottom - margin - width,
+                    box.right + margin + width, box.top + margin + width)
+    ring = canvas.cell(name)
+    draw_tap_ring(canvas, ring, (outer.left, outer.bottom, outer.right, outer.top), width)
+    ring.shapes(canvas.index[module.tap_implant]).clear()
+    grow = kit_rule(module, "tap.implant_enclosure")
+    if module.well_tap_implant:
+        taps = kdb.Region(ring.shapes(canvas.index["tap"]))
+        ring.shapes(canvas.index[module.well_tap_implant]).insert(taps.sized(grow))
+    cell.insert(kdb.CellInstArray(ring.cell_index(), kdb.Trans()))
+    enclosure = nm(0.6)
+    if well == "full":
+        canvas.box(cell, "nwell", outer.left - enclosure, outer.bottom - enclosure,
+                   outer.right + enclosure, outer.top + enclosure)
+    elif well == "band":
+        band = (kdb.Region(outer.enlarged(enclosure, enclosure))
+                - kdb.Region(outer.enlarged(-width - enclosure, -width - enclosure)))
+        cell.shapes(canvas.index["nwell"]).insert(band)
+    return outer
+
+
+def mirror(tmp_path, kit, ring, well="full"):
+    """The four gates of the mirror schematic as one p-channel unit in cell mirror, with
+    ring "well" (its own n-well tap ring), "substrate" (a substrate-tap ring around its
+    n-well) or None."""
+    canvas = Canvas(kit.module)
+    top = canvas.cell("mirror")
+    unit = add_unit(canvas, top, kit, "mirror_nf4", 0, 0, fingers=4, pmos=True)
+    if ring == "well":
+        well_tap_ring(canvas, top, kit, unit, well)
+    elif ring == "substrate":
+        block_ring(canvas, top, unit, kit.ring_width)
+    return write(canvas, tmp_path / f"mirror_{ring}_{well}.gds")
+
+
+def run_mirror(gds, kit, schematic="mirror", config=MIRROR_CONFIG, rule=guard_ring):
+    return run(gds, kit, schematic=kit.case(schematic), config=config, cell="mirror", rule=rule)
+
+
+def test_pmos_mirror_in_its_own_well_tap_ring_passes(tmp_path, kit):
+    values = assert_clean(run_mirror(mirror(tmp_path, kit, "well"), kit))
+    assert values["guard_ring.mirror.gates"] == 4
+    assert values["guard_ring.mirror.rings"] == 1
+    assert values["guard_ring.mirror.mirror.gates"] == 4
+    assert values["guard_ring.mirror.mirror"] == "pass"
+
+
+@pytest.mark.parametrize("ring", [None, "substrate"])
+def test_pmos_mirror_without_its_well_tap_ring_fails(tmp_path, kit, ring):
+    # a substrate-tap ring around the well does not serve a p-channel group
+    values, faults = run_mirror(mirror(tmp_path, kit, ring), kit)
+    faults = assert_fault((values, faults), guard_ring.missing_ring("mirror"), "n-well tap",
+                          "no closed ring")
+    assert len(faults) == 1
+    assert values["guard_ring.mirror.rings"] == (1 if ring else 0)
+    assert values["guard_ring.mirror.mirror"] == "fail"
+
+
+def cover_ring(tmp_path, kit, gds, key):
+    """Draw key over the left side of the n-well tap ring of a mirror layout, 1 um long."""
+    layout, top = read_flat(gds)
+    hole = guard_ring.find_rings(layout, top, kit.module, "pmos")[0].hole.bbox()
+    middle = hole.center().y
+    layer = layout.layer(kdb.LayerInfo(*kit.module.layers[key]))
+    top.shapes(layer).insert(kdb.Box(hole.left - kit.ring_width - nm(0.1), middle - nm(0.5),
+                                     hole.left, middle + nm(0.5)))
+    out = tmp_path / f"mirror_under_{key}.gds"
+    layout.write(str(out))
+    return out
+
+
+def test_well_tap_ring_crossed_by_the_p_implant_fails(tmp_path, kit):
+    gds = cover_ring(tmp_path, kit, mirror(tmp_path, kit, "well"), kit.module.pmos_implant)
+    faults = assert_fault(run_mirror(gds, kit), guard_ring.missing_ring("mirror"), "no closed ring")
+    assert len(faults) == 1
+
+
+def test_well_tap_ring_with_metal1_cut_fails(tmp_path, kit):
+    layout, top = read_flat(mirror(tmp_path, kit, "well"))
+    hole = guard_ring.find_rings(layout, top, kit.module, "pmos")[0].hole.bbox()
+    middle = hole.center().y
+    open_across(layout, top, kit.module, kdb.Region(kdb.Box(
+        hole.left - kit.ring_width - nm(0.1), middle - nm(0.1), hole.left + nm(0.1),
+        middle + nm(0.1))), ["metal1"])
+    gds = tmp_path / "metal_cut.gds"
+    layout.write(str(gds))
+    faults = assert_fault(run_mirror(gds, kit), "'mirror'", "open in metal1")
+    assert len(faults) == 1
+
+
+def test_well_tap_ring_outside_the_nwell_fails(tmp_path, kit):
+    # only the unit's own well is drawn, so the ring lies on the substrate
+    gds = mirror(tmp_path, kit, "well", well=None)
+    faults = assert_fault(run_mirror(gds, kit), guard_ring.missing_ring("mirror"), "no closed ring")
+    assert len(faults) == 1
+
+
+def test_well_tap_ring_without_the_n_implant_fails(tmp_path):
+    kit = setup_kit("sky130")
+    layout, top = read_flat(mirror(tmp_path, kit, "well"))
+    implant = kit.module.layers[kit.module.well_tap_implant]
+    top.shapes(layout.find_layer(kdb.LayerInfo(*implant))).clear()
+    gds = tmp_path / "no_implant.gds"
+    layout.write(str(gds))
+    assert_fault(run_mirror(gds, kit), guard_ring.missing_ring("mirror"), "no closed ring")
+
+
+def test_nmos_device_in_the_pmos_innermost_ring_fails(tmp_path, kit):
+    # the n-well covers the ring's band and the p-channel unit, not the n-channel one
+    canvas = Canvas(kit.module)
+    top = canvas.cell("mirror")
+    box = add_unit(canvas, top, kit, "mirror_nf4", 0, 0, fingers=4, pmos=True)
+    box += add_unit(canvas, top, kit, "other_nf2", box.right + nm(2.0), 0)
+    well_tap_ring(canvas, top, kit, box, well="band", margin=nm(1.5))
+    gds = write(canvas, tmp_path / "mirror_nmos.gds")
+    faults = assert_fault(run_mirror(gds, kit, schematic="mirror_nmos"), "'mirror'",
+                          "2 gate(s) outside nwell")
+    assert len(faults) == 1
+
+
+def test_pmos_schematic_with_garbled_fingers_fails(tmp_path, kit):
+    gds = mirror(tmp_path, kit, "well")
+    assert_fault(run_mirror(gds, kit, schematic="mirror_bad_fingers"),
+                 f"{kit.finger_key}=two", "not a number", "XMP1")
+
+
+def quad_and_pmos_rings(tmp_path, kit, quad_gds):
+    """The quad in its own ring and the p-channel unit of the pmos schematic in an n-well
+    tap ring beside it."""
+    canvas = Canvas(kit.module)
+    top = canvas.cell("sqr")
+    box = paste(canvas, top, quad_gds)
+    unit = add_unit(canvas, top, kit, "pmos_nf2", box.right + nm(4.0), box.bottom + nm(1.5),
+                    pmos=True)
+    well_tap_ring(canvas, top, kit, unit)
+    return write(canvas, tmp_path / "quad_and_pmos.gds")
+
+
+def test_nmos_and_pmos_groups_each_in_its_own_ring_pass(tmp_path, kit, quad):
+    gds = quad_and_pmos_rings(tmp_path, kit, quad)
+    values = assert_clean(run(gds, kit, schematic=kit.case("pmos"),
+                              config=CASES / "guard_ring_quad_and_pmos.toml"))
+    assert values["guard_ring.sqr.rings"] == 2
+    assert values["guard_ring.sqr.quad.gates"] == 132
+    assert values["guard_ring.sqr.load.gates"] == 2
+    assert values["guard_ring.sqr.quad"] == values["guard_ring.sqr.load"] == "pass"
+
+
+def test_group_of_both_kinds_fails(tmp_path, kit, quad):
+    gds = quad_and_pmos_rings(tmp_path, kit, quad)
+    values, faults = run(gds, kit, schematic=kit.case("pmos"),
+                         config=CASES / "guard_ring_mixed.toml")
+    faults = assert_fault((values, faults), "group 'quad'", "n-channel", "p-channel (XMP)",
+                          "split the group")
+    assert len(faults) == 1
+    assert values["guard_ring.sqr.quad"] == "fail"
+
+
+@pytest.mark.parametrize("drawn, listed", [(0, 2), (2, 0)])
+def test_pmos_gate_count_unlike_the_schematic_fails(tmp_path, kit, builds, drawn, listed):
+    if drawn:
+        gds = quad_and_pmos_in_block_ring(tmp_path, kit, builds.get(kit), "block_pmos")
+    else:
+        gds = builds.get(kit)
+    schematic = kit.case("pmos" if listed else "first_order")
+    faults = assert_fault(run(gds, kit, schematic=schematic),
+                          f"has {drawn} PMOS gates in the GDS", f"has {listed} ",
+                          kit.module.models["pmos"])
+    assert len(faults) == 1
 
 
 def cut_ring(tmp_path, kit, quad_gds, keys, removed, name, cut="contact"):
@@ -539,7 +818,7 @@ def test_missing_schematic_fails(tmp_path, kit, quad):
 def test_garbled_schematic_fails(kit, quad, case):
     if case == "garbled":
         schematic = CASES / "guard_ring_garbled.spice"
-        words = (f"no {kit.module.models['nmos']} instance",)
+        words = (f"no {kit.module.models['nmos']} or {kit.module.models['pmos']} instance",)
     else:
         schematic = kit.case(case)
         words = (f"{kit.finger_key}=eight", "not a number")
@@ -548,7 +827,8 @@ def test_garbled_schematic_fails(kit, quad, case):
 
 def test_schematic_of_the_other_kit_fails(kit, quad):
     faults = assert_fault(run(quad, kit, schematic=other_kit(kit).schematic),
-                          f"no {kit.module.models['nmos']} instance", "another kit")
+                          f"no {kit.module.models['nmos']} or {kit.module.models['pmos']} "
+                          "instance", "another kit")
     assert len(faults) == 1
 
 
@@ -623,6 +903,40 @@ def test_configuration_with_a_device_in_two_groups_fails(tmp_path, kit, quad):
     assert_fault(run(quad, kit, config=config), "XMB1", "'a'", "'b'")
 
 
+@pytest.mark.parametrize("name", ["gates", "rings"])
+def test_group_named_as_a_result_line_of_the_rule_fails(kit, quad, name):
+    values, faults = run(quad, kit, config=CASES / f"guard_ring_group_{name}.toml")
+    faults = assert_fault((values, faults), f"group '{name}'", f"guard_ring.sqr.{name}",
+                          "rule's own result line")
+    assert len(faults) == 1
+    # the line keeps the rule's own count, and no group line is printed
+    assert values[f"guard_ring.sqr.{name}"] == {"gates": 132, "rings": 1}[name]
+    assert "pass" not in values.values() and "fail" not in values.values()
+
+
+def test_group_name_with_a_dot_fails(kit, quad):
+    faults = assert_fault(run(quad, kit, config=CASES / "guard_ring_group_dotted.toml"),
+                          "group 'quad.gates'", "only letters")
+    assert len(faults) == 1
+
+
+def kit_copy(kit):
+    return types.SimpleNamespace(**{key: getattr(kit.module, key) for key in dir(kit.module)
+                                    if not key.startswith("__")})
+
+
+@pytest.mark.parametrize("attribute", ["tap_implant", "pmos_implant", "well_tap_implant"])
+def test_kit_implant_without_a_layer_fails(kit, attribute):
+    guard_ring.check_kit(kit.module)
+    module = kit_copy(kit)
+    setattr(module, attribute, "pimp")
+    with pytest.raises(guard_ring.RuleError, match=f"kit {kit.name}: no layer pimp"):
+        guard_ring.check_kit(module)
+    delattr(module, attribute)
+    with pytest.raises(guard_ring.RuleError, match=f"does not name its {attribute}"):
+        guard_ring.check_kit(module)
+
+
 def test_unknown_kit_fails_listing_the_known_kits(builds):
     # the rule stops at the kit name, before it opens the GDS, so one kit's quad will do
     kit = setup_kit("sg13g2")
@@ -646,7 +960,7 @@ def test_every_ringed_description_is_configured():
 
 OTHER_FAILURES = ["garbled_gds", "no_gates", "missing_schematic", "gate_count", "device_missing",
                   "open_ring", "contact_gap", "pmos_inside", "unknown_kit",
-                  "garbled_configuration"]
+                  "garbled_configuration", "pmos_count", "mixed_group", "result_line_name"]
 
 
 def other_failure(case, tmp_path, kit, builds):
@@ -687,6 +1001,13 @@ def other_failure(case, tmp_path, kit, builds):
         return cli_args(quad, kit, kit_name="nokit")
     if case == "garbled_configuration":
         return cli_args(quad, kit, config=CASES / "guard_ring_garbled.toml")
+    if case == "pmos_count":
+        return cli_args(quad, kit, schematic=kit.case("pmos"))
+    if case == "mixed_group":
+        return cli_args(quad_and_pmos_rings(tmp_path, kit, quad), kit, schematic=kit.case("pmos"),
+                        config=CASES / "guard_ring_mixed.toml")
+    if case == "result_line_name":
+        return cli_args(quad, kit, config=CASES / "guard_ring_group_gates.toml")
     raise ValueError(case)
 
 
@@ -722,3 +1043,69 @@ def test_library_structures_pass_with_the_product_configuration(tmp_path, kit, c
     values = assert_clean(run(gds, kit, schematic=ROOT / "schematics" / kit.name / f"{cell}.spice",
                               config=PRODUCT_CONFIG, cell=cell))
     assert values[f"guard_ring.{cell}.quad"] == "pass"
+
+
+# the library's own p-channel mirror, built from its description
+
+LIBRARY_MIRROR = CASES / "mirror_pmos.toml"
+STRUCTURE_SIZES = CASES / "sizes_structures.toml"
+
+
+def library_mirror(tmp_path, kit, ring=True, block=False):
+    """The mirror_pmos structure with its schematic and a configuration that names every
+    instance by pattern; without its ring, optionally inside a substrate-tap ring."""
+    text = LIBRARY_MIRROR.read_text()
+    if not ring:
+        text = text[:text.index("[ring]")]
+    description = tmp_path / "mirror_pmos.toml"
+    description.write_text(text)
+    gds = tmp_path / "built.gds"
+    build(description, kit.name, STRUCTURE_SIZES, gds)
+    schematic = tmp_path / "mirror_pmos.spice"
+    schematic.write_text(write_netlist(load(description), kit.module,
+                                       load_sizes(STRUCTURE_SIZES, "mirror_pmos")))
+    config = tmp_path / "config.toml"
+    config.write_text('[mirror_pmos]\ngroups = [{name = "mirror", devices = ["XM*"]}]\n')
+    if block:
+        canvas = Canvas(kit.module)
+        top = canvas.cell("mirror_pmos")
+        block_ring(canvas, top, paste(canvas, top, gds), kit.ring_width)
+        gds = write(canvas, tmp_path / "in_block_ring.gds")
+    return gds, schematic, config
+
+
+def run_library_mirror(kit, files, rule=guard_ring):
+    gds, schematic, config = files
+    return run(gds, kit, schematic=schematic, config=config, cell="mirror_pmos", rule=rule)
+
+
+def test_library_pmos_mirror_passes(tmp_path, kit):
+    values = assert_clean(run_library_mirror(kit, library_mirror(tmp_path, kit)))
+    assert values["guard_ring.mirror_pmos.mirror.gates"] == 82 + 4
+    assert values["guard_ring.mirror_pmos.mirror"] == "pass"
+
+
+@pytest.mark.parametrize("block", [False, True], ids=["no_ring", "nmos_ring_only"])
+def test_library_pmos_mirror_without_its_well_ring_fails(tmp_path, kit, block):
+    files = library_mirror(tmp_path, kit, ring=False, block=block)
+    values, faults = run_library_mirror(kit, files)
+    assert_fault((values, faults), guard_ring.missing_ring("mirror"))
+    assert values["guard_ring.mirror_pmos.mirror"] == "fail"
+
+
+@pytest.mark.parametrize("devices, words", [
+    ('["XQ*"]', "names XQ*, which matches no instance"),
+    ('["XMR*", "XMT1", "XMZ?"]', "names XMZ?, which matches no instance"),
+])
+def test_pattern_that_matches_no_instance_fails(tmp_path, kit, devices, words):
+    gds, schematic, config = library_mirror(tmp_path, kit)
+    config.write_text(f'[mirror_pmos]\ngroups = [{{name = "mirror", devices = {devices}}}]\n')
+    assert_fault(run_library_mirror(kit, (gds, schematic, config)), words)
+
+
+@pytest.mark.parametrize("first, second", [('["XMR*"]', '["XM*"]'), ('["XM*"]', '["XMR*"]')])
+def test_patterns_that_share_an_instance_fail(tmp_path, kit, first, second):
+    gds, schematic, config = library_mirror(tmp_path, kit)
+    config.write_text(f'[mirror_pmos]\ngroups = [{{name = "a", devices = {first}}}, '
+                      f'{{name = "b", devices = {second}}}]\n')
+    assert_fault(run_library_mirror(kit, (gds, schematic, config)), "XMR1 is in groups")
