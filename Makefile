@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 KITS := sg13g2 sky130
 CELLS := sqr ccq
-STRUCTURES := dp_balun dp_interstage dp_lower nmirror ncascode pmirror pmirror_quad
+STRUCTURES := dp_balun dp_interstage dp_lower nmirror pmirror pmirror_quad
 
 LAYOUTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/$(cell).gds))
 LIBRARY := $(foreach kit,$(KITS),build/lib/$(kit)/built)

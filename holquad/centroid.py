@@ -38,9 +38,10 @@ class Finger:
 
 
 def connectivity(layout, top, kit):
-    """Nets of poly, diffusion (active and tap less poly), the contact levels, metal1,
-    via1 and metal2, named by the metal1 and metal2 labels. Returns the extracted
-    LayoutToNetlist with its poly and diffusion layers."""
+    """Nets of poly, diffusion (active and tap less poly, so the substrate and n-well
+    tap rings of both kits too), the contact levels, metal1, via1 and metal2, named by
+    the metal1 and metal2 labels. Returns the extracted LayoutToNetlist with its poly
+    and diffusion layers."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
 
     def layer(key, text=False):
@@ -94,18 +95,25 @@ def net_name(net):
     return net.name or net.expanded_name()
 
 
-def extract(layout, top, kit):
-    """Every gate outside the n-well with its nets, its diffusion island and its
-    distances to the island ends, sorted by row and then by x."""
+def extract(layout, top, kit, kind="nmos"):
+    """Every gate of one kind with its nets, its diffusion island and its distances to
+    the island ends, sorted by row and then by x. An n-channel gate is poly over active
+    outside the n-well, a p-channel gate is poly over active inside it."""
     um = Fraction(repr(layout.dbu))
 
     def region(key):
         return kdb.Region(top.begin_shapes_rec(layout.layer(*kit.layers[key])))
 
     islands = list(region("active").merged().each())
-    gates = ((region("poly") & region("active")) - region("nwell")).merged()
+    gates = region("poly") & region("active")
+    if kind == "pmos":
+        gates, where = gates & region("nwell"), "inside"
+    else:
+        gates, where = gates - region("nwell"), "outside"
+    gates = gates.merged()
     if gates.is_empty():
-        raise CentroidError(f"cell '{top.name}' holds no gate (poly over active outside the n-well)")
+        raise CentroidError(f"cell '{top.name}' holds no gate (poly over active {where} "
+                            f"the n-well)")
     l2n, poly, diffusion = connectivity(layout, top, kit)
 
     fingers = []
@@ -160,8 +168,10 @@ def figures(members):
             "moment": moment, "edge": edge}
 
 
-def check_group(group, sets, fingers, islands, half_pitch):
-    """Figures of every set of one group and the group's failures, one line each."""
+def check_group(group, sets, kind, fingers, islands, half_pitch):
+    """Figures of every set of one group and the group's failures, one line each. The
+    sets of a matched group must be of equal size, those of a mirror group may differ,
+    and every group must have one centroid and form one array."""
     members = {name: [] for name in sets}
     failures = []
     for finger in fingers:
@@ -184,9 +194,9 @@ def check_group(group, sets, fingers, islands, half_pitch):
     for first, second in combinations(results, 2):
         a, b = results[first], results[second]
         pair = f"centroid.{group} ({first}, {second})"
-        if a["fingers"] != b["fingers"]:
+        if kind == "matched" and a["fingers"] != b["fingers"]:
             failures.append(f"{pair}: {a['fingers']} against {b['fingers']} fingers")
-        if a["width"] != b["width"]:
+        if kind == "matched" and a["width"] != b["width"]:
             failures.append(f"{pair}: total gate width {float(a['width']):.4f} against "
                             f"{float(b['width']):.4f} um")
         for axis in ("x", "y"):
@@ -202,7 +212,9 @@ def check_group(group, sets, fingers, islands, half_pitch):
 
 
 def check_array(group, members, chosen, fingers, islands):
-    """One island a row, a dummy at both ends of each, and no foreign gate inside."""
+    """One island a row, a dummy at both ends of each, and no foreign gate inside. A
+    dummy is a gate on the body that belongs to no device: the end dummies and the
+    separators that a pair or a mirror puts between units that share no column."""
     failures = []
     owner = {id(finger): name for name, fingers_of in members.items() for finger in fingers_of}
 
@@ -253,23 +265,26 @@ def check_array(group, members, chosen, fingers, islands):
 
 
 def report(gds, kit_name, description_path, cell=None):
-    """Printed lines and failure lines of every matched group; raises CentroidError
-    on an input that cannot be read."""
+    """Printed lines and failure lines of every matched and mirror group, read from the
+    gates of the description's kind; raises CentroidError on an input that cannot be
+    read."""
     try:
         kit = kits.load(kit_name)
         description = load(description_path)
     except (kits.UnknownKitError, DescriptionError) as error:
         raise CentroidError(str(error)) from None
-    if not description.match:
-        raise CentroidError(f"{description_path}: no matched group")
+    groups = description.groups()
+    if not groups:
+        raise CentroidError(f"{description_path}: no matched or mirror group")
     layout, top = read_cell(gds, cell or description.name)
-    fingers, islands = extract(layout, top, kit)
+    fingers, islands = extract(layout, top, kit, description.kind)
     classify(fingers, description)
     half_pitch = Fraction(kit.placement_pitch, 2) * Fraction(repr(kit.dbu_um))
 
     lines, failures = [], []
-    for group, sets in description.match.items():
-        results, found = check_group(group, sets, fingers, islands, half_pitch)
+    for group, sets, kind in groups:
+        results, found = check_group(group, sets, kind, fingers, islands, half_pitch)
+        lines.append(f"centroid.{group}.kind = {kind}")
         for name in sets:
             lines.append(f"centroid.{group}.{name}.fingers = {results.get(name, {}).get('fingers', 0)}")
             if name not in results:
@@ -291,9 +306,17 @@ class Parser(argparse.ArgumentParser):
 def main(argv=None):
     parser = Parser(
         prog="centroid",
-        description="Centroid report of every matched group of a description, read from the "
-                    "gates of a layout. Exits 1 when a group fails and 2 on an input that "
-                    "cannot be read.")
+        description="Centroid report of every matched and mirror group of a description, "
+                    "read from the gates of a layout: n-channel gates outside the n-well, or "
+                    "p-channel gates inside it where the description's devices are pmos. "
+                    "The centroids of the sets of every group must lie less than half a "
+                    "placement pitch apart in x and in y, and the group must form one array: "
+                    "one diffusion island a row, a dummy gate (a gate on the body of no "
+                    "device, an end dummy or a separator) at both ends of each island and no "
+                    "gate of another device inside the group's box. The sets of a matched group must also be equal "
+                    "in fingers and total gate width, while those of a mirror group (a "
+                    "reference and its outputs) may differ in both. Exits 1 when a group "
+                    "fails and 2 on an input that cannot be read.")
     parser.add_argument("gds", help="layout (GDS)")
     parser.add_argument("--kit", required=True, help=f"kit ({', '.join(kits.KNOWN_KITS)})")
     parser.add_argument("--description", required=True, help="layout description (TOML)")

@@ -190,11 +190,11 @@ def check(description, where):
                                    f"or more sets, each a list of devices ([{title}.{group}])")
         for name, members in sets.items():
             if not isinstance(members, list) or not members:
-                raise DescriptionError(f"{where}: matched set '{name}' of group '{group}' "
+                raise DescriptionError(f"{where}: {kind} set '{name}' of group '{group}' "
                                        f"must be a non-empty list of devices")
             for member in members:
                 if member not in description.devices:
-                    raise DescriptionError(f"{where}: matched set '{name}' names "
+                    raise DescriptionError(f"{where}: {kind} set '{name}' names "
                                            f"device '{member}', which is not defined")
             if kind == "matched" and len({gates(m) for m in members}) > 1:
                 raise DescriptionError(f"{where}: devices of matched set '{name}' differ in "

@@ -46,41 +46,40 @@ def write(description, kit, sizes, name=None):
     name = name or description.name
     model = kit.models[description.kind]
     fingers_key, unit = kit.netlist["fingers"], kit.netlist["unit"]
-    size = sizes[next(iter(description.devices.values())).size]
-    length = f"l={number(size['length'])}{unit}"
+
+    def device_line(label, drain, gate, source, size, fingers):
+        width = sizes[size]["finger_width"] * fingers
+        return (f"{label} {drain} {gate} {source} {body} {model} w={number(width)}{unit} "
+                f"l={number(sizes[size]['length'])}{unit} {fingers_key}={fingers}")
+
     lines = [f"* {name}, written by holquad.netlist from {description.source_path or 'a description'}",
              f".subckt {name} {' '.join(ports(description))}"]
     body = description.body
     for device in description.devices.values():
-        width = sizes[device.size]["finger_width"] * device.fingers
         for k in range(description.units[device.name]):
-            lines.append(f"XM{device.name}{k + 1} {device.drain} {device.gate} {device.source} {body} "
-                         f"{model} w={number(width)}{unit} {length} {fingers_key}={device.fingers}")
+            lines.append(device_line(f"XM{device.name}{k + 1}", device.drain, device.gate,
+                                     device.source, device.size, device.fingers))
 
-    # end dummies, by the net that they sit on
-    dummies = {}
+    # end dummies, by the net that they sit on and their size
+    dummies, separators = {}, {}
     rows, _ = place_rows(description)
     for row in rows:
-        for end in (row[0], row[-1]):
-            if end.name == DUMMY_UNIT:
-                dummies[end.nets[0]] = dummies.get(end.nets[0], 0) + end.fingers
-    for k, (net, fingers) in enumerate(dummies.items()):
+        for item in row:
+            if item.name == DUMMY_UNIT:
+                key = (item.nets[0], item.size)
+                dummies[key] = dummies.get(key, 0) + item.fingers
+    for k, ((net, size), fingers) in enumerate(dummies.items()):
         label = "XME" if len(dummies) == 1 else f"XME{k + 1}"
-        lines.append(f"{label} {net} {body} {net} {body} {model} "
-                     f"w={number(size['finger_width'] * fingers)}{unit} {length} "
-                     f"{fingers_key}={fingers}")
+        lines.append(device_line(label, net, body, net, size, fingers))
 
-    # separators, by the pair of nets on either side of each finger
-    separators = {}
+    # separators, by the pair of nets on either side of each finger and their size
     for row in rows:
         for item in row:
             if item.name == SEPARATOR_UNIT:
                 for left, right in zip(item.nets, item.nets[1:]):
-                    key = tuple(sorted((left, right)))
+                    key = (*sorted((left, right)), item.size)
                     separators[key] = separators.get(key, 0) + 1
-    for k, ((left, right), fingers) in enumerate(sorted(separators.items())):
-        lines.append(f"XMSEP{k + 1} {left} {body} {right} {body} {model} "
-                     f"w={number(size['finger_width'] * fingers)}{unit} {length} "
-                     f"{fingers_key}={fingers}")
+    for k, ((left, right, size), fingers) in enumerate(sorted(separators.items())):
+        lines.append(device_line(f"XMSEP{k + 1}", left, body, right, size, fingers))
     lines.append(".ends")
     return "\n".join(lines) + "\n"

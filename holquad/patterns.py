@@ -17,6 +17,8 @@ class Unit:
     nets: list
     flipped: bool = False
     column: int = 0
+    segment: int = 0
+    size: str = ""
 
 
 def device_columns(device, flipped):
@@ -65,16 +67,34 @@ def orient_row(description, letters, number):
     raise RowError(failure)
 
 
+def segments(description, letters):
+    """Runs of a row's letters whose devices share one size; each is drawn as an array
+    of its own."""
+    runs = []
+    for letter in letters:
+        if runs and description.devices[runs[-1][-1]].size == description.devices[letter].size:
+            runs[-1].append(letter)
+        else:
+            runs.append([letter])
+    return runs
+
+
 def place_rows(description):
     """Rows of units with their end dummies and first columns, checked for a common
-    centroid of every matched group."""
+    centroid of every matched and mirror group. A row whose devices differ in size
+    holds one array (segment) for each run of one size, each with its end dummies."""
     rows = []
     for number, letters in enumerate(description.rows, 1):
-        units = orient_row(description, letters, number)
-        if description.dummies:
-            count = description.dummies
-            units = [Unit(DUMMY_UNIT, count, [units[0].nets[0]] * (count + 1))] + units + \
-                    [Unit(DUMMY_UNIT, count, [units[-1].nets[-1]] * (count + 1))]
+        units = []
+        for segment, run in enumerate(segments(description, letters)):
+            part = orient_row(description, run, number)
+            if description.dummies:
+                count = description.dummies
+                part = [Unit(DUMMY_UNIT, count, [part[0].nets[0]] * (count + 1))] + part + \
+                       [Unit(DUMMY_UNIT, count, [part[-1].nets[-1]] * (count + 1))]
+            for unit in part:
+                unit.segment, unit.size = segment, description.devices[run[0]].size
+            units += part
         column = 0
         for unit in units:
             unit.column = column
@@ -84,6 +104,12 @@ def place_rows(description):
     if len({row[-1].column + row[-1].fingers for row in rows}) > 1:
         raise RowError(f"{description.name}: the rows of pattern '{description.pattern}' differ "
                        f"in finger count, so their columns cannot line up")
+    for group, sets in {**description.match, **description.mirror}.items():
+        held = {unit.segment for row in rows for unit in row
+                if any(unit.name in members for members in sets.values())}
+        if len(held) > 1:
+            raise RowError(f"{description.name}: group '{group}' holds devices of more than one "
+                           f"size, which one row draws as separate arrays")
     report = centroids([[unit.name for unit in row] for row in rows],
                        {unit.name: unit.fingers for row in rows for unit in row},
                        {**description.match, **description.mirror})

@@ -1,14 +1,17 @@
 import os
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from holquad import centroid, kits
-from holquad.build import build
+from holquad.build import build, draw as draw_structure
+from holquad.description import load
 from holquad.devices import Canvas, draw_mos, finger_pitch, half_column, nm, strap_width
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,12 +19,20 @@ CASES = ROOT / "tests" / "cases"
 PAIR = CASES / "centroid_pair.toml"
 PAIR_REVERSED = CASES / "centroid_pair_reversed.toml"
 ORDERS = [PAIR, PAIR_REVERSED]
+MIRROR_PAIRS = [CASES / "centroid_mirror_pair.toml", CASES / "centroid_mirror_pair_reversed.toml"]
+MIRRORS = [CASES / "centroid_mirror.toml", CASES / "centroid_mirror_reversed.toml"]
+MATCHED_MIRRORS = [CASES / "centroid_mirror_matched.toml",
+                   CASES / "centroid_mirror_matched_reversed.toml"]
+SIZES = CASES / "centroid_sizes.toml"
 KITS = ("sg13g2", "sky130")
 WIDTH = 1000
 ROW_PITCH = 4000
 
-# gate and drain of each letter; every unit has its source columns on s
-NETS = {"A": ("ga", "da"), "B": ("gb", "db"), "F": ("gf", "df"), "d": ("vss", "s")}
+# gate and drain of each letter, whose source columns are all on s. S is a separator
+# (gates and middle column on the body), and X is the same unit with its gates on a
+# net of their own
+NETS = {"A": ("ga", "da"), "B": ("gb", "db"), "F": ("gf", "df"), "d": ("vss", "s"),
+        "S": ("vss", "vss"), "X": ("gx", "vss")}
 
 
 @dataclass
@@ -217,7 +228,8 @@ def test_layout_without_gates_fails(capsys, tmp_path):
     ("other cell", "no cell 'other' (cells: nmos_nf2_w1000, pair)"),
     ("centroid_garbled.toml", "centroid_garbled.toml: Invalid value"),
     ("absent.toml", "absent.toml: No such file"),
-    ("centroid_no_group.toml", "centroid_no_group.toml: no matched group"),
+    ("centroid_no_group.toml", "centroid_no_group.toml: no matched or mirror group"),
+    ("centroid_mirror_garbled.toml", "must be a non-empty list of devices"),
     ("nokit", "unknown kit 'nokit', known kits: sg13g2, sky130"),
 ])
 def test_unreadable_inputs_fail(capsys, tmp_path, case, message):
@@ -294,6 +306,23 @@ def test_command_line(tmp_path):
     assert result.stdout.splitlines()[-1] == "centroid.pair = pass"
 
 
+@pytest.mark.parametrize("case", ["absent.gds", "centroid_mirror_garbled.toml", "absent.toml"])
+def test_command_line_refuses_unreadable_mirror_inputs(tmp_path, case):
+    gds, description = row(tmp_path, "dABBAd"), MIRROR_PAIRS[0]
+    if case == "absent.gds":
+        gds = tmp_path / case
+    elif case == "absent.toml":
+        description = tmp_path / case
+    else:
+        description = CASES / case
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    command = [sys.executable, "-m", "holquad.centroid", str(gds), "--kit", "sg13g2",
+               "--description", str(description)]
+    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    assert (result.returncode, result.stdout) == (2, "")
+    assert result.stderr.startswith("centroid: ") and case in result.stderr
+
+
 def test_turned_unit_fails(capsys, tmp_path):
     kit = kits.load("sg13g2")
     canvas = Canvas(kit)
@@ -303,3 +332,217 @@ def test_turned_unit_fails(capsys, tmp_path):
     status, figures, errors = run(capsys, tmp_path / "pair.gds")
     assert (status, figures) == (2, {})
     assert len(errors) == 1 and "lacks diffusion on one side" in errors[0]
+
+
+# mirror groups
+
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    """Structures of tests/cases drawn once for each kit, as (description, kit) -> GDS."""
+    folder = tmp_path_factory.mktemp("layouts")
+    drawn = {}
+
+    def layout(name, kit):
+        if (name, kit) not in drawn:
+            path = folder / kit / f"{Path(name).stem}.gds"
+            build(CASES / name, kit, SIZES, path)
+            drawn[(name, kit)] = path
+        return drawn[(name, kit)]
+    return layout
+
+
+@pytest.mark.parametrize("description", MIRROR_PAIRS)
+def test_mirror_sets_of_unequal_size_pass(capsys, tmp_path, description):
+    larger = Unit("B", fingers=4)
+    gds = draw(tmp_path / "pair.gds", [(0, 0, [Unit("d"), Unit("A"), larger, larger, Unit("A"),
+                                              Unit("d")])])
+    status, figures, errors = run(capsys, gds, description)
+    assert (status, errors, figures["centroid.pair"]) == (0, [], "pass")
+    assert figures["centroid.pair.kind"] == "mirror"
+    assert (figures["centroid.pair.a.fingers"], figures["centroid.pair.b.fingers"]) == ("4", "8")
+    assert figures["centroid.pair.a.x_um"] == figures["centroid.pair.b.x_um"]
+    assert figures["centroid.pair.a.y_um"] == figures["centroid.pair.b.y_um"]
+
+
+@pytest.mark.parametrize("description", MIRROR_PAIRS)
+@pytest.mark.parametrize("shifted", ["A", "B"])
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("shift, fails", [(10, True), (9, False)])
+def test_mirror_centroids_half_a_placement_pitch_apart(capsys, tmp_path, description, shifted,
+                                                       axis, shift, fails):
+    # A has one unit of 2 fingers in each row and B one of 4, so the centroids coincide.
+    # Moving one unit of a set moves that set's centroid by half the shift.
+    lower = [Unit("d"), Unit("A"), Unit("B", fingers=4), Unit("d")]
+    upper = [Unit("d"), Unit("B", fingers=4), Unit("A"), Unit("d")]
+    setattr(lower[1 if shifted == "A" else 2], "d" + axis, shift)
+    gds = draw(tmp_path / "pair.gds", [(0, 0, lower), (0, ROW_PITCH, upper)])
+    status, figures, errors = run(capsys, gds, description)
+    a, b = (float(figures[f"centroid.pair.{name}.{axis}_um"]) for name in "ab")
+    assert abs(a - b) == pytest.approx(shift / 2000, abs=1e-6)
+    assert (figures["centroid.pair.a.fingers"], figures["centroid.pair.b.fingers"]) == ("4", "8")
+    assert status == (1 if fails else 0)
+    first, second = ("a", "b") if description == MIRROR_PAIRS[0] else ("b", "a")
+    if fails:
+        assert errors == [f"centroid.pair ({first}, {second}): centroids 0.0050 um apart in "
+                          f"{axis}, half the placement pitch is 0.0050 um"]
+    else:
+        assert errors == []
+
+
+@pytest.mark.parametrize("description", [PAIR, MIRROR_PAIRS[0]])
+def test_separators_count_as_dummies(capsys, tmp_path, description):
+    status, figures, errors = run(capsys, row(tmp_path, "dASBBSAd"), description)
+    assert (status, errors, figures["centroid.pair"]) == (0, [], "pass")
+
+
+@pytest.mark.parametrize("description", [PAIR, MIRROR_PAIRS[0]])
+def test_separator_off_the_body_is_foreign(capsys, tmp_path, description):
+    status, figures, errors = run(capsys, row(tmp_path, "dAXBBXAd"), description)
+    assert status == 1 and figures["centroid.pair"] == "fail"
+    assert len(errors) == 4 and all("foreign gate" in line and "on gx" in line for line in errors)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("description", MIRRORS)
+def test_output_around_reference_passes(capsys, layouts, kit, description):
+    gds = layouts("centroid_mirror.toml", kit)
+    status, figures, errors = run(capsys, gds, description, kit)
+    assert (status, errors, figures["centroid.mirror"]) == (0, [], "pass")
+    assert figures["centroid.mirror.kind"] == "mirror"
+    assert (figures["centroid.mirror.ref.fingers"], figures["centroid.mirror.out.fingers"]) == ("2", "80")
+    assert figures["centroid.mirror.ref.x_um"] == figures["centroid.mirror.out.x_um"]
+    assert figures["centroid.mirror.ref.y_um"] == figures["centroid.mirror.out.y_um"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("description", MIRRORS)
+def test_output_to_one_side_fails(capsys, layouts, kit, description):
+    # the reference's unit is the first of the row and the output's 40 units follow it,
+    # so the centroids lie 41 finger pitches apart
+    gds = layouts("centroid_mirror_one_side.toml", kit)
+    status, figures, errors = run(capsys, gds, description, kit)
+    assert status == 1 and figures["centroid.mirror"] == "fail"
+    assert (figures["centroid.mirror.ref.fingers"], figures["centroid.mirror.out.fingers"]) == ("2", "80")
+    apart = 41 * finger_pitch(kits.load(kit), 150) / 1000
+    first, second = ("ref", "out") if description == MIRRORS[0] else ("out", "ref")
+    assert errors == [f"centroid.mirror ({first}, {second}): centroids {apart:.4f} um apart in x, "
+                      f"half the placement pitch is 0.0050 um"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("description", MATCHED_MIRRORS)
+def test_mirror_reported_as_matched_pair_fails(capsys, layouts, kit, description):
+    gds = layouts("centroid_mirror.toml", kit)
+    status, figures, errors = run(capsys, gds, description, kit)
+    assert status == 1 and figures["centroid.pair"] == "fail"
+    assert figures["centroid.pair.kind"] == "matched"
+    sizes = {"ref": ("2", "2.0000"), "out": ("80", "80.0000")}
+    first, second = ("ref", "out") if description == MATCHED_MIRRORS[0] else ("out", "ref")
+    assert errors == [
+        f"centroid.pair ({first}, {second}): {sizes[first][0]} against {sizes[second][0]} fingers",
+        f"centroid.pair ({first}, {second}): total gate width {sizes[first][1]} against "
+        f"{sizes[second][1]} um"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("layout, description, where", [
+    ("centroid_mirror.toml", "centroid_pmos_mirror.toml", "inside"),
+    ("centroid_pmos_mirror.toml", "centroid_mirror.toml", "outside"),
+])
+def test_gates_of_the_other_kind_are_not_read(capsys, layouts, kit, layout, description, where):
+    gds = layouts(layout, kit)
+    cell = load(CASES / layout).name
+    status, figures, errors = run(capsys, gds, CASES / description, kit, cell)
+    assert (status, figures) == (2, {})
+    assert errors == [f"centroid: cell '{cell}' holds no gate (poly over active {where} the n-well)"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_mirror_figures_against_gate_positions(capsys, layouts, kit):
+    # pmos_mirror in units of 2 fingers; the first row of the pattern is the lower one.
+    # The poly fingers over active are read from the GDS and sorted by row and x, the
+    # 2 end dummies of each row are dropped and the rest are given to R and O in the
+    # order of the pattern. Every finger has the same width, so each set's centroid is
+    # the plain mean of its finger centres, which must equal the report's x_um and y_um.
+    pattern = "RROR / RORR"
+    description = CASES / "centroid_pmos_mirror.toml"
+    assert load(description).pattern == pattern
+    gds = layouts("centroid_pmos_mirror.toml", kit)
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.cell("pmos_mirror")
+    top.flatten(True)
+    layers = kits.load(kit).layers
+
+    def boxes(key):
+        return [shape.bbox() for shape in top.shapes(layout.layer(*layers[key])).each()]
+
+    actives = boxes("active")
+    centres = set()
+    for poly in boxes("poly"):
+        for active in actives:
+            if (active.left <= poly.left and poly.right <= active.right
+                    and poly.bottom < active.bottom and active.top < poly.top):
+                centres.add(((poly.left + poly.right) / 2, (active.bottom + active.top) / 2))
+    rows = sorted({y for _, y in centres})
+    assert len(rows) == 2
+
+    positions = {"R": [], "O": []}
+    for y, letters in zip(rows, pattern.split(" / ")):
+        xs = sorted(x for x, y_of in centres if y_of == y)
+        assert len(xs) == 2 + 2 * len(letters) + 2
+        for k, letter in enumerate(letters):
+            positions[letter] += [(x, y) for x in xs[2 + 2 * k:4 + 2 * k]]
+
+    status, figures, errors = run(capsys, gds, description, kit)
+    assert (status, errors) == (0, [])
+    for name, places in positions.items():
+        count = len(places)
+        x = Fraction(sum(Fraction(x) for x, _ in places), count * 1000)
+        y = Fraction(sum(Fraction(y) for _, y in places), count * 1000)
+        prefix = f"centroid.mirror.{name}"
+        assert figures[f"{prefix}.fingers"] == str(count)
+        assert figures[f"{prefix}.x_um"] == f"{float(x):.4f}"
+        assert figures[f"{prefix}.y_um"] == f"{float(y):.4f}"
+
+
+# library pairs and mirrors
+
+LIBRARY_PREFIXES = ("dp_", "nmirror", "pmirror")
+
+
+def library(kit):
+    return tomllib.loads((ROOT / "sizes" / f"lib_{kit}.toml").read_text())
+
+
+LIBRARY = [(kit, cell) for kit in KITS for cell in library(kit) if cell.startswith(LIBRARY_PREFIXES)]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_library_lists_hold_pairs_and_both_kinds_of_mirror(kit):
+    kinds = set()
+    for cell, entry in library(kit).items():
+        if cell.startswith(LIBRARY_PREFIXES):
+            description = load(ROOT / entry["description"])
+            kinds.add((description.structure, description.kind))
+    assert {("dp", "nmos"), ("mirror", "nmos"), ("mirror", "pmos")} <= kinds
+
+
+@pytest.mark.parametrize("kit, cell", LIBRARY)
+def test_library_pairs_and_mirrors_pass(capsys, tmp_path, kit, cell):
+    entry = library(kit)[cell]
+    path = ROOT / entry["description"]
+    description = load(path)
+    description.name = cell
+    sizes = {key: value for key, value in entry.items() if key != "description"}
+    draw_structure(description, kits.load(kit), sizes, tmp_path / f"{cell}.gds")
+
+    status, figures, errors = run(capsys, tmp_path / f"{cell}.gds", path, kit, cell)
+    assert (status, errors) == (0, [])
+    totals = description.plan["fingers"]
+    for group, sets, kind in description.groups():
+        assert figures[f"centroid.{group}"] == "pass"
+        assert figures[f"centroid.{group}.kind"] == kind
+        for name, members in sets.items():
+            assert int(figures[f"centroid.{group}.{name}.fingers"]) == sum(totals[m] for m in members)

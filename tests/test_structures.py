@@ -15,8 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIZES = CASES / "sizes_structures.toml"
 KITS = ("sg13g2", "sky130")
-LIBRARY = ["dp_balun", "dp_interstage", "dp_lower", "nmirror", "ncascode", "pmirror",
-           "pmirror_quad"]
+LIBRARY = ["dp_balun", "dp_interstage", "dp_lower", "nmirror", "pmirror", "pmirror_quad"]
 
 
 def gate_count(path, kit_name, cell):
@@ -63,8 +62,8 @@ def test_generator_devices_keep_their_schematic_finger_counts():
     assert totals["dp_balun"] == {"A": 200, "B": 200}
     assert totals["dp_interstage"] == {"A": 96, "B": 96}
     assert totals["dp_lower"] == {"A": 20, "B": 20}
-    assert totals["nmirror"] == {"R": 4, "P": 4, "C": 4, "Q": 4, "I": 48, "B": 160}
-    assert totals["ncascode"] == {"R": 8, "P": 8, "C": 8, "Q": 8}
+    assert totals["nmirror"] == {"R": 4, "P": 4, "C": 4, "Q": 4, "I": 48, "B": 160,
+                                 "K": 8, "X": 8, "Y": 8, "Z": 8}
     assert totals["pmirror"] == {"R": 32, "S": 16, "C": 16, "B": 64, "I": 16, "L": 16,
                                  "K": 64, "T": 32, "V": 32, "W": 128, "J": 32, "M": 32}
     assert totals["pmirror_quad"] == {"R": 128, "Q": 64}

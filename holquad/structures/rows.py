@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import klayout.db as kdb
 
 from holquad.patterns import DUMMIES, RowError, place_rows
@@ -40,9 +42,13 @@ def unit_sizes(description, kit, sizes):
                 f"{min_drawn_width(kit) / 1000:.3f} um and wider ({kit.rules['contact.size'][1]} "
                 f"with {kit.rules['contact.active_enclosure'][1]} on both sides)")
         result[device.name] = (nm(width), nm(length))
-    if len(set(result.values())) > 1:
-        raise SizeError(f"{description.name}: every device of one structure must share finger "
-                        f"width and length")
+    if len({width for width, _ in result.values()}) > 1:
+        raise SizeError(f"{description.name}: every device of one structure must share its "
+                        f"finger width")
+    lengths = {description.devices[name].size: length for name, (_, length) in result.items()}
+    if len(description.rows) > 1 and len(set(lengths.values())) > 1:
+        raise SizeError(f"{description.name}: devices of different lengths are drawn in one row "
+                        f"only, each length an array of its own")
     return result
 
 
@@ -58,12 +64,28 @@ def symmetric_order(nets, pairs):
     return [first for first, _ in outer] + middle + [second for _, second in reversed(outer)]
 
 
+@dataclass
+class Segment:
+    """One array of a row: its units, their geometry, and its columns on its own pitch."""
+    units: list
+    geometry: dict
+    pitch: int
+    left_gap: int
+    right_gap: int
+    first_column: int
+    last_column: int
+    start: int
+
+    def column(self, unit, k=0):
+        return self.first_column + unit.column - self.start + k
+
+
 class Structure:
-    """What every plan shares: the kit, the unit masters, the placed rows and the
-    laygo2 design."""
+    """What every plan shares: the kit, the unit masters, the placed rows with their
+    segments (one array for each run of one size in a row) and the laygo2 design."""
 
     def __init__(self, description, kit, sizes):
-        width, length = next(iter(unit_sizes(description, kit, sizes).values()))
+        dimensions = unit_sizes(description, kit, sizes)
         self.rows, self.report = place_rows(description)
         self.description = description
         self.kit = kit
@@ -73,41 +95,65 @@ class Structure:
         self.step = grid(kit)
         self.reach = via_reach(kit)
         self.kind = description.kind
+        length_of = {description.devices[name].size: length
+                     for name, (_, length) in dimensions.items()}
+        width = next(iter(dimensions.values()))[0]
         self.masters = {}
         for unit in (unit for row in self.rows for unit in row):
-            if unit.fingers not in self.masters:
-                self.masters[unit.fingers] = draw_mos(
-                    self.canvas, f"{description.name}_{self.kind}_nf{unit.fingers}", width,
-                    length, unit.fingers, self.strap, self.kind)
+            key = (unit.fingers, unit.size)
+            if key not in self.masters:
+                name = f"{description.name}_{self.kind}_nf{unit.fingers}"
+                if len(set(length_of.values())) > 1:
+                    name = f"{description.name}_{self.kind}_{unit.size}_nf{unit.fingers}"
+                self.masters[key] = draw_mos(self.canvas, name, width, length_of[unit.size],
+                                             unit.fingers, self.strap, self.kind)
         self.via = draw_via1(self.canvas, f"{description.name}_via1")
-        self.geometry = next(iter(self.masters.values()))[1]
-        self.width, self.length = width, length
-        self.pitch = self.geometry["pitch"]
-        self.left_gap = self.geometry["half_column"]
-        self.right_gap = self.pitch - length - self.left_gap
+        self.width = width
         self.ring_width = plan(kit, "ring.width")
         self.ring_space = plan(kit, "ring.metal1_space")
         self.margin, self.row_space = ring_margins(kit, self.kind)
-        self.origin_x = snap(self.margin + self.ring_width + self.row_space + self.left_gap,
-                             self.pitch)
-        self.first_column = self.origin_x // self.pitch
+
+        # arrays of a row side by side, a diffusion space apart
+        self.segments = []
+        edge = self.margin + self.ring_width + self.row_space
+        for number in sorted({unit.segment for unit in self.rows[0]}):
+            units = [unit for unit in self.rows[0] if unit.segment == number]
+            geometry = self.masters[(units[0].fingers, units[0].size)][1]
+            pitch, left_gap = geometry["pitch"], geometry["half_column"]
+            right_gap = pitch - geometry["length"] - left_gap
+            first = snap(edge + left_gap, pitch) // pitch
+            last = first + units[-1].column + units[-1].fingers - units[0].column
+            self.segments.append(Segment(units, geometry, pitch, left_gap, right_gap, first, last,
+                                         units[0].column))
+            edge = last * pitch + right_gap + rule(kit, "active.space")
+
+        first = self.segments[0]
+        self.geometry = first.geometry
+        self.pitch = first.pitch
+        self.left_gap, self.right_gap = first.left_gap, first.right_gap
+        self.first_column = first.first_column
+        self.origin_x = first.first_column * first.pitch
         self.columns = self.rows[0][-1].column + self.rows[0][-1].fingers
         self.last_column = self.first_column + self.columns
         self.design = new_design(description.name)
+
+    def segment(self, unit):
+        return self.segments[unit.segment]
 
     def place(self, row, origin_y, mirrored):
         """Place the units of one row with their diffusion edge at origin_y; a mirrored
         row has its gate bar below the diffusion."""
         grid_ = placement_grid(self.kit)
         for position, unit in enumerate(row):
-            cell, geometry = self.masters[unit.fingers]
+            cell, geometry = self.masters[(unit.fingers, unit.size)]
             transform = {(False, False): "R0", (True, False): "MY",
                          (False, True): "MX", (True, True): "R180"}[(unit.flipped, mirrored)]
             instance = unit_template(cell, geometry).generate(
                 name=f"I{origin_y}_{position}_{unit.name}", transform=transform)
-            left = (self.first_column + unit.column + (unit.fingers if unit.flipped else 0))
+            segment = self.segment(unit)
+            left = segment.column(unit, unit.fingers if unit.flipped else 0)
             self.design.place(inst=instance, grid=grid_,
-                              mn=[left * self.pitch // self.kit.placement_pitch,
+                              mn=[left * segment.pitch // self.kit.placement_pitch,
                                   origin_y // self.kit.placement_pitch])
 
     def column_nets(self, row):
@@ -161,14 +207,16 @@ class Structure:
 
 
 def draw_one_row(structure):
-    """One row: the column tracks over the diffusion, the gate bar above it, then the
-    shields and gate tracks; columns on the body run down to the ring. A net on both a
-    column track and a gate track (a diode) is joined beyond the left end of the row."""
+    """One row of one or more arrays: the column tracks over the diffusion, the gate
+    bar above it, then the shields and gate tracks, every track across all arrays;
+    columns on the body run down to the ring. A net on both a column track and a gate
+    track (a diode) is joined beyond the left end of the row."""
     s = structure
     description, kit, geometry, reach, step = s.description, s.kit, s.geometry, s.reach, s.step
-    row = s.rows[0]
     body = description.body
-    column_net = s.column_nets(row)
+    column_net = {(k, segment.column(unit, j)): net
+                  for k, segment in enumerate(s.segments)
+                  for unit in segment.units for j, net in enumerate(unit.nets)}
 
     # column tracks over the diffusion, centred and spread where the fingers are wide;
     # where they do not fit, the columns reach down past the diffusion to them
@@ -214,51 +262,55 @@ def draw_one_row(structure):
     tracks = sorted({ring_bottom_y, column_low, column_top, gate_bar_y, ring_top_y,
                      *column_tracks.values(), *gate_tracks.values(), *shields})
     row_track = {y: k for k, y in enumerate(tracks)}
-    routes = routing_grid(kit, s.pitch, tracks, s.strap, s.via)
+    grids = [routing_grid(kit, segment.pitch, tracks, s.strap, s.via) for segment in s.segments]
+    across = routing_grid(kit, kit.placement_pitch, tracks, s.strap, s.via)
     design = s.design
-    s.place(row, origin_y, mirrored=False)
+    s.place(s.rows[0], origin_y, mirrored=False)
+
+    def route(k, column, start, stop):
+        design.route(grid=grids[k], mn=[[column, row_track[start]], [column, row_track[stop]]],
+                     via_tag=[False, False])
+
+    def via(k, column, y):
+        design.via(grid=grids[k], mn=[column, row_track[y]])
 
     # columns: to the ring where they carry the body, else down to their tracks
-    for c, net in column_net.items():
+    for (k, c), net in column_net.items():
         if net == body:
-            design.route(grid=routes, mn=[[c, row_track[column_top]], [c, row_track[ring_bottom_y]]],
-                         via_tag=[False, False])
+            route(k, c, column_top, ring_bottom_y)
         else:
-            design.route(grid=routes, mn=[[c, row_track[column_top]], [c, row_track[column_low]]],
-                         via_tag=[False, False])
-            design.via(grid=routes, mn=[c, row_track[column_tracks[net]]])
+            route(k, c, column_top, column_low)
+            via(k, c, column_tracks[net])
 
     # gates: every gate route runs up to the last gate track, so that the routes of
     # a matched pair cross the same tracks; dummy gates run on to the ring
-    for unit, middle in s.gate_routes(row):
-        if unit.name in DUMMIES:
-            design.route(grid=routes, mn=[[middle, row_track[gate_bar_y]], [middle, row_track[ring_top_y]]],
-                         via_tag=[False, False])
-            for y in shields:
-                design.via(grid=routes, mn=[middle, row_track[y]])
-        else:
-            net = description.devices[unit.name].gate
-            design.route(grid=routes, mn=[[middle, row_track[gate_bar_y]], [middle, row_track[last_gate]]],
-                         via_tag=[False, False])
-            design.via(grid=routes, mn=[middle, row_track[gate_tracks[net]]])
+    for k, segment in enumerate(s.segments):
+        for unit in segment.units:
+            middle = segment.column(unit, unit.fingers // 2)
+            if unit.name in DUMMIES:
+                route(k, middle, gate_bar_y, ring_top_y)
+                for y in shields:
+                    via(k, middle, y)
+            else:
+                route(k, middle, gate_bar_y, last_gate)
+                via(k, middle, gate_tracks[description.devices[unit.name].gate])
 
-    # horizontal tracks across the row, and the diode joins
-    for net, y in [*column_tracks.items(), *gate_tracks.items()]:
-        start = min(s.first_column, joins.get(net, s.first_column))
-        design.route(grid=routes, mn=[[start, row_track[y]], [s.last_column, row_track[y]]],
-                     via_tag=[False, False])
-    for y in shields:
-        design.route(grid=routes, mn=[[s.first_column, row_track[y]], [s.last_column, row_track[y]]],
-                     via_tag=[False, False])
+    # horizontal tracks across every array, and the diode joins
+    first, last = s.segments[0], s.segments[-1]
+    end = last.last_column * last.pitch // kit.placement_pitch
+    for net, y in [*column_tracks.items(), *gate_tracks.items(), *[(None, y) for y in shields]]:
+        start = min(first.first_column, joins.get(net, first.first_column)) * first.pitch
+        design.route(grid=across, mn=[[start // kit.placement_pitch, row_track[y]],
+                                      [end, row_track[y]]], via_tag=[False, False])
     for net, column in joins.items():
         ends = (column_tracks[net], gate_tracks[net])
-        design.route(grid=routes, mn=[[column, row_track[y]] for y in ends], via_tag=[False, False])
+        route(0, column, *ends)
         for y in ends:
-            design.via(grid=routes, mn=[column, row_track[y]])
+            via(0, column, y)
 
     left = min(s.origin_x - s.left_gap - s.row_space,
                (s.first_column - len(joins)) * s.pitch - s.strap // 2 - s.ring_space)
-    right = s.last_column * s.pitch + s.right_gap + s.row_space
+    right = last.last_column * last.pitch + last.right_gap + s.row_space
     return s.finish(ring_inside_bottom, ring_inside_top, left, right,
                     {**column_tracks, **gate_tracks})
 
