@@ -269,7 +269,7 @@ def test_library_structures_pass(capsys, tmp_path, kit, cell):
 
 
 @pytest.mark.parametrize("kit_name", KITS)
-def test_figures_against_hand_count(capsys, tmp_path, kit_name):
+def test_figures_against_a_count_of_gate_positions(capsys, tmp_path, kit_name):
     # dABBAd of 2-finger units: draw_mos puts gate k of the row at k pitch plus the
     # half column, and the diffusion runs a half column past both end columns
     kit = kits.load(kit_name)

@@ -7,7 +7,7 @@ from holquad import kits
 from holquad.build import build, load_sizes, read_toml
 from holquad.description import DescriptionError, load, parse
 from holquad.netlist import write as write_netlist
-from holquad.patterns import SEPARATOR_UNIT, place_rows, spread, symmetric_row
+from holquad.patterns import SEPARATOR_UNIT, RowError, place_rows, spread, symmetric_row
 from holquad.structures.rows import SizeError
 from layout_checks import net_names
 
@@ -227,3 +227,74 @@ def test_finger_too_narrow_is_refused(tmp_path, kit, width, message):
     with pytest.raises(SizeError, match=message):
         build(CASES / "mirror_pmos.toml", kit, sizes_file, out)
     assert not out.exists()
+
+
+# arrays of different lengths in one row
+
+def test_cascodes_of_another_length_stand_in_arrays_of_their_own():
+    description = load(ROOT / "descriptions" / "nmirror.toml")
+    rows, report = place_rows(description)
+    segments = {}
+    for unit in rows[0]:
+        segments.setdefault(unit.segment, set()).add(unit.size)
+    assert segments == {0: {"cascode"}, 1: {"unit"}, 2: {"cascode"}}
+    mirror = {unit.segment for unit in rows[0] if unit.name in "RPCQIB"}
+    assert mirror == {1}
+    ends = [unit for unit in rows[0] if unit.name == "end"]
+    assert [unit.segment for unit in ends] == [0, 0, 1, 1, 2, 2]
+    assert len(set(report["sets"]["mirror"].values())) == 1
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_cascode_arrays_are_drawn_a_diffusion_space_apart(tmp_path, kit):
+    path, cell_sizes = library_entry(kit, "nmirror_w1p0")
+    sizes_file = tmp_path / "sizes.toml"
+    sizes_file.write_text("".join(f"[nmirror.{name}]\nfinger_width = {size['finger_width']}\n"
+                                  f"length = {size['length']}\n" for name, size in cell_sizes.items()))
+    out = tmp_path / "nmirror.gds"
+    build(path, kit, sizes_file, out)
+    module = kits.load(kit)
+    layout = kdb.Layout()
+    layout.read(str(out))
+    top = layout.cell("nmirror")
+    active = kdb.Region(top.begin_shapes_rec(layout.layer(*module.layers["active"])))
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*module.layers["poly"])))
+    # the rows' diffusion islands are the fingers' 1 um high, the ring is not
+    rows = sorted((island for island in active.merged().each() if island.bbox().height() == 1000),
+                  key=lambda island: island.bbox().left)
+    assert len(rows) == 3
+    lengths = [{gate.bbox().width() for gate in (poly & kdb.Region(island)).merged().each()}
+               for island in rows]
+    assert lengths == [{2000}, {1000}, {2000}]
+    space = kits.load(kit).rules["active.space"][0] * 1000
+    assert rows[1].bbox().left - rows[0].bbox().right >= space
+    assert rows[2].bbox().left - rows[1].bbox().right >= space
+
+
+def test_two_rows_of_two_lengths_are_refused(tmp_path):
+    text = (ROOT / "descriptions" / "nmirror.toml").read_text().replace("rows = 1", "rows = 2")
+    path = tmp_path / "nmirror.toml"
+    path.write_text(text)
+    path_sizes = tmp_path / "sizes.toml"
+    path_sizes.write_text("[nmirror.unit]\nfinger_width = 1.0\nlength = 0.5\n"
+                          "[nmirror.cascode]\nfinger_width = 1.0\nlength = 1.0\n")
+    with pytest.raises(SizeError, match="different lengths are drawn in one row only"):
+        build(path, "sg13g2", path_sizes, tmp_path / "out.gds")
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_fingers_of_two_widths_are_refused(tmp_path):
+    path_sizes = tmp_path / "sizes.toml"
+    path_sizes.write_text("[nmirror.unit]\nfinger_width = 1.0\nlength = 0.5\n"
+                          "[nmirror.cascode]\nfinger_width = 2.0\nlength = 1.0\n")
+    with pytest.raises(SizeError, match="must share its finger width"):
+        build(ROOT / "descriptions" / "nmirror.toml", "sg13g2", path_sizes, tmp_path / "out.gds")
+
+
+def test_group_across_two_lengths_is_refused():
+    text = (CASES / "mirror_small.toml").read_text().replace(
+        'drain = "out"\nsource = "vss"\nfingers = 80\nsize = "unit"',
+        'drain = "out"\nsource = "vss"\nfingers = 80\nsize = "long"')
+    description = parse(text)
+    with pytest.raises(RowError, match="group 'mirror' holds devices of more than one size"):
+        place_rows(description)
