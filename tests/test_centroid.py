@@ -464,7 +464,7 @@ def test_mirror_figures_against_gate_positions(capsys, layouts, kit):
     # 2 end dummies of each row are dropped and the rest are given to R and O in the
     # order of the pattern. Every finger has the same width, so each set's centroid is
     # the plain mean of its finger centres, which must equal the report's x_um and y_um.
-    pattern = "RROR / RORR"
+    pattern = "RRRO / ORRR"
     description = CASES / "centroid_pmos_mirror.toml"
     assert load(description).pattern == pattern
     gds = layouts("centroid_pmos_mirror.toml", kit)

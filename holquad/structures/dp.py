@@ -4,8 +4,8 @@ from holquad.structures.common import draw_rows, set_pattern, settings, unit_cou
 
 
 def plan(description, where):
-    """Pair units interleaved about one centre (ABBA in one row, AB over BA in two),
-    with the tail's units, where listed, at both row ends."""
+    """Pair units interleaved about one centre (ABBA in one row, AB over BA or ABBA
+    over BAAB in two), with the tail's units, where listed, at both row ends."""
     rows, unit = settings(description, where)
     first, second, tail = members(description, where)
     counts = unit_counts(description, unit, where)
@@ -17,13 +17,15 @@ def plan(description, where):
     row = symmetric_row({first: counts[first] // rows, second: counts[second] // rows})
     if row is None:
         row = spread({first: counts[first] // rows, second: counts[second] // rows})
+    # the second row swaps the devices, so that both have the same places and ends
+    swapped = [{first: second, second: first}[name] for name in row]
     if tail:
         if counts[tail] % (2 * rows):
             raise DescriptionError(f"{where}: tail {tail} needs its units in equal halves at "
                                    f"both ends of every row ({counts[tail]} units)")
         ends = [tail] * (counts[tail] // (2 * rows))
-        row = ends + row + ends
-    pattern = [row] if rows == 1 else [row, list(reversed(row))]
+        row, swapped = ends + row + ends, ends + swapped + ends
+    pattern = [row] if rows == 1 else [row, swapped]
     set_pattern(description, pattern, unit)
     if not description.match:
         description.match = {"pair": {first: [first], second: [second]}}

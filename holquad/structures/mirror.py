@@ -1,12 +1,13 @@
 from holquad.description import DescriptionError
-from holquad.patterns import spread, symmetric_row
+from holquad.patterns import spread
 from holquad.structures.common import draw_rows, set_pattern, settings, unit_counts
 
 
 def plan(description, where):
-    """Reference and outputs interleaved about one centre, each row reading the same
-    from both ends or, in two rows, the second row the first turned round; cascodes
-    in blocks at both row ends."""
+    """Reference and outputs about one centre: one row reads the same from both ends,
+    and in two rows the second row is the first turned round. The reference and the
+    outputs no larger than it take the places nearest the centre, and the larger
+    outputs are spread over the rest. Cascodes stand in blocks at both row ends."""
     rows, unit = settings(description, where)
     reference, outputs, cascodes = members(description, where)
     counts = unit_counts(description, unit, where)
@@ -24,8 +25,6 @@ def plan(description, where):
                 f"({', '.join(str(counts[name]) for name in uneven)}), which two rows cannot "
                 f"share equally, so it cannot lie on the centroid of reference {reference}; "
                 f"give it an even count or a smaller unit")
-        half = {name: count // 2 for name, count in mirror.items()}
-        middle = symmetric_row(half) or spread(half)
     else:
         odd = [name for name in [reference] + outputs if counts[name] % 2]
         if len(odd) > 1:
@@ -37,7 +36,7 @@ def plan(description, where):
                 f"({', '.join(str(counts[name]) for name in refused)}) and cannot lie on the "
                 f"centroid of reference {reference}: one row holds one unit at its centre, and "
                 f"{holder} takes it; give {refused[0]} an even count or use two rows")
-        middle = symmetric_row(mirror)
+    middle = centred(mirror, reference, rows)
 
     # cascodes: each device's units in one block, half of them at each end
     left, right = [], []
@@ -52,6 +51,31 @@ def plan(description, where):
     set_pattern(description, [row] if rows == 1 else [row, list(reversed(row))], unit)
     if not description.mirror:
         description.mirror = {"mirror": {name: [name] for name in [reference] + outputs}}
+
+
+def centred(counts, reference, rows):
+    """The mirror's units of one row (the first row, where there are two), its places
+    filled from the centre outwards. Each place stands for a pair of units placed
+    symmetrically about the array's centre: mirrored in one row, turned round into the
+    second row in two."""
+    small = [reference] + sorted((name for name in counts if name != reference
+                                  and counts[name] <= counts[reference]), key=counts.get)
+    large = {name: counts[name] // 2 for name in counts if name not in small}
+    owners = [name for name in small for _ in range(counts[name] // 2)] + spread(large)
+
+    length = sum(counts.values()) // rows
+    row = [None] * length
+    middle = [name for name in counts if counts[name] % 2]
+    if middle:
+        row[length // 2] = middle[0]
+    if rows == 1:
+        places = [(length // 2 - 1 - k, (length + 1) // 2 + k) for k in range(length // 2)]
+    else:
+        places = sorted(((j,) for j in range(length)), key=lambda p: (abs(2 * p[0] + 1 - length), p[0]))
+    for owner, place in zip(owners, places):
+        for j in place:
+            row[j] = owner
+    return row
 
 
 def members(description, where):
