@@ -775,3 +775,64 @@ library and leave the plan unchanged.
        finding of the rule holds.
      - ``test_other_failures_never_report_a_missing_ring`` and
        ``test_removed_ring_fault_expects_the_finding``.
+
+Random draw and held-out sizes at the third review
+--------------------------------------------------
+
+A held-out set of library cells passed at the third review. A draw of 12
+mutants (seed 20261220) left two survivors, and the same review named three
+repairs. Each is entered here with its fix and the case that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The guard ring rule passed when an n-well was added to its tap region
+       instead of taken from it, because no case drew an n-well over a ring.
+     - serious
+     - Cases on both kits: an n-well over a stretch of the quad's own ring
+       gives the no-closed-ring finding, and an n-well against the ring's
+       inner edge hides no foreign gate. The mutant is a planted patch that
+       the test applies to a copy of the rule.
+     - ``test_nwell_against_the_ring_fails`` and
+       ``test_nwell_cases_catch_the_well_added_to_the_tap`` with
+       ``tests/faults/guard_ring_nwell_added_to_taps.patch``.
+   * - T2
+     - Dropping the magnitude of the squarer's gate tone in the blocking
+       bench survived, because the test drove the tone at zero phase.
+     - serious
+     - The fixture drives the gate tones at 2.2 and -0.7 rad (fixed with the
+       generator schematic repairs).
+     - ``test_blocking_gate_replica_and_balun_figures``, which fails when the
+       magnitude of the TX gate tone is dropped on a copy of the bench
+       (run on 2026-12-20).
+   * - T3
+     - ``holquad/wiring.py`` printed the mismatch to two decimals, so 2.004%
+       printed as 2.00 and met the 2% row.
+     - serious
+     - The mismatch is rounded up to three decimals from its exact value,
+       so a figure past the limit never prints at or under it.
+     - ``test_printed_percentage_against_the_limit`` (2.004%, 2.0001% in
+       both orders, 1.9999% and exactly 2%).
+   * - T4
+     - A guard ring group named ``gates`` or ``rings`` clashed with the
+       rule's own result lines.
+     - minor
+     - Such names, and names with characters other than letters, digits,
+       ``_`` and ``-``, are refused.
+     - ``test_group_named_as_a_result_line_of_the_rule_fails`` and
+       ``test_group_name_with_a_dot_fails``.
+   * - T5
+     - ``rules/expect_results.py`` passed in silence when it lost its own
+       entry point.
+     - serious
+     - ``make guard-ring`` requires the check's
+       ``guard_ring.CELL.groups_passed`` line.
+     - ``test_guard_ring_target_fails_when_the_results_check_prints_nothing``
+       with ``tests/faults/expect_results_no_entry_point.patch``.

@@ -1,14 +1,47 @@
 holquad library manual
 ======================
 
-holquad draws matched analog structures from one kit-neutral description.
-A description names the devices, their nets and finger counts, a placement
-pattern, the dummy gates at the row ends, the matched groups and, where the
-structure needs one, its own substrate-tap ring. Sizes (finger width and
-length) are given for each kit in ``sizes/KIT.toml``, because a 1.2 V and a
-1.8 V device of the same role are not drawn at the same size. The kit
-module carries every layer number, design rule and model name, so the
-structure code names no kit.
+holquad draws matched analog structures from one kit-neutral description:
+the cross-coupled quads, the differential pair and the current mirror, of
+n-channel or p-channel devices. A description names the devices, their nets
+and finger counts, their placement (a pattern, or for a pair or a mirror the
+rows and unit from which the structure computes its own), the dummy gates at
+the row ends, the matched and mirror groups and, where the structure needs
+one, its own guard ring. Sizes (finger width and length) are given for each
+kit in ``sizes/KIT.toml``, because a 1.2 V and a 1.8 V device of the same
+role are not drawn at the same size. The kit module carries every layer
+number, design rule and model name, so the structure code names no kit.
+
+.. list-table:: Structures
+   :header-rows: 1
+
+   * - Structure
+     - Module
+     - Placement
+     - Built
+   * - quad
+     - ``holquad/structures/quad.py``
+     - the description's pattern, one or two rows
+     - ``sqr`` and ``ccq`` on both kits
+   * - differential pair (``dp``)
+     - ``holquad/structures/dp.py``
+     - ABBA in one row, AB over BA or BAAB over ABBA in two, a tail at the row
+       ends where listed
+     - the balun, interstage and Gilbert lower pairs on both kits
+   * - current mirror (``mirror``)
+     - ``holquad/structures/mirror.py``
+     - reference and outputs on one centroid, cascodes at the row ends
+     - the n-channel bias mirror and both p-channel mirrors on both kits
+   * - poly-resistor array, MIM array, guard ring as a cell of its own
+     - none yet
+     -
+     - not built
+
+The three modules share ``holquad/structures/rows.py``: the size checks, the
+symmetric track order, the ``Structure`` context with its placed rows and
+masters, and the floorplans of one row and of two rows. A structure's own
+module holds what its floorplan is made of, and the placement and checks of
+every pattern are in ``holquad/patterns.py``.
 
 Descriptions
 ------------
@@ -51,7 +84,18 @@ each end of every row, on the net of the column that they continue.
 sets of devices, and the sets of one group must have the same number of
 gates and share one centroid. Every device of a set must have the same
 number of gates. A set of two devices whose nets differ on one terminal
-makes a matched pair of nets, which the tracks place symmetrically.
+makes a matched pair of nets, which the tracks place symmetrically, and so
+do the two devices of a group of two sets of one device each (the pair).
+``mirror`` holds mirror groups, whose sets share one centroid but may
+differ in size.
+
+A device is n-channel (``kind = "nmos"``) or p-channel (``"pmos"``), and
+one structure holds one kind. For p-channel devices ``body`` is the net of
+their n-well, the dummy gates sit on it, and the ring is an n-tap ring in
+the well on that net. Where two neighbouring units of a pair or a mirror
+share no column (separate sources, or a cascode beside a mirror device), a
+separator of two dummy fingers stands between them, its gates and its middle
+column on the body. A quad refuses such a row instead.
 
 .. list-table:: Description keys
    :header-rows: 1
@@ -72,15 +116,40 @@ makes a matched pair of nets, which the tracks place symmetrically.
    * - ``match.GROUP``
      - sets of devices (``SET = ["A", "B"]``) whose centroids must coincide
    * - ``ring``
-     - the group's own closed substrate-tap ring, on ``net``
+     - the structure's own closed ring on ``net``: a substrate-tap ring, or
+       for p-channel devices an n-tap ring in their n-well, whose net must be
+       the body
+   * - ``structure``
+     - ``quad`` (the default, drawn from ``pattern``), ``dp`` or ``mirror``
+   * - ``rows``, ``unit``
+     - pair and mirror: one or two rows, and the fingers of one placed unit
+   * - ``pair``, ``tail``
+     - pair: its two devices, and the tail device placed at the row ends
+   * - ``reference``
+     - mirror: the diode device whose centroid every output shares
+   * - ``mirror.GROUP``
+     - sets of devices whose centroids must coincide, of any size
+
+For a pair or a mirror, ``fingers`` is the device's total finger count and
+``unit`` divides it into placed units, so that the description gives each
+device's schematic finger count and the structure computes the pattern.
 
 A description is refused with an error, and no layout is written, when the
 pattern places no unit of a device or names a device that is not defined,
-when the sets of a group differ in gate count, when two neighbouring units
-cannot be turned to share a column, when the rows differ in length, when
-the pattern gives a group no common centroid, or when it has more than two
-rows. A kit that is not known is refused with an error that lists the
-known kits.
+when the sets of a matched group differ in gate count, when two
+neighbouring units of a quad cannot be turned to share a column, when the
+rows differ in length, when the pattern gives a group no common centroid,
+or when it has more than two rows. A pair is refused when its two devices
+differ in size or finger count, share a gate or a drain net, or have an odd
+count of units. A mirror is refused when its reference is not diode
+connected (alone or through its cascode), when a device is neither an
+output nor a cascode on one, or when the unit counts do not let an output
+share the reference's centroid (the error names the output). Every
+structure is refused when it mixes n-channel and p-channel devices, when
+its p-channel devices have no ``body`` net, when its fingers differ in width,
+when a finger is narrower than the kit's contact with its enclosure, or when
+devices of different lengths are asked for in two rows. A kit that is not
+known is refused with an error that lists the known kits.
 
 Floorplan of one row
 --------------------
@@ -114,6 +183,16 @@ column tops below it: each cut and landing of the gate row keeps its
 kit's space from the column cuts and landings, and the metal1 of a gate
 route, which ends a via reach below the bar, keeps the metal1 space from
 the column straps.
+
+A net on both a column track and a gate track, the drain and gate of a
+diode, is joined by a metal1 column left of the row end, and its tracks run
+out to it.
+
+A row whose devices differ in length (a mirror with its cascodes) is drawn
+as one array for each run of one size, side by side at the kit's diffusion
+space, each with its own end dummies and its own finger pitch. The arrays
+share the row's vertical plan, so their fingers must share one width, and
+every track runs across all of them. A group may not span two arrays.
 
 Every coordinate lies on the kit's 5 nm grid. A size that is off that
 grid is refused with the grid rule, and so is a size below the kit minimum
@@ -149,8 +228,12 @@ both halves, and a gate net of both rows, is joined by a metal1 column
 beyond the row ends, the two nets of a matched pair at opposite ends. The
 gate tracks of the second row are in the reverse order of the first row's,
 so each net of a matched gate pair has one track next to a row and one
-further out. The dummy gates reach the ring through the shields. A column
-on the body has no path to the ring in two rows and is refused.
+further out. The dummy gates reach the ring through the shields. Columns on
+the body, the sources of a mirror, end on channel tracks like any other
+net, and the body's channel tracks run out over the ring's sides, where a
+via1 ties them to its metal1. Where the rows carry an implant (the p
+implant of p-channel rows, and nsdm on SKY130), they stand far enough apart
+that the two implants keep their own space (pSD.b, psdm.1, nsdm.1).
 
 Cross-coupled quad
 ------------------
@@ -207,6 +290,265 @@ each unit, and the end dummies as one device on each tail.
 
    The same description on SKY130.
 
+Differential pair
+-----------------
+
+A pair (``structure = "dp"``) places two devices of one size on one
+centroid, with the dummy gates at the row ends and its own ring. Its
+sources are a shared tail net (the balun and interstage pairs) or two
+separate nets (the Gilbert lower pair, degenerated by two resistors), from
+the same code. The Gilbert lower pair is ``descriptions/dp_lower.toml``:
+
+.. code-block:: toml
+
+   name = "dp_lower"
+   structure = "dp"
+   rows = 2
+   unit = 10
+   dummies = 2
+   body = "vss"
+   pair = ["A", "B"]
+
+   [device.A]
+   kind = "nmos"
+   gate = "if_p"
+   drain = "d_p"
+   source = "s_p"
+   fingers = 20
+   size = "pair"
+
+Device B is the same on ``if_n``, ``d_n`` and ``s_n``. Each device's units
+(``fingers`` over ``unit``) are spread over a row that reads the same from
+both ends (BAAB for two units a row). In two rows the second row swaps the
+devices (ABBA), so that both devices have the same places, ends and second
+moment, and where a row holds one unit of each the rows cross (AB over BA).
+The matched group ``pair`` (one set for each device) is added where the
+description gives none, and its gate, drain and separate source nets are
+the pair's matched nets, placed symmetrically on the tracks. With separate
+sources a separator stands between A and B. In one row that leaves the end
+units' sources with the dummies' diffusion and the middle ones without, so
+the lower pair is drawn in crossed rows, which give both devices the same
+neighbours. A tail device of the pair's size, where ``tail`` names it, is
+placed in equal halves at both ends of every row
+(``tests/cases/dp_tail.toml``).
+
+.. list-table:: Ports of the generator's pairs
+   :header-rows: 1
+
+   * - Port
+     - ``dp_balun``
+     - ``dp_interstage``
+     - ``dp_lower``
+   * - gates of A, B
+     - ``bg_p``, ``bg_n``
+     - ``ig_p``, ``ig_n``
+     - ``if_p``, ``if_n``
+   * - drains of A, B
+     - ``bal_n``, ``bal_p``
+     - ``io_n``, ``io_p``
+     - ``d_p``, ``d_n``
+   * - sources
+     - ``tail``
+     - ``tail``
+     - ``s_p``, ``s_n``
+   * - body, dummy gates and ring
+     - ``vss``
+     - ``vss``
+     - ``vss``
+
+.. figure:: ../build/lib/sg13g2/dp_lower.png
+
+   The Gilbert lower pair on SG13G2, AB over BA with a separator in each row.
+
+.. figure:: ../build/lib/sky130/dp_balun.png
+
+   The balun pair on SKY130, BAAB over ABBA.
+
+Current mirror
+--------------
+
+A mirror (``structure = "mirror"``) has one reference device, diode
+connected in the layout, and outputs that share its gate, each a whole
+number of units. Every output's centroid lies on the reference's in x and
+in y. In one row the row reads the same from both ends, which lets one
+device hold an odd count of units (the one at the centre). In two rows the
+second row is the first turned round, which asks for an even count of
+every device. Where the counts allow neither, the description is refused
+with an error that names the output. The reference takes the places
+nearest the centre, then the outputs no larger than it, and the larger
+outputs are spread over the rest, so the small feeds of the bias network
+sit beside their reference and the tails spread over the whole row.
+
+Cascodes, devices whose source is the drain of a mirror device, are drawn
+in the same structure. Each cascode's units stand in one block, half at
+each end of the row, with separators between blocks of different nets.
+Cascodes of another length than the mirror stand in arrays of their own at
+both ends of the row. The reference may be diode connected through its
+cascode, as in the p-channel mirror, whose diode is the reference with its
+low-voltage cascode.
+
+An n-channel and a p-channel mirror come from the same code and
+description form and differ only in ``kind`` and ``body``. A p-channel
+mirror sits in an n-well with an n-tap ring on the well's net. The
+p-channel mirror that feeds the quad's replica is
+``descriptions/pmirror_quad.toml``:
+
+.. code-block:: toml
+
+   name = "pmirror_quad"
+   structure = "mirror"
+   rows = 2
+   unit = 16
+   dummies = 2
+   body = "vdd"
+   reference = "R"
+
+   [device.R]
+   kind = "pmos"
+   gate = "pq"
+   drain = "pq"
+   source = "vdd"
+   fingers = 128
+   size = "unit"
+
+   [device.Q]
+   kind = "pmos"
+   gate = "pq"
+   drain = "vq"
+   source = "vdd"
+   fingers = 64
+   size = "unit"
+
+   [ring]
+   net = "vdd"
+
+The mirror group ``mirror`` (the reference and each output as a set) is
+added where the description gives none.
+
+.. list-table:: Ports of the generator's mirrors
+   :header-rows: 1
+
+   * - Mirror
+     - Reference
+     - Outputs (drain)
+     - Cascodes (drain)
+     - Body
+   * - ``nmirror``
+     - R on ``vtail``
+     - P ``d1``, C ``d2``, Q ``d3``, I ``tail_i``, B ``tail_b``
+     - gate ``ibias``: K ``ibias`` (the cascode diode, on ``vtail``),
+       X ``pgate``, Y ``vpc``, Z ``pq``
+     - ``vss``
+   * - ``pmirror``
+     - R, gate ``pgate``, drain ``p0``
+     - S ``ps``, C ``pc``, B ``pb``, I ``pi``, L ``pl``
+     - gate ``vpc``: K ``pgate`` (the reference's cascode), T ``vsq``,
+       V ``vcas``, W ``vbb``, J ``vib``, M ``vgl``
+     - ``vdd``
+   * - ``pmirror_quad``
+     - R on ``pq``
+     - Q ``vq``
+     - none
+     - ``vdd``
+
+``nmirror`` is one row, because two rows of 16 um fingers leave diffusion
+more than the latch-up distance (LU.2, 15 um) from the ring on SKY130. Its
+cascodes are 1 um long against 0.5 um for the mirror, so they stand in
+arrays of their own at both ends of the row. The p-channel mirror's
+cascodes have the mirror's own size and share its rows.
+
+.. figure:: ../build/lib/sg13g2/pmirror_quad.png
+
+   The quad replica's p-channel mirror on SG13G2, in its n-well and n-tap
+   ring.
+
+.. figure:: ../build/lib/sky130/nmirror.png
+
+   The n-channel bias mirror on SKY130, its cascodes in arrays of their own
+   at both ends.
+
+Devices of the generator's layout
+---------------------------------
+
+The pairs and mirrors are drawn at the sizes of the SG13G2 generator
+schematic (``schematics/sg13g2/ctg.spice`` at 858fc72). Every device keeps
+the schematic's total width, length and finger count. The layout places it
+as units of fewer fingers, which the generator's layout must use.
+
+.. list-table:: Finger counts of the generator's layout on SG13G2
+   :header-rows: 1
+
+   * - Schematic device
+     - W / L (um), ng
+     - Cell, device
+     - Units x fingers
+   * - balun ``XM1``, ``XM2``
+     - 600 / 0.2, 200
+     - ``dp_balun`` A, B
+     - 4 x 50, two a row
+   * - interstage ``XM1``, ``XM2``
+     - 240 / 0.2, 96
+     - ``dp_interstage`` A, B
+     - 4 x 24, two a row
+   * - Gilbert ``XML1``, ``XML2``
+     - 120 / 0.2, 20
+     - ``dp_lower`` A, B
+     - 2 x 10, one a row
+   * - bias ``XM0``, ``XM1`` to ``XM3``
+     - 64 / 0.5, 4
+     - ``nmirror`` R, P, C, Q
+     - 2 x 2
+   * - interstage tail ``XMT``
+     - 768 / 0.5, 48
+     - ``nmirror`` I
+     - 24 x 2
+   * - balun tail ``XMT``
+     - 2560 / 0.5, 160
+     - ``nmirror`` B
+     - 80 x 2
+   * - bias ``XMC0`` to ``XMC3``
+     - 128 / 1.0, 8
+     - ``nmirror`` K, X, Y, Z
+     - 4 x 2, two at each end
+   * - bias ``XMP0``
+     - 128 / 0.5, 32
+     - ``pmirror`` R
+     - 4 x 8
+   * - bias ``XMPS``, ``XMPC``, ``XMPI``, ``XMPL``
+     - 64 / 0.5, 16
+     - ``pmirror`` S, C, I, L
+     - 2 x 8
+   * - bias ``XMPB``
+     - 256 / 0.5, 64
+     - ``pmirror`` B
+     - 8 x 8
+   * - bias ``XMPK0``
+     - 256 / 0.5, 64
+     - ``pmirror`` K
+     - 8 x 8
+   * - bias ``XMPKS``, ``XMPKC``, ``XMPKI``, ``XMPKL``
+     - 128 / 0.5, 32
+     - ``pmirror`` T, V, J, M
+     - 4 x 8
+   * - bias ``XMPKB``
+     - 512 / 0.5, 128
+     - ``pmirror`` W
+     - 16 x 8
+   * - bias ``XMPR``
+     - 512 / 2.0, 128
+     - ``pmirror_quad`` R
+     - 8 x 16
+   * - bias ``XMPQ``
+     - 256 / 2.0, 64
+     - ``pmirror_quad`` Q
+     - 4 x 16
+
+The narrow diode ``XMPD`` (11.5 um / 0.5 um in two fingers) that sets the
+p-channel cascode gate has fingers of another width than the mirror's and
+is not part of its structure. On SKY130 the same descriptions are drawn at
+the same widths and lengths with the 1.8 V devices, all above that kit's
+minimum length of 0.15 um. The generator is not yet sized on SKY130.
+
 Building
 --------
 
@@ -225,12 +567,14 @@ cell with its description and sizes) are drawn with::
 Each of them gets its schematic netlist beside its GDS. The netlist is
 written by ``holquad/netlist.py`` from the description, the sizes and the
 pattern's placement of the units, without the drawing code: every unit as
-one instance, and the end dummies as one device for each net that they
-continue, with their gates on the body. At the squarer's own sizes it gives
+one instance, the end dummies as one device for each net and size that
+they continue, and the separators as one device for each pair of nets that
+they stand between, all with their gates on the body. At the squarer's own sizes it gives
 the instances of ``schematics/KIT/sqr.spice``, which were written apart
 from it, and a test holds the two equal on both kits.
 
-``make pictures`` renders each built layout to ``build/KIT/CELL.png`` with
+``make pictures`` renders each built layout to ``build/KIT/CELL.png``, and
+the generator's pairs and mirrors to ``build/lib/KIT/CELL.png``, with
 KLayout and the kit's own layer properties. The pictures are built and never
 committed.
 
@@ -289,6 +633,20 @@ structure code reads these and names no kit. The two kits differ as follows.
    * - n-channel model
      - ``sg13_lv_nmos``, ``ng`` fingers
      - ``sky130_fd_pr__nfet_01v8``, ``nf`` fingers
+   * - p-channel diffusion
+     - ``Activ`` inside ``pSD``, 0.30 um around it (pSD.i), in ``NWell``
+     - ``diff`` inside ``psdm``, 0.125 um around it (psd.5a), in ``nwell``;
+       the poly contacts 0.11 um clear of ``psdm`` (licon.9)
+   * - n-tap ring of the n-well
+     - ``Activ`` in ``NWell`` outside ``pSD``, 0.36 um from the row (pSD.i
+       with pSD.d1)
+     - ``tap`` inside ``nsdm`` (nsd.5b), 0.30 um from the row (difftap.3)
+   * - n-well
+     - 0.24 um around the n-tap ring (NW.e)
+     - 0.18 um around the n-tap ring (difftap.10)
+   * - p-channel model
+     - ``sg13_lv_pmos``
+     - ``sky130_fd_pr__pfet_01v8``
 
 On SKY130 every source and drain column is a stack of ``licon``, an
 ``li1`` strap, ``mcon`` and a ``met1`` strap, and the tap ring carries
@@ -302,8 +660,9 @@ Sign-off of the library cells
 
 The library configurations ``signoff/lib_sg13g2.toml`` and
 ``signoff/lib_sky130.toml`` hold the squarer quad at its own size and at
-four more sizes on each kit, and the cross-coupled quad at two sizes,
-listed in ``sizes/lib_KIT.toml``. The squarer cells are the narrowest
+four more sizes on each kit, the cross-coupled quad at two sizes, and the
+pairs and mirrors at the generator's sizes and one more each, listed in
+``sizes/lib_KIT.toml``. The squarer cells are the narrowest
 finger that the library draws, fingers of 0.995 um and 1.995 um (an odd
 number of grid steps, at longer lengths), and ``sqr_tail``, the quad in its
 first order with its sources on a net of their own
@@ -312,7 +671,9 @@ drawn. Each cell must pass the kit's DRC, LVS and extraction. Its
 ``wiring_CELL`` rows hold the extracted wiring of the two nets of every
 matched pair within 2% of each other (``rf_p`` and ``rf_n`` of the
 squarer, ``lo_p`` and ``lo_n``, ``out_p`` and ``out_n``, ``tail_a`` and
-``tail_b`` of the cross-coupled quad). That figure is printed by
+``tail_b`` of the cross-coupled quad, the gates and drains of each pair and
+the sources of the lower pair). The difference is rounded up to three
+decimals, so a figure past 2% never prints as 2.000. That figure is printed by
 ``holquad/wiring.py``, which signoff runs on each cell's extracted netlist:
 the sum of every capacitor on the net, and the difference over the smaller
 of the two. The sum was compared once with ngspice, which drives each net
@@ -434,6 +795,159 @@ The wiring is Magic's extraction, capacitance only.
      - ``lo`` 13.611 / 13.583, ``out`` 13.727 / 13.711, ``tail`` 13.571 / 13.572
      - 0.20%, 0.12%, 0.00%
 
+The pairs and mirrors were signed off at 2653f47 (``signoff run`` on both
+library configurations, run on 2026-12-20): both configurations gave
+``SIGNOFF PASS``. The extra sizes are the lower pair at the narrowest finger
+that the library draws on each kit (0.30 um / 0.13 um and 0.42 um /
+0.15 um), the n-channel mirror at 1.0 um fingers (1.0 um and 2.0 um long)
+and the quad replica's p-channel mirror at 0.30 um and 0.42 um fingers. The
+generator's sizes of the pairs and mirrors are the same on both kits.
+
+.. list-table:: Pairs and mirrors in the sign-off run at 2653f47
+   :header-rows: 1
+
+   * - Kit
+     - Cell
+     - Finger (um)
+     - Area (um2)
+     - Wiring (fF)
+     - Matched nets (fF)
+     - Difference
+   * - SG13G2
+     - ``dp_balun``
+     - 3.0 / 0.2
+     - 1556.4
+     - 448.2
+     - ``bg`` 133.618 / 133.618, ``bal`` 134.594 / 134.594
+     - 0.000%, 0.000%
+   * - SG13G2
+     - ``dp_interstage``
+     - 2.5 / 0.2
+     - 736.1
+     - 213.9
+     - ``ig`` 65.726 / 65.726, ``io`` 62.736 / 62.736
+     - 0.000%, 0.000%
+   * - SG13G2
+     - ``dp_lower``
+     - 6.0 / 0.2
+     - 420.8
+     - 94.6
+     - ``if`` 22.513 / 22.513, ``d`` 23.243 / 23.262, ``s`` 28.189 / 28.044
+     - 0.001%, 0.081%, 0.517%
+   * - SG13G2
+     - ``dp_lower_w0p30``
+     - 0.30 / 0.13
+     - 188.3
+     - 56.9
+     - ``if`` 14.941 / 14.941, ``d`` 12.673 / 12.702, ``s`` 14.598 / 14.415
+     - 0.003%, 0.226%, 1.269%
+   * - SG13G2
+     - ``nmirror``
+     - 16.0 / 0.5 and 1.0
+     - 5359.1
+     - 1023.1
+     -
+     -
+   * - SG13G2
+     - ``nmirror_w1p0``
+     - 1.0 / 1.0 and 2.0
+     - 3827.8
+     - 1215.9
+     -
+     -
+   * - SG13G2
+     - ``pmirror``
+     - 4.0 / 0.5
+     - 5867.7
+     - 1672.7
+     -
+     -
+   * - SG13G2
+     - ``pmirror_quad``
+     - 4.0 / 2.0
+     - 3171.3
+     - 532.9
+     -
+     -
+   * - SG13G2
+     - ``pmirror_quad_w0p30``
+     - 0.30 / 0.5
+     - 578.5
+     - 171.1
+     -
+     -
+   * - SKY130
+     - ``dp_balun``
+     - 3.0 / 0.2
+     - 1342.9
+     - 443.4
+     - ``bg`` 99.828 / 99.828, ``bal`` 153.554 / 153.554
+     - 0.000%, 0.000%
+   * - SKY130
+     - ``dp_interstage``
+     - 2.5 / 0.2
+     - 637.2
+     - 206.9
+     - ``ig`` 49.170 / 49.170, ``io`` 69.078 / 69.078
+     - 0.000%, 0.000%
+   * - SKY130
+     - ``dp_lower``
+     - 6.0 / 0.2
+     - 360.5
+     - 94.8
+     - ``if`` 17.283 / 17.284, ``d`` 28.108 / 28.118, ``s`` 33.623 / 33.478
+     - 0.008%, 0.038%, 0.436%
+   * - SKY130
+     - ``dp_lower_w0p42``
+     - 0.42 / 0.15
+     - 162.9
+     - 43.0
+     - ``if`` 11.050 / 11.052, ``d`` 9.648 / 9.662, ``s`` 11.074 / 10.915
+     - 0.015%, 0.144%, 1.454%
+   * - SKY130
+     - ``nmirror``
+     - 16.0 / 0.5 and 1.0
+     - 4864.8
+     - 1169.5
+     -
+     -
+   * - SKY130
+     - ``nmirror_w1p0``
+     - 1.0 / 1.0 and 2.0
+     - 3648.8
+     - 906.6
+     -
+     -
+   * - SKY130
+     - ``pmirror``
+     - 4.0 / 0.5
+     - 5196.2
+     - 2077.0
+     -
+     -
+   * - SKY130
+     - ``pmirror_quad``
+     - 4.0 / 2.0
+     - 3000.7
+     - 766.6
+     -
+     -
+   * - SKY130
+     - ``pmirror_quad_w0p42``
+     - 0.42 / 0.5
+     - 497.1
+     - 206.2
+     -
+     -
+
+The balun and interstage pairs mirror exactly about their vertical axis, so
+their matched nets read the same capacitance. The lower pair's sources
+differ most (1.3% and 1.5% at the narrowest finger). Its placement mirrors
+A onto B, but the two source tracks of each half of the channel lie one
+above the other, which that mirror does not exchange. The residue was not
+traced further. The mirrors have no wiring row, because a mirror's outputs
+are not a matched pair of nets.
+
 Before the tracks were ordered symmetrically, the SG13G2 quad in its first
 order gave 21.992 fF on ``rf_p`` against 29.333 fF on ``rf_n`` (33% apart)
 in the ``ctg_sg13g2`` run of that layout, with 110.3 fF of wiring and
@@ -454,12 +968,17 @@ Centroid report
 ---------------
 
 ``holquad/centroid.py`` reads a GDS, extracts the gates and their nets with
-``klayout.db`` and checks every matched group of the description::
+``klayout.db`` and checks every matched and mirror group of the
+description::
 
    python -m holquad.centroid build/sg13g2/ccq.gds --kit sg13g2 --description descriptions/ccq.toml
 
-Each gate (poly over diffusion) is given to the device whose gate net and
-two diffusion nets it carries. For each set it prints the number of
+It reads the gates of the description's kind: n-channel gates outside the
+n-well, or p-channel gates inside it. Each gate (poly over diffusion) is
+given to the device whose gate net and two diffusion nets it carries, and a
+gate on the body that belongs to no device (an end dummy or a separator)
+counts as a dummy. Each group first prints its kind
+(``centroid.mirror.kind = mirror``). For each set it prints the number of
 fingers, the centroid, the second moment about that centroid (the
 gate-width weighted mean of the squared distance) and the diffusion-edge
 index (the mean over its fingers of 1/(SA + L/2) + 1/(SB + L/2), SA and SB
@@ -470,13 +989,21 @@ when its fingers are not one array (each row of the array must be one
 diffusion, so four loose devices fail however symmetric their placement),
 when a device of another group lies inside the array, or when a row of the
 array has no dummy gate at one of its ends. Unequal second moments and
-edge indices are printed and fail nothing. ``make centroid`` runs the
-report on ``sqr`` and ``ccq`` of both kits, and CI runs it.
+edge indices are printed and fail nothing. A mirror group is held to the
+same rules except the equal size: its sets may differ in fingers and gate
+width, and must still share one centroid, form one array with dummies at
+its ends and hold no foreign gate. ``make centroid`` runs the report on
+``sqr`` and ``ccq`` and on the library's pairs and mirrors of both kits, and
+CI runs it.
 
-The figures were compared once with a hand count of gate positions on an
-ABBA row of two-finger units with end dummies on both kits
-(``test_figures_against_hand_count``), where they agree to every printed
-decimal.
+The figures were compared once with a count of gate positions on an ABBA
+row of two-finger units with end dummies on both kits
+(``test_figures_against_a_count_of_gate_positions``), where they agree to
+every printed decimal. The centroid of a mirror was compared the same way
+on a p-channel mirror of two rows (``RRRO / ORRR``) on both kits
+(``test_mirror_figures_against_gate_positions``): the mean of the finger
+centres that the pattern gives each set, read from the GDS, equals the
+report's figures.
 
 .. list-table:: Centroid report at f809816 (``make centroid``, 2026-12-20)
    :header-rows: 1
@@ -511,6 +1038,94 @@ decimal.
      - 7.480, 6.675
      - 18.307 each
      - 0.4579 each
+
+.. list-table:: Centroid report of the pairs and mirrors at 2653f47 (``make centroid``, 2026-12-20)
+   :header-rows: 1
+
+   * - Kit
+     - Cell
+     - Sets (fingers)
+     - Centroid (um)
+     - Second moment (um2)
+     - Edge index (1/um)
+   * - SG13G2
+     - ``dp_balun``
+     - A, B (200 each)
+     - 60.320, 6.380
+     - 1127.26 each
+     - 0.0769 each
+   * - SG13G2
+     - ``dp_interstage``
+     - A, B (96 each)
+     - 30.160, 5.960
+     - 263.48 each
+     - 0.1342 each
+   * - SG13G2
+     - ``dp_lower``
+     - A, B (20 each)
+     - 8.700, 10.530
+     - 40.79 each
+     - 0.3774 each
+   * - SG13G2
+     - ``nmirror``
+     - R, P, C, Q (4 each), I (48), B (160)
+     - 139.040, 8.720
+     - 0.97, 7.16, 19.55, 38.14, 3475.44, 3488.87
+     - 0.0199 to 0.0502
+   * - SG13G2
+     - ``pmirror``
+     - R (32), S, C (16), B (64), I, L (16)
+     - 119.680, 12.080
+     - 71.66, 170.78, 170.78, 864.65, 369.03, 369.03
+     - 0.0170 to 0.0180
+   * - SG13G2
+     - ``pmirror_quad``
+     - R (128), Q (64)
+     - 121.380, 6.545
+     - 1939.00, 9189.44
+     - 0.0199, 0.0612
+   * - SKY130
+     - ``dp_balun``
+     - A, B (200 each)
+     - 49.920, 6.625
+     - 774.36 each
+     - 0.0932 each
+   * - SKY130
+     - ``dp_interstage``
+     - A, B (96 each)
+     - 24.960, 6.195
+     - 182.43 each
+     - 0.1628 each
+   * - SKY130
+     - ``dp_lower``
+     - A, B (20 each)
+     - 7.200, 10.685
+     - 36.05 each
+     - 0.4589 each
+   * - SKY130
+     - ``nmirror``
+     - R, P, C, Q (4 each), I (48), B (160)
+     - 124.800, 8.760
+     - 0.76, 5.63, 15.36, 29.96, 2730.45, 2740.99
+     - 0.0225 to 0.0569
+   * - SKY130
+     - ``pmirror``
+     - R (32), S, C (16), B (64), I, L (16)
+     - 106.080, 12.065
+     - 67.17, 145.05, 145.05, 690.17, 300.80, 300.80
+     - 0.0191 to 0.0203
+   * - SKY130
+     - ``pmirror_quad``
+     - R (128), Q (64)
+     - 116.280, 6.465
+     - 1779.36, 8433.31
+     - 0.0207, 0.0641
+
+Every set of a mirror lies on its reference's centroid. The second moments
+of a mirror differ by design: the reference and the small feeds sit at the
+centre, and a large output spreads over the row. The quad replica's output
+Q holds the row ends, so its second moment and edge index are about four
+and three times the reference's.
 
 The squarer's dummy set holds the two outermost units, so its edge index
 stays about 20% above the main set's. With six dummy gates at each end the
@@ -588,24 +1203,39 @@ Guard ring rule
 
 ``rules/guard_ring.py`` is a KLayout rule that checks that each device group
 named in its own configuration, ``rules/guard_ring.toml``, has its own
-closed substrate-tap ring, and that the innermost ring around its gates
-holds no other device: it must contain exactly the group's n-channel gates
-and no p-channel gate. The list of groups that must have a ring
+closed ring, and that the innermost ring around its gates holds no other
+device. An n-channel group needs a substrate-tap ring (tap under the tap
+implant, outside the n-well) holding exactly its n-channel gates and no
+p-channel gate. A p-channel group needs an n-tap ring in its n-well
+(``Activ`` in ``NWell`` outside ``pSD`` on SG13G2, ``tap`` under ``nsdm`` in
+``nwell`` on SKY130) holding exactly its p-channel gates and no n-channel
+gate, so a p-channel mirror inside a substrate-tap ring alone fails. A
+group holds one kind. An n-well drawn over the ring cuts it, so the ring no
+longer counts as closed, and an n-well against the ring's inner edge hides
+no device inside it. The list of groups that must have a ring
 is kept in the rule's configuration and not taken from the description,
 because deleting the ring entry from a description is the ordinary way to
 lose a ring, and the rule must then still expect it. The groups are named
-by their schematic instances, and their gate counts are read from the
-schematic. The rule fails when it finds no gates, or a number of n-channel
-gates that differs from the schematic. Where the counts differ, the rings
+by their schematic instances, or by a pattern of them (``XM*`` names every
+instance of a pair or a mirror, which holds one group), and their gate
+counts are read from the schematic. A pattern that matches no instance, an
+instance in two groups, and a group named ``gates`` or ``rings`` (the
+names of the rule's own result lines) are refused. The rule fails when it
+finds no gates, or a number of n-channel or p-channel gates that differs
+from the schematic. Where the counts differ, the rings
 are not matched to groups, because a match by gate count means nothing
 then.
 
 The rule prints one line for each group of its configuration
 (``guard_ring.sqr.quad = pass``, or ``fail`` with the findings on stderr).
-``make guard-ring`` keeps that output in ``build/KIT/CELL.guard_ring.txt``
-and then runs ``rules/expect_results.py``, which fails the target when a
-listed group printed no line or did not pass, so a rule that stopped
-before its checks cannot pass in silence.
+``make guard-ring`` runs it on ``sqr`` and ``ccq`` with their schematics
+and on the library's pairs and mirrors with the schematics written beside
+them, keeps the output in ``CELL.guard_ring.txt`` beside each GDS and then
+runs ``rules/expect_results.py``, which fails the target when a listed
+group printed no line or did not pass, so a rule that stopped before its
+checks cannot pass in silence. The target also requires the check's own
+``guard_ring.CELL.groups_passed`` line, because a check that lost its
+entry point would print nothing and exit 0.
 
 A group without a ring is reported as ``group 'quad' has no guard ring``,
 followed by what was found: no closed ring at all, no ring holding exactly

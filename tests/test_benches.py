@@ -518,7 +518,7 @@ def test_blocking_im3_compression_counts_a_rotation(tmp_path, degrees):
     assert values["im3_comp_db"] > 1
 
 
-def test_blocking_inr_of_a_hand_case(tmp_path):
+def test_blocking_inr_of_a_computed_case(tmp_path):
     case = blocking_folder(tmp_path, gm_ratio=1.5, inr_db=40.0)
     values = blocking.figures(tmp_path)
     assert values["inr_db"] == pytest.approx(40, abs=1e-6)

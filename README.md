@@ -17,17 +17,28 @@ rows, whose bench is not written. Every current of that schematic is a ratio
 of device units to the reference, and every transistor keeps the plan's
 headroom at rest and under peak blocking at the three corners
 (`studies/headroom/run.py`). Its layout does not exist yet, so no row is
-met after extraction. The squarer quad (`sqr`) and the cross-coupled quad of
-the Gilbert multiplier (`ccq`, two rows) are each drawn from one description
-(`descriptions/*.toml`) on both kits. In the library configurations
-(`signoff/lib_sg13g2.toml` and `signoff/lib_sky130.toml`) the squarer is
-signed off at its own size and at four more sizes on each kit, among them the
-narrowest finger that the library draws and a row whose sources sit on their
-own net, and the cross-coupled quad at two sizes, with the extracted wiring of
-the two nets of every matched pair held within 2% of each other. The centroid
-report (`python -m holquad.centroid`, run by `make centroid` and CI) reads
-each layout back and shows every matched group on one centroid, in one array
-with dummies at its ends.
+met after extraction. Its structures are drawn from descriptions
+(`descriptions/*.toml`) on both kits:
+
+| Structure | Cells | Built |
+| --- | --- | --- |
+| cross-coupled quad | the squarer and dummy quad (`sqr`), the Gilbert upper quad (`ccq`, two rows) | yes |
+| differential pair | the balun, interstage and Gilbert lower pairs (`dp_balun`, `dp_interstage`, `dp_lower`) | yes |
+| current mirror | the n-channel bias mirror with its cascodes (`nmirror`), the p-channel mirror with its cascodes (`pmirror`) and the quad replica's p-channel mirror (`pmirror_quad`) | yes |
+| poly-resistor array, MIM array, guard ring as a cell of its own | | no |
+
+In the library configurations (`signoff/lib_sg13g2.toml` and
+`signoff/lib_sky130.toml`) the squarer is signed off at its own size and at
+four more sizes on each kit, among them the narrowest finger that the library
+draws and a row whose sources sit on their own net, the cross-coupled quad at
+two sizes, and the pairs and mirrors at the generator schematic's sizes and
+one more each, with the extracted wiring of the two nets of every matched
+pair held within 2% of each other. The centroid report
+(`python -m holquad.centroid`, run by `make centroid` and CI) reads each
+layout back and shows every matched and mirror group on one centroid, in one
+array with dummies at its ends. The guard ring rule (`make guard-ring`)
+holds each n-channel structure in its own substrate-tap ring and each
+p-channel one in its own n-tap ring in its n-well.
 The generator is not yet designed on SKY130. What is still open is listed in
 `signoff/pending`.
 
@@ -41,14 +52,19 @@ python -m holquad build descriptions/sqr.toml --kit sg13g2 --sizes sizes/sg13g2.
 python -m holquad build descriptions/sqr.toml --kit sky130 --sizes sizes/sky130.toml --out build/sky130/sqr.gds
 ```
 
-`make pictures` renders both layouts, which then show here, and the library
-manual (`doc/library.rst`) lists what differs between the kits.
+`make pictures` renders the layouts, which then show here, and the library
+manual (`doc/library.rst`) gives each structure's description, ports and
+figures, and lists what differs between the kits.
 
 ![The squarer quad on SG13G2](build/sg13g2/sqr.png)
 
 ![The same description on SKY130](build/sky130/sqr.png)
 
 ![The cross-coupled quad on SG13G2](build/sg13g2/ccq.png)
+
+![The Gilbert lower pair on SG13G2](build/lib/sg13g2/dp_lower.png)
+
+![The quad replica's p-channel mirror on SKY130](build/lib/sky130/pmirror_quad.png)
 
 ## Commands
 
