@@ -1,6 +1,6 @@
 from holquad.description import DescriptionError
 from holquad.patterns import spread
-from holquad.structures.common import draw_rows, set_pattern, settings, unit_counts
+from holquad.structures.rows import draw_rows, set_pattern, settings, unit_counts
 
 
 def plan(description, where):

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from holquad.description import DescriptionError
 from holquad.patterns import DUMMIES, RowError, place_rows
 from holquad.devices import (Canvas, draw_mos, draw_tap_ring, draw_via1, grid, min_drawn_width,
                              min_length, nm, plan, ring_gate_space, ring_margins, rule, snap,
@@ -498,3 +499,45 @@ def draw_two_rows(structure):
     labels.update(lower_tracks)
     body_tracks = [y for (kind, net), y in channel_y.items() if net == body]
     return s.finish(ring_inside_bottom, ring_inside_top, left, right, labels, body_tracks)
+
+
+# pairs and mirrors compute their own pattern
+
+def settings(description, where):
+    """Rows (1 or 2) and unit (fingers of one placed unit) of a pair or a mirror."""
+    rows = description.plan.get("rows", 1)
+    if rows not in (1, 2) or isinstance(rows, bool):
+        raise DescriptionError(f"{where}: rows must be 1 or 2, not {rows!r}")
+    unit = description.plan.get("unit")
+    if not isinstance(unit, int) or isinstance(unit, bool) or unit < 1:
+        raise DescriptionError(f"{where}: unit must be the finger count of one placed unit, "
+                               f"a count of 1 or more")
+    return rows, unit
+
+
+def unit_counts(description, unit, where):
+    """Placed units of each device; a device's fingers are its total finger count."""
+    counts = {}
+    for name, device in description.devices.items():
+        if device.fingers % unit:
+            raise DescriptionError(f"{where}: device {name} has {device.fingers} fingers, not a "
+                                   f"whole number of units of {unit}")
+        counts[name] = device.fingers // unit
+    return counts
+
+
+def set_pattern(description, rows, unit):
+    """Record a computed pattern; from here on a device's fingers are those of one unit."""
+    description.plan["fingers"] = {name: d.fingers for name, d in description.devices.items()}
+    for device in description.devices.values():
+        device.fingers = unit
+    description.pattern = " / ".join("".join(row) for row in rows)
+
+
+def draw_rows(description, kit, sizes):
+    structure = Structure(description, kit, sizes)
+    if len(structure.rows) == 1:
+        return draw_one_row(structure)
+    if len(structure.rows) == 2:
+        return draw_two_rows(structure)
+    raise RowError(f"{description.name}: {len(structure.rows)} rows; the library draws one or two")
