@@ -779,9 +779,11 @@ library and leave the plan unchanged.
 Random draw and held-out sizes at the third review
 --------------------------------------------------
 
-A held-out set of library cells passed at the third review. A draw of 12
-mutants (seed 20261220) left two survivors, and the same review named three
-repairs. Each is entered here with its fix and the case that covers it.
+At the third review, 22 library cells outside the configurations passed
+DRC, LVS, extraction, the centroid report and the wiring rows on both kits
+in that review's own run. A draw of 12 mutants (seed 20261220) left two
+survivors, and the same review named three repairs. Each is entered here
+with its fix and the case that covers it.
 
 .. list-table::
    :header-rows: 1
