@@ -776,8 +776,8 @@ library and leave the plan unchanged.
      - ``test_other_failures_never_report_a_missing_ring`` and
        ``test_removed_ring_fault_expects_the_finding``.
 
-Random draw and held-out sizes at the third review
---------------------------------------------------
+Mutant draw and repairs of the third review
+-------------------------------------------
 
 At the third review, 22 library cells outside the configurations passed
 DRC, LVS, extraction, the centroid report and the wiring rows on both kits

@@ -60,25 +60,21 @@ def write(description, kit, sizes, name=None):
             lines.append(device_line(f"XM{device.name}{k + 1}", device.drain, device.gate,
                                      device.source, device.size, device.fingers))
 
-    # end dummies, by the net that they sit on and their size
+    # end dummies by the net that they sit on, separators by the pair of nets on either
+    # side of each finger, both by their size
     dummies, separators = {}, {}
     rows, _ = place_rows(description)
-    for row in rows:
-        for item in row:
-            if item.name == DUMMY_UNIT:
-                key = (item.nets[0], item.size)
-                dummies[key] = dummies.get(key, 0) + item.fingers
+    for item in (item for row in rows for item in row):
+        if item.name == DUMMY_UNIT:
+            key = (item.nets[0], item.size)
+            dummies[key] = dummies.get(key, 0) + item.fingers
+        elif item.name == SEPARATOR_UNIT:
+            for left, right in zip(item.nets, item.nets[1:]):
+                key = (*sorted((left, right)), item.size)
+                separators[key] = separators.get(key, 0) + 1
     for k, ((net, size), fingers) in enumerate(dummies.items()):
         label = "XME" if len(dummies) == 1 else f"XME{k + 1}"
         lines.append(device_line(label, net, body, net, size, fingers))
-
-    # separators, by the pair of nets on either side of each finger and their size
-    for row in rows:
-        for item in row:
-            if item.name == SEPARATOR_UNIT:
-                for left, right in zip(item.nets, item.nets[1:]):
-                    key = (*sorted((left, right)), item.size)
-                    separators[key] = separators.get(key, 0) + 1
     for k, ((left, right, size), fingers) in enumerate(sorted(separators.items())):
         lines.append(device_line(f"XMSEP{k + 1}", left, body, right, size, fingers))
     lines.append(".ends")

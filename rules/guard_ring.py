@@ -89,7 +89,6 @@ def load_config(path, cell):
     if not isinstance(groups, list) or not groups:
         raise RuleError(f"{where}: [{cell}] needs a non-empty list 'groups'")
     result = []
-    owner = {}
     for k, entry in enumerate(groups):
         if not isinstance(entry, dict):
             raise RuleError(f"{where}: [{cell}] group {k + 1} is not a table")
@@ -108,12 +107,6 @@ def load_config(path, cell):
                             f"of instance names or patterns of them (XM*) 'devices'")
         if any(g.name == name for g in result):
             raise RuleError(f"{where}: [{cell}] group '{name}' is named twice")
-        for device in devices:
-            key = device.upper()
-            if key in owner:
-                raise RuleError(f"{where}: [{cell}] device {device} is in groups "
-                                f"'{owner[key]}' and '{name}'; one guard ring each")
-            owner[key] = name
         result.append(Group(name, list(devices)))
     return result
 

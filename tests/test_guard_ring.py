@@ -1103,7 +1103,9 @@ def test_pattern_that_matches_no_instance_fails(tmp_path, kit, devices, words):
     assert_fault(run_library_mirror(kit, (gds, schematic, config)), words)
 
 
-@pytest.mark.parametrize("first, second", [('["XMR*"]', '["XM*"]'), ('["XM*"]', '["XMR*"]')])
+@pytest.mark.parametrize("first, second", [('["XMR*"]', '["XM*"]'), ('["XM*"]', '["XMR*"]'),
+                                           ('["XMR1"]', '["XMR1", "XMT1"]'),
+                                           ('["XMR1", "XMT1"]', '["XMR1"]')])
 def test_patterns_that_share_an_instance_fail(tmp_path, kit, first, second):
     gds, schematic, config = library_mirror(tmp_path, kit)
     config.write_text(f'[mirror_pmos]\ngroups = [{{name = "a", devices = {first}}}, '

@@ -1,6 +1,5 @@
 from holquad.patterns import RowError
-from holquad.structures.rows import (SizeError, Structure, draw_one_row, draw_two_rows,
-                                     symmetric_order)
+from holquad.structures.rows import SizeError, draw_rows, symmetric_order
 
 __all__ = ["RowError", "SizeError", "draw", "symmetric_order"]
 
@@ -13,7 +12,4 @@ def draw(description, kit, sizes):
     if len(description.rows) > 2:
         raise RowError(f"{description.name}: pattern '{description.pattern}' has "
                        f"{len(description.rows)} rows; the library draws one or two")
-    structure = Structure(description, kit, sizes)
-    if len(structure.rows) == 1:
-        return draw_one_row(structure)
-    return draw_two_rows(structure)
+    return draw_rows(description, kit, sizes)
