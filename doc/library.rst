@@ -288,11 +288,12 @@ the channel holds a track of each of the four column nets for each row,
 joined beyond the row ends.
 
 The sizes are in ``sizes/KIT.toml`` (``switch``): 2.0 um fingers give
-24 um a device, the size of the generator schematic's SG13G2 quad
-(24 um / 0.13 um, drawn there as 8 fingers of 3 um), at the kit's minimum
-length on each kit. The library configurations also draw it at 1.0 um
-fingers (``ccq_w1p0``). Its schematics ``schematics/KIT/ccq.spice`` name
-each unit, and the end dummies as one device on each tail.
+24 um a device at the kit's minimum length on each kit. That is less than
+half of the generator schematic's SG13G2 quad (``XMU1`` to ``XMU4`` of
+``ctg_gilbert``, 56 um / 0.13 um in 20 fingers), which is not drawn yet.
+The library configurations also draw it at 1.0 um fingers (``ccq_w1p0``).
+Its schematics ``schematics/KIT/ccq.spice`` name each unit, and the end
+dummies as one device on each tail.
 
 .. figure:: ../build/sg13g2/ccq.png
 

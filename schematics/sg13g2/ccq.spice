@@ -1,8 +1,9 @@
 * cross-coupled quad
 
-* the generator's upper quad (24 um / 0.13 um a device, in 2 um fingers), every device
-* written as the four units that the rows place apart, two in each row; the end
-* dummies continue tail_a in the first row and tail_b in the second
+* 24 um / 0.13 um a device in 2 um fingers, less than half of the generator's 56 um
+* quad, which is not drawn yet; every device written as the four units that the rows
+* place apart, two in each row; the end dummies continue tail_a in the first row and
+* tail_b in the second
 .subckt ccq lo_p lo_n tail_a tail_b out_p out_n vss
 XMA1 out_p lo_p tail_a vss sg13_lv_nmos w=6u l=0.13u ng=3
 XMA2 out_p lo_p tail_a vss sg13_lv_nmos w=6u l=0.13u ng=3

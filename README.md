@@ -22,7 +22,7 @@ met after extraction. Its structures are drawn from descriptions
 
 | Structure | Cells | Built |
 | --- | --- | --- |
-| cross-coupled quad | the squarer and dummy quad (`sqr`), the Gilbert upper quad (`ccq`, two rows) | yes |
+| cross-coupled quad | the squarer and dummy quad (`sqr`), a Gilbert upper quad of 24 um a device (`ccq`, two rows), less than half of the generator schematic's 56 um quad, which is not drawn yet | yes |
 | differential pair | the balun, interstage and Gilbert lower pairs (`dp_balun`, `dp_interstage`, `dp_lower`) | yes |
 | current mirror | the n-channel bias mirror with its cascodes (`nmirror`), the p-channel mirror with its cascodes (`pmirror`) and the quad replica's p-channel mirror (`pmirror_quad`) | yes |
 | poly-resistor array | the squarer, balun and interstage loads, the squarer's gate bias lines and the Gilbert source resistors (`res_sqload`, `res_balload`, `res_isload`, `res_sqbias`, `res_degen`) | yes |
